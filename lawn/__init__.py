@@ -1,0 +1,1 @@
+"""LAWN: scripts and measurements of the 8-bit current-steering DAC."""
