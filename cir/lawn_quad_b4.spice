@@ -1,0 +1,18 @@
+* LAWN binary switch quad of 4 units
+
+.subckt lawn_quad_b4 i gp gn vbs outp outn vssa
+
+* switches
+* unary current density, one 1 um finger per unit
+XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 pd=5.16 as=0.87 ps=7.74
+XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 pd=5.16 as=0.87 ps=7.74
+
+* cascodes
+* unary current density, one 2 um finger per unit
+XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=4 ad=1.16 pd=9.16 as=1.74 ps=13.74
+XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=4 ad=1.16 pd=9.16 as=1.74 ps=13.74
+
+Cdp dp vssa 1f $ estimated wire load
+Cdn dn vssa 1f $ estimated wire load
+
+.ends lawn_quad_b4

@@ -1,0 +1,50 @@
+"""Glitch area of one code transition, against the settled levels of the same run."""
+
+import numpy as np
+
+from lawn.data import MeasurementError
+
+
+def crossing(time, value, start, stop, level):
+    """The first time after start, and before stop, where value crosses level (linear between points)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    if len(inside) < 2:
+        raise MeasurementError(f"no waveform between {start:.4g} and {stop:.4g} s")
+    above = value[inside] > level
+    turns = np.flatnonzero(above[1:] != above[:-1])
+    if not len(turns):
+        raise MeasurementError(f"the waveform never crosses {level:.4g} between {start:.4g} and {stop:.4g} s")
+    first, second = inside[turns[0]], inside[turns[0] + 1]
+    return time[first] + (level - value[first]) * (time[second] - time[first]) / (value[second] - value[first])
+
+
+def latency(time, value, edge, period, low, high):
+    """Delay from a switching clock edge to the 50% point of a step between the settled levels low and high."""
+    if not abs(high - low) > 0:
+        raise MeasurementError("the step has no height, so it has no 50% point")
+    return crossing(time, value, edge, edge + period, (low + high) / 2) - edge
+
+
+def area(time, value, edge, delay, before, after, end):
+    """Integral of |value - step| from edge to end, where step goes from before to after at edge + delay. In V s."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise MeasurementError("the waveform needs finite values and time in order")
+    if not time[0] <= edge < edge + delay < end <= time[-1] * (1 + 1e-12):
+        raise MeasurementError("the step must fall inside the integration window, and the window inside the waveform")
+    switch = edge + delay
+    inside = time[(time > edge) & (time < end)]
+    points = np.unique(np.concatenate([[edge, switch, end], inside]))
+    values = np.interp(points, time, value)
+    total = 0.0
+    for left, right, at_left, at_right in zip(points[:-1], points[1:], values[:-1], values[1:]):
+        # the step's corner is a grid point, so each interval lies wholly on one side of it
+        level = before if right <= switch else after
+        low, high = at_left - level, at_right - level
+        if low * high >= 0:
+            total += (right - left) * (abs(low) + abs(high)) / 2
+        else:
+            # a zero inside the interval: two triangles
+            total += (right - left) * (low * low + high * high) / (2 * (abs(low) + abs(high)))
+    return total
