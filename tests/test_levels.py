@@ -70,3 +70,22 @@ def test_sweep_out_of_order_or_short_fails():
     outp[9] = np.nan
     with pytest.raises(MeasurementError):
         levels.inl_dnl(codes, outp, outn)
+
+
+def test_linearity_post_reads_its_file(tmp_path, monkeypatch, capsys):
+    from lawn import linearity
+    codes = np.arange(256)
+    np.savetxt(tmp_path / "linearity.txt", np.column_stack([codes, codes * LSB, (255 - codes) * LSB]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert linearity.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["inl_lsb"]) < 1e-9 and float(printed["fs_ma"]) == pytest.approx(2.0)
+
+
+def test_linearity_post_fails_on_a_garbled_file(tmp_path, monkeypatch):
+    from lawn import linearity
+    (tmp_path / "linearity.txt").write_text("0 1e-6 2e-3\nnot numbers\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert linearity.main() != 0
+    (tmp_path / "linearity.txt").unlink()
+    assert linearity.main() != 0
