@@ -7,10 +7,10 @@
 * reference loop
 * The op-amp holds vref on sense, so 15.3 uA flows in 39 kohm at tt.
 Xamp feedback vref gate ibias vdda vssa lawn_opamp
-XRR1 sense r1 vssa sky130_fd_pr__res_high_po w=1.41 l=41.3
-XRR2 r1 r2 vssa sky130_fd_pr__res_high_po w=1.41 l=41.3
-XRR3 r2 r3 vssa sky130_fd_pr__res_high_po w=1.41 l=41.3
-XRR4 r3 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=41.3
+XRR1 sense r1 vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRR2 r1 r2 vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRR3 r2 r3 vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRR4 r3 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=41
 
 * PMOS mirror, one finger 0.48 uA
 * L 2, 0.96 uA/um: gm/ID 7, vdsat 0.23 V at tt
@@ -44,23 +44,26 @@ XP3 off3 trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XN4 off4 trim4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4 off4 trim4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* unit replica, four copies of the array's unit source
-* 30.6 uA at trim 16 gives 7.65 uA a unit
-XU1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU2 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU3 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU4 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit replica, four copies of the array's unit source under four fingers of its cascode
+* The cascode gives the replica the array's drain voltage, so the units copy its current without
+* channel-length error. 30.6 uA at trim 16 gives 7.65 uA a unit.
+XU1 ar vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU2 ar vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU3 ar vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU4 ar vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCU vbn vbc ar vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * cascode bias
-* vbc sits one unit's vgs plus 7.65 uA times 39 kohm above ground. The resistor tracks the reference resistor,
-* so the drop is a fixed fraction of vref and the unit drains stay near 0.4 V at every corner.
-XMC dc gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
-XSC vbc vssa dc vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
-XRC1 vbc c1 vssa sky130_fd_pr__res_high_po w=1.41 l=41.3
-XRC2 c1 c2 vssa sky130_fd_pr__res_high_po w=1.41 l=41.3
-XRC3 c2 c3 vssa sky130_fd_pr__res_high_po w=1.41 l=41.3
-XRC4 c3 vcd vssa sky130_fd_pr__res_high_po w=1.41 l=41.3
-XUC vcd vcd vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* One cascode finger, diode-connected, stands on five reference-resistor segments. 17 fingers of the mirror
+* put 17/32 of vref/4 on each segment, so the unit drains sit at 0.40 V at every corner.
+XMC dc gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8.5 l=2 nf=17 ad=1.305 as=1.305 pd=14.22 ps=14.22
+XSC vbc vssa dc vdda sky130_fd_pr__pfet_01v8_lvt w=8.5 l=0.35 nf=17 ad=1.305 as=1.305 pd=14.22 ps=14.22
+XCD vbc vbc vcs vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC1 vcs c1 vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRC2 c1 c2 vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRC3 c2 c3 vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRC4 c3 c4 vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRC5 c4 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=41
 
 * op-amp bias, 4 fingers (1.9 uA)
 XMO dbias gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74

@@ -48,3 +48,49 @@ def area(time, value, edge, delay, before, after, end):
             # a zero inside the interval: two triangles
             total += (right - left) * (low * low + high * high) / (2 * (abs(low) + abs(high)))
     return total
+
+
+# glitch bench: the code sequence that bench/glitch.sp launches, one code a sample
+SEQUENCE = [0, 0, 0, 0, 255, 255, 127, 127, 128, 128]
+SETTLED = {0: 3, 255: 5, 127: 7, 128: 8}
+STEP_SAMPLE, GLITCH_SAMPLE = 4, 8
+
+
+def measure(time, difference, current):
+    """Glitch area of 127 to 128 in V s, against the settled levels, at the latency of the 0 to 255 step."""
+    from lawn import levels, stimulus
+
+    period = stimulus.PERIOD
+    start = {code: stimulus.output_start(sample) for code, sample in SETTLED.items()}
+    voltage = {code: levels.settled_means(time, difference, [at], period)[0] for code, at in start.items()}
+    amps = {code: levels.settled_means(time, current, [at], period)[0] for code, at in start.items()}
+    full_scale_ma = levels.check_full_scale((amps[255] - amps[0]) / 2 * 1e3)
+    if not amps[128] > amps[127]:
+        raise MeasurementError("code 128 does not sink more differential current than code 127")
+    step_edge, glitch_edge = stimulus.output_start(STEP_SAMPLE), stimulus.output_start(GLITCH_SAMPLE)
+    delay = latency(time, difference, step_edge, period, voltage[0], voltage[255])
+    energy = area(time, difference, glitch_edge, delay, voltage[127], voltage[128], glitch_edge + 0.7 * period)
+    return energy, delay, full_scale_ma
+
+
+def main():
+    import os
+    import sys
+    from pathlib import Path
+
+    from lawn.data import columns, figure
+
+    try:
+        time, difference, current = columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / "glitch.txt", 2)
+        energy, delay, full_scale_ma = measure(time, difference, current)
+    except MeasurementError as error:
+        print(f"glitch: {error}", file=sys.stderr)
+        return 1
+    figure("energy_pvs", energy * 1e12, 4)
+    figure("latency_ns", delay * 1e9, 4)
+    figure("fs_ma", full_scale_ma, 5)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

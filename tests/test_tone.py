@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from lawn import glitch, spectrum, stimulus, tone
+from lawn.data import MeasurementError
+
+LSB, LOAD, TAU = 2e-3 / 255, 100.0, 100e-12
+
+
+def settle(codes, gain=1.0, step=5e-12):
+    """Output of an ideal DAC whose samples switch at the bench's edges, each edge an RC of 100 ps."""
+    starts = np.array([stimulus.output_start(index) for index in range(len(codes))])
+    time = np.arange(0, stimulus.output_start(len(codes)) + step, step)
+    current = np.full_like(time, -255 * LSB * gain)
+    level = -255 * LSB * gain
+    for start, code in zip(starts, codes):
+        after = (2 * code - 255) * LSB * gain
+        inside = time >= start
+        current[inside] = after + (level - after) * np.exp(-(time[inside] - start) / TAU)
+        level = after
+    return time, current
+
+
+def write(path, time, *vectors):
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]))
+
+
+def test_ideal_dac_reads_the_quantization_floor(tmp_path):
+    codes = tone.played_codes()
+    time, current = settle(codes)
+    write(tmp_path / "tone.txt", time, current * LOAD, current, np.full_like(time, 5e-3))
+    figures = tone.measure(tmp_path / "tone.txt", codes)
+    assert figures["level_error_lsb"] < 0.01
+    assert figures["fs_ma"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(5.0, rel=1e-6)
+    # the RC edges droop the spurs a little against the ideal hold
+    assert figures["sfdr_dbc"] == pytest.approx(spectrum.floor_dbc(spectrum.tone_codes(), 3), abs=0.3)
+
+
+def test_one_wrong_sample_reads_its_error(tmp_path):
+    codes = tone.played_codes()
+    time, current = settle(codes)
+    sample = tone.WARM_UP + 20
+    start = stimulus.output_start(sample)
+    current[(time > start + 1e-9) & (time < start + stimulus.PERIOD)] += 2 * LSB * 2.0
+    write(tmp_path / "tone.txt", time, current * LOAD, current, np.zeros_like(time))
+    assert tone.measure(tmp_path / "tone.txt", codes)["level_error_lsb"] == pytest.approx(2.0, abs=0.1)
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.0, 0.5])
+def test_dead_inverted_or_half_gain_dac_fails(tmp_path, gain):
+    codes = tone.played_codes()
+    time, current = settle(codes, gain)
+    write(tmp_path / "tone.txt", time, current * LOAD, current, np.zeros_like(time))
+    with pytest.raises(MeasurementError):
+        tone.measure(tmp_path / "tone.txt", codes)
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    codes = tone.played_codes()
+    with pytest.raises(MeasurementError):
+        tone.measure(tmp_path / "tone.txt", codes)
+    (tmp_path / "tone.txt").write_text("0 1 0 2\n1e-9 nan 1e-9 3\n")
+    with pytest.raises(MeasurementError):
+        tone.measure(tmp_path / "tone.txt", codes)
+
+
+def test_glitch_bench_reads_an_rc_transition_with_a_static_error():
+    codes = glitch.SEQUENCE
+    time, current = settle(codes)
+    # code 128 lands 0.2 LSB high, which the settled levels absorb
+    after = stimulus.output_start(glitch.GLITCH_SAMPLE)
+    current[time >= after] += 2 * LSB * 0.2 * (1 - np.exp(-(time[time >= after] - after) / TAU))
+    energy, delay, full_scale = glitch.measure(time, current * LOAD, current)
+    assert delay == pytest.approx(TAU * np.log(2), rel=0.02)
+    assert energy == pytest.approx(2 * LSB * 1.2 * LOAD * TAU * np.log(2), rel=0.05)
+    assert full_scale == pytest.approx(2.0, rel=1e-3)
+
+
+def test_glitch_bench_fails_on_a_dead_dac():
+    time, current = settle(glitch.SEQUENCE, gain=0.0)
+    with pytest.raises(MeasurementError):
+        glitch.measure(time, current * LOAD, current)
