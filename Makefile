@@ -1,6 +1,7 @@
 # LAWN build
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all tables decoder test signoff clean
 
@@ -8,6 +9,20 @@ all: decoder
 
 tables:
 	$(PYTHON) -m lawn.tables --out build/tables --jobs $(JOBS)
+
+decoder: build/decoder/lawn_decoder.spice
+
+build/decoder/lawn_decoder.spice: rtl/lawn_decoder.sv flow/synth.ys lawn/netlist.py
+	mkdir -p build/decoder
+	cp $(LIBERTY) build/decoder/cells.lib
+	TMPDIR=/tmp yosys -q -s flow/synth.ys -l build/decoder/synth.log
+	$(PYTHON) -m lawn.netlist build/decoder/lawn_decoder.json $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 clean:
 	rm -rf build
