@@ -1,9 +1,10 @@
 # LAWN build
+SHELL := bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables decoder test signoff clean
+.PHONY: all tables decoder test signoff check clean
 
 all: decoder
 
@@ -21,8 +22,16 @@ build/decoder/lawn_decoder.spice: rtl/lawn_decoder.sv flow/synth.ys lawn/netlist
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration whole; only SIGNOFF PASS is signed off, OPEN lists what signoff/pending holds.
 signoff: all
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -112,8 +112,8 @@ set num_threads=1
 setplot new
 set sweep = $curplot
 let code = vector(256)
-let ip = vector(256)
-let in = vector(256)
+let ip = vector(256) * 0
+let in = vector(256) * 0
 let state = vector(19) * 0
 
 * code sweep
@@ -142,9 +142,10 @@ while value lt 256
     end
     let k = k + 1
   end
+  set index = "$&value"
   op
-  let {$sweep}.ip[value] = -i(voutp)
-  let {$sweep}.in[value] = -i(voutn)
+  let {$sweep}.ip[$index] = -i(voutp)
+  let {$sweep}.in[$index] = -i(voutn)
   destroy $curplot
   setplot $sweep
   let value = value + 1
@@ -184,29 +185,27 @@ while side lt 2
     end
     let k = k + 1
   end
+  if side eq 0
+    set on = p
+  else
+    set on = n
+  end
   op
+  let margin = vector(76)
   let k = 0
   while k lt 19
     set cell = "$&k"
-    let unit = @m.xcore.xarray.xu{$cell}_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarray.xu{$cell}_0.msky130_fd_pr__nfet_01v8[vdsat]
-    let cascode = @m.xcore.xarray.xc{$cell}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarray.xc{$cell}.msky130_fd_pr__nfet_01v8[vdsat]
-    if side eq 0
-      let switch = @m.xcore.xquad{$cell}.xsp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let top = @m.xcore.xquad{$cell}.xcp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xcp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    else
-      let switch = @m.xcore.xquad{$cell}.xsn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let top = @m.xcore.xquad{$cell}.xcn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    end
-    let margins = vector(4)
-    let margins[0] = unit
-    let margins[1] = cascode
-    let margins[2] = switch
-    let margins[3] = top
-    if vecmin(margins) lt worst
-      let worst = vecmin(margins)
-    end
+    let margin[4 * k] = @m.xcore.xarray.xu{$cell}_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarray.xu{$cell}_0.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin[4 * k + 1] = @m.xcore.xarray.xc{$cell}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarray.xc{$cell}.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin[4 * k + 2] = @m.xcore.xquad{$cell}.xs{$on}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xs{$on}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin[4 * k + 3] = @m.xcore.xquad{$cell}.xc{$on}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xc{$on}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let k = k + 1
   end
+  if vecmin(margin) lt {$sweep}.worst
+    let {$sweep}.worst = vecmin(margin)
+  end
+  destroy $curplot
+  setplot $sweep
   let side = side + 1
 end
 let headroom_mv = 1000 * worst
