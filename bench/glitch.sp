@@ -51,7 +51,7 @@ xload outp_load outn_load vdda 0 lawn_load
 .control
 set num_threads=1
 save v(outp) v(outn) i(vmeasp) i(vmeasn)
-tran 5p 116n
+tran 20p 116n
 wrdata glitch.txt v(outn)-v(outp) i(vmeasp)-i(vmeasn)
 .endc
 .end

@@ -201,9 +201,8 @@ while side lt 2
     let margin[4 * k + 3] = @m.xcore.xquad{$cell}.xc{$on}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xc{$on}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let k = k + 1
   end
-  if vecmin(margin) lt {$sweep}.worst
-    let {$sweep}.worst = vecmin(margin)
-  end
+  let smallest = vecmin(margin)
+  let {$sweep}.worst = ({$sweep}.worst + smallest - abs({$sweep}.worst - smallest)) / 2
   destroy $curplot
   setplot $sweep
   let side = side + 1

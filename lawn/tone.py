@@ -26,7 +26,7 @@ def deck(header, netlist, codes, trim=16):
              f".include {ROOT}/cir/lawn_dac.spice", f".include {ROOT}/bench/fixture_load.spice"]
     lines += stimulus.dac_lines(list(codes), trim)
     lines += [".control", "set num_threads=1", "save v(outp) v(outn) i(vmeasp) i(vmeasn) i(vdda) i(vddd)",
-              f"tran 20p {stop:.6e}",
+              f"tran 100p {stop:.6e}",
               "wrdata tone.txt v(outn)-v(outp) i(vmeasp)-i(vmeasn) -i(vdda)*v(vdda)-i(vddd)*v(vddd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -60,7 +60,8 @@ def test_two_runs_give_the_true_return_ratio(tmp_path, monkeypatch, capsys):
 def test_voltage_ratio_alone_would_differ():
     true, voltage_run, current_run = network(FREQUENCY)
     voltage_only = -voltage_run[0] / voltage_run[1]
-    assert abs(loop.margins(FREQUENCY, voltage_only)[2] - loop.margins(FREQUENCY, true)[2]) > 2
+    unity = np.argmin(abs(abs(true) - 1))
+    assert abs(voltage_only[unity]) > 2 * abs(true[unity])
 
 
 def test_positive_feedback_fails():
