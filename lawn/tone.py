@@ -25,9 +25,11 @@ def deck(header, netlist, codes, trim=16):
     lines = [f"* LAWN tone, bin {CARRIER} of {SAMPLES}", f".include {header}", f".include {netlist}",
              f".include {ROOT}/cir/lawn_dac.spice", f".include {ROOT}/bench/fixture_load.spice"]
     lines += stimulus.dac_lines(list(codes), trim)
-    lines += [".control", "set num_threads=1", "save v(outp) v(outn) i(vmeasp) i(vmeasn) i(vdda) i(vddd)",
+    lines += [".control", "set num_threads=1", "save v(outp) v(outn) v(vdda) v(vddd) i(vmeasp) i(vmeasn) i(vdda) i(vddd)",
               f"tran 100p {stop:.6e}",
-              "wrdata tone.txt v(outn)-v(outp) i(vmeasp)-i(vmeasn) -i(vdda)*v(vdda)-i(vddd)*v(vddd)",
+              "let difference = v(outn) - v(outp)", "let current = i(vmeasp) - i(vmeasn)",
+              "let power = -i(vdda) * v(vdda) - i(vddd) * v(vddd)",
+              "wrdata tone.txt difference current power",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
