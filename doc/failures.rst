@@ -1,0 +1,20 @@
+Design failures
+===============
+
+Tone bench wrote no data
+------------------------
+
+Symptom: the tone bench exited with "tone.txt is missing".
+Cause: the deck saved no supply voltages, so the power expression in ``wrdata`` named
+vectors that did not exist, and ngspice only printed an error.
+Fix: save v(vdda) and v(vddd), and name each written vector with ``let`` first.
+Bench: tone.
+
+Whole-DAC transients too slow
+-----------------------------
+
+Symptom: the glitch deck took 12 minutes of CPU for 116 ns.
+Cause: the transient step of 5 ps also set the largest time step.
+Fix: a 20 ps step for the glitch deck and 100 ps for the tone; ngspice still shortens
+its steps at every edge.
+Bench: glitch, tone.
