@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it. The
+table keeps each finding, and the test or run that covers it now. A case marked open has
+no covering run yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - Rows set on the extracted core would run on the schematic, and no DRC, LVS or extraction would be judged.
+     - The drawn core gets its layout key and a configuration of kind analog of its own.
+     - Open: the core is not drawn yet (pending ``core_layout``).
+   * - R2
+     - medium
+     - Code launched on the rising edge can reach the bin inputs before the therm inputs, so 127 to 128 plays 112 for a sample.
+     - Code changes on the falling edge of clk in every bench; the flow will give clk its source latency.
+     - ``lawn/stimulus.py`` launches code on the falling edge for the tone bench, and ``bench/glitch.sp`` does the same. The flow is not built yet.
+   * - R3
+     - medium
+     - A glitch area against an ideal step counts a static step error as glitch.
+     - The step runs between the settled 127 and 128 levels of the same run, at the latency of that run's 0 to 255 step.
+     - ``tests/test_glitch.py``: an RC step with a 0.1 LSB static error reads only the RC area; a 1 pV·s damped sine reads 1 pV·s within 5%.
+   * - R4
+     - high
+     - CI time was undercounted.
+     - Faults aim at short rows; the first tone run at ss_cold is timed.
+     - Open: the timing of a whole run is not recorded yet (pending ``ss_cold_tone_time``).
+   * - R5
+     - high
+     - A dead or inverted DAC fits gain and offset perfectly.
+     - Every normalising measurement checks that its full scale is positive and within 1.6 to 2.4 mA.
+     - ``tests/test_levels.py`` and ``tests/test_tone.py`` fail flat, inverted and half-gain records.
+   * - R6
+     - high
+     - A bias generator stuck at zero current settles at once.
+     - Start-up counts only with a final full scale in 1.6 to 2.4 mA.
+     - Open: the start-up bench is not built yet (pending ``lawn:spec:startup``).
+   * - R7
+     - medium
+     - A 2.00 mA centre gives 2.43 mA at res low and -40 C.
+     - Untrimmed full scale centred at 1.95 mA at tt, trim 16.
+     - The glitch run at tt reads 1.952 mA. The crossing runs are not made yet.
+   * - R8
+     - medium
+     - The kit's pfet_01v8 drops too much for a PMOS input pair at 0.6 V.
+     - pfet_01v8_lvt wherever headroom matters.
+     - Open: the stability bench that prints the tail margin is not entered yet.
+   * - R9
+     - medium
+     - Quantization hides wrong dynamic parameters in the model agreement at bin 3 of 64.
+     - The tone bench also prints residual_error_db.
+     - Open: the model is not built yet.
+   * - R10
+     - low
+     - Point sampling at 16 points a sample misses short glitches.
+     - A boxcar over each sixteenth of a sample of the piecewise-linear waveform.
+     - ``tests/test_spectrum.py``: one waveform with a glitch at four grid phases agrees within 0.1 dB.
+   * - S1
+     - medium
+     - A self-biased loop started by a 1 us ramp may stay off on a 10 ms ramp.
+     - A start-up path that works at DC, and a run from a zero-current state.
+     - Open: pending ``startup_dc``.
+   * - S2
+     - medium
+     - A DC linearity sweep on a capacitance-only extraction cannot see IR drop on vssa.
+     - Extract wire resistance of vssa and the unit sources for the linearity bench.
+     - Open: pending ``core_layout_rc``; the core is not drawn yet.
