@@ -22,13 +22,17 @@ Every figure is from the schematic (first-cut transistors, estimated wire loads)
 
 | figure | value | limit | source and run |
 |---|---|---|---|
+| level error, tone at bin 3 of 64 | 0.52 LSB | 1 LSB | schematic, `signoff sim signoff/lawn.toml tone --corner tt` |
+| SFDR at 4.6875 MHz | 55.7 dBc (quantization floor 55.4 dBc) | 50 dBc | schematic, the same tone run |
+| power during the tone, load current included | 3.97 mW | 10 mW | schematic, the same tone run |
+| full scale fitted in the tone | 1.951 mA | 1.6 to 2.4 mA | schematic, the same tone run |
 | glitch area, 127 to 128 | 1.37 pV·s | 3 pV·s | schematic, `signoff sim signoff/lawn.toml glitch --corner tt` |
 | full scale at trim 16 | 1.952 mA | 1.6 to 2.4 mA | schematic, the same glitch run |
 | output latency after the falling clock edge | 0.77 ns | | schematic, the same glitch run |
 
-The tone, linearity and other rows are listed in `signoff/pending` until a whole
-`signoff run` prints them. CI time and the CPU time of the first tone run at ss_cold are
-not recorded yet.
+The tone run at tt took 6.3 minutes of CPU on one thread. The other rows are listed in
+`signoff/pending` until a whole `signoff run` prints them. The CI time and the CPU time of
+the first tone run at ss_cold are not recorded yet.
 
 ## Use
 
