@@ -1,0 +1,60 @@
+import pytest
+
+from lawn import trim
+from lawn.data import MeasurementError
+
+
+def log_of(pairs):
+    return "\n".join(f"trim_result {code} {amps:.6g}" for code, amps in pairs)
+
+
+def line_per_code(scale=1.0):
+    """Full scale (48 + trim)/64 of 1.95 mA at trim 16, as the trim mirror gives it."""
+    return {code: scale * 1.95e-3 * (48 + code) / 64 for code in range(32)}
+
+
+def test_search_picks_the_code_nearest_two_milliamps():
+    table = line_per_code()
+    found = trim.results(log_of([(16, table[16]), (24, table[24]), (20, table[20]), (18, table[18]), (17, table[17])]))
+    untrimmed, trimmed, code = trim.choose(found)
+    assert untrimmed == pytest.approx(1.95, abs=1e-4)
+    assert code == 18
+    assert trimmed == pytest.approx(1.95 * 66 / 64, abs=1e-4)
+
+
+def test_closest_wins_from_either_side_and_in_either_order():
+    below, above = (16, 1.9e-3), (17, 2.02e-3)
+    assert trim.choose(trim.results(log_of([below, above])))[2] == 17
+    assert trim.choose(trim.results(log_of([above, below])))[2] == 17
+    below, above = (16, 1.99e-3), (17, 2.03e-3)
+    assert trim.choose(trim.results(log_of([above, below])))[2] == 16
+
+
+def test_untrimmed_full_scale_is_the_mid_code_not_the_last():
+    found = trim.results(log_of([(16, 1.7e-3), (31, 2.1e-3)]))
+    assert trim.choose(found)[0] == pytest.approx(1.7)
+
+
+def test_dead_or_falling_bias_fails():
+    with pytest.raises(MeasurementError):
+        trim.choose(trim.results(log_of([(16, 1e-9), (17, 2e-9)])))
+    with pytest.raises(MeasurementError):
+        trim.choose(trim.results(log_of([(16, 1.9e-3), (17, 1.8e-3)])))
+
+
+def test_missing_or_garbled_results_fail():
+    with pytest.raises(MeasurementError):
+        trim.choose(trim.results("no results here"))
+    with pytest.raises(MeasurementError):
+        trim.choose(trim.results(log_of([(17, 2.0e-3)])))
+    with pytest.raises(MeasurementError):
+        trim.results("trim_result 16 nonsense")
+    with pytest.raises(MeasurementError):
+        trim.results("trim_result 40 2e-3")
+
+
+def test_deck_sets_every_pin_and_searches_from_the_top_bit():
+    text = trim.deck("header.lib", "netlist.spice")
+    for bit in range(5):
+        assert f"rhigh{bit} trim{bit} vdda" in text and f"alter rlow{bit} 50" in text
+    assert "foreach step 16 8 4 2 1" in text
