@@ -4,12 +4,16 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables decoder test signoff check clean
+.PHONY: all tables decoder crossings test signoff check clean
 
 all: decoder
 
 tables:
 	$(PYTHON) -m lawn.tables --out build/tables --jobs $(JOBS)
+
+# untrimmed and trimmed full scale at the two crossings of transistors against resistors, outside CI
+crossings:
+	$(PYTHON) -m lawn.crossings --out build/crossings
 
 decoder: build/decoder/lawn_decoder.spice
 
