@@ -1,0 +1,129 @@
+"""Switching delay of one unary cell against its output levels, and its spread over the swing."""
+
+import numpy as np
+
+from lawn import levels
+from lawn.data import MeasurementError
+
+# outp's drop under vdda in switching0.txt to switching5.txt, outn dropping by the rest of 0.25 V
+DROPS = [0.0, 0.05, 0.10, 0.15, 0.20, 0.25]
+UNITS = 16
+
+# the cell turns on at the first falling clock edge of each record and off at the second
+EDGES = ("on", "off")
+BEFORE = (-1.2e-9, -0.2e-9)
+AFTER = (2.5e-9, 4.5e-9)
+
+
+def falling_edges(time, clock):
+    """Times where the clock falls through the middle of its own range, interpolated."""
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    middle = (np.max(clock) + np.min(clock)) / 2
+    if not np.ptp(clock) > 0:
+        raise MeasurementError("the clock never moves")
+    above = clock > middle
+    turns = np.flatnonzero(above[:-1] & ~above[1:])
+    return time[turns] + (middle - clock[turns]) * (time[turns + 1] - time[turns]) / (clock[turns + 1] - clock[turns])
+
+
+def mean_between(time, value, start, stop):
+    """Mean of the piecewise-linear waveform from start to stop."""
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return np.trapezoid(np.interp(points, time, value), points) / (stop - start)
+
+
+def crossing(time, value, start, stop, level, rising):
+    """First time after start, and before stop, where value passes level in the given direction."""
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    if len(inside) < 2:
+        raise MeasurementError(f"no waveform between {start:.4g} and {stop:.4g} s")
+    sample = value[inside] - level
+    if not rising:
+        sample = -sample
+    turns = np.flatnonzero((sample[:-1] <= 0) & (sample[1:] > 0))
+    if not len(turns):
+        direction = "rises" if rising else "falls"
+        raise MeasurementError(f"the current never {direction} through {level:.4g} A between {start:.4g} and {stop:.4g} s")
+    first, second = inside[turns[0]], inside[turns[0] + 1]
+    return time[first] + (level - value[first]) * (time[second] - time[first]) / (value[second] - value[first])
+
+
+def edge_delay(time, current, edge, rising):
+    """Delay from a clock edge to the 50% point of the current's step, and the step in A.
+
+    The step must go the expected way and be one unary cell, 16 LSB of a full scale that
+    the levels module accepts, so a dead cell or swapped edges fail.
+    """
+    before = mean_between(time, current, edge + BEFORE[0], edge + BEFORE[1])
+    after = mean_between(time, current, edge + AFTER[0], edge + AFTER[1])
+    step = after - before if rising else before - after
+    levels.check_full_scale(step * levels.CODES / UNITS * 1e3)
+    return crossing(time, current, edge, edge + AFTER[0], (before + after) / 2, rising) - edge, step
+
+
+def record_delays(time, clock, current, sign=1):
+    """Delays of the on and off edges of one record. sign -1 reads an output that loses the current at the on edge."""
+    time, clock, current = (np.asarray(array, float) for array in (time, clock, current))
+    if not time.shape == clock.shape == current.shape or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the record needs one time point per value, in order")
+    edges = falling_edges(time, clock)
+    if len(edges) != len(EDGES):
+        raise MeasurementError(f"the record holds {len(edges)} falling clock edges, not {len(EDGES)}")
+    return {name: edge_delay(time, current, edge, (name == "on") == (sign > 0))[0] for name, edge in zip(EDGES, edges)}
+
+
+def spread(delays):
+    """Largest minus smallest delay, in s."""
+    delays = np.asarray(delays, float)
+    if len(delays) < 2 or not np.all(np.isfinite(delays)):
+        raise MeasurementError("a spread needs two or more finite delays")
+    return np.max(delays) - np.min(delays)
+
+
+def worst_spread(records):
+    """Worst spread over the levels of any edge on either output.
+
+    records holds one (time, clock, outp, outn) per level, the currents sunk from each output.
+    Returns the worst spread and the delays on outp, each a list over the levels, by edge.
+    """
+    outp = {name: [] for name in EDGES}
+    outn = {name: [] for name in EDGES}
+    for time, clock, sunk_p, sunk_n in records:
+        for delays, current, sign in ((outp, sunk_p, 1), (outn, sunk_n, -1)):
+            for name, delay in record_delays(time, clock, current, sign).items():
+                delays[name].append(delay)
+    worst = max(spread(delays[name]) for delays in (outp, outn) for name in EDGES)
+    return worst, outp
+
+
+def main():
+    import os
+    import sys
+    from pathlib import Path
+
+    from lawn.data import columns, figure
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        cascoded, plain = [], []
+        for index in range(len(DROPS)):
+            time, clock, sunk_p, sunk_n, plain_p, plain_n = columns(folder / f"switching{index}.txt", 5)
+            cascoded.append((time, clock, sunk_p, sunk_n))
+            plain.append((time, clock, plain_p, plain_n))
+        difference, delays = worst_spread(cascoded)
+        difference_plain, _ = worst_spread(plain)
+        figure("delay_difference_ps", difference * 1e12, 4)
+        figure("delay_difference_plain_ps", difference_plain * 1e12, 4)
+        figure("delay_on_ps", np.mean(delays["on"]) * 1e12, 5)
+        figure("delay_off_ps", np.mean(delays["off"]) * 1e12, 5)
+    except MeasurementError as error:
+        print(f"switching: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from lawn import switching
+from lawn.data import MeasurementError
+
+CELL, BASE, WIDTH = 16 * 7.65e-6, 970e-6, 200e-12
+EDGES = (5.05e-9, 15.05e-9)
+
+
+def clock(time, vdd=1.8):
+    """The bench's clock: high from 0.1 to 5 ns and from 10.1 to 15 ns, 100 ps edges."""
+    corners = [0, 0.1e-9, 5.0e-9, 5.1e-9, 10.0e-9, 10.1e-9, 15.0e-9, 15.1e-9, 20e-9]
+    levels = [0, vdd, vdd, 0, 0, vdd, vdd, 0, 0]
+    return np.interp(time, corners, levels)
+
+
+def ramp(time, middle):
+    """Raised cosine from 0 to 1, WIDTH long, through one half at middle."""
+    phase = np.clip((time - middle) / WIDTH + 0.5, 0, 1)
+    return (1 - np.cos(np.pi * phase)) / 2
+
+
+def record(on, off, cell=CELL, seed=1):
+    """Time, clock and the currents sunk from outp and outn, the cell on outp from EDGES[0] + on to EDGES[1] + off."""
+    steps = np.random.default_rng(seed).uniform(3e-12, 7e-12, 6000)
+    time = np.concatenate([[0], np.cumsum(steps)])
+    time = time[time < 20e-9]
+    time = np.append(time, 20e-9)
+    share = ramp(time, EDGES[0] + on) - ramp(time, EDGES[1] + off)
+    return time, clock(time), BASE + cell * share, BASE + cell * (1 - share)
+
+
+def test_known_delays_read_within_a_tenth_of_a_picosecond():
+    time, level, outp, outn = record(412.3e-12, 287.6e-12)
+    delays = switching.record_delays(time, level, outp)
+    assert delays["on"] == pytest.approx(412.3e-12, abs=0.1e-12)
+    assert delays["off"] == pytest.approx(287.6e-12, abs=0.1e-12)
+    delays = switching.record_delays(time, level, outn, sign=-1)
+    assert delays["on"] == pytest.approx(412.3e-12, abs=0.1e-12)
+
+
+def test_swapped_edge_direction_fails():
+    time, level, outp, outn = record(400e-12, 300e-12)
+    with pytest.raises(MeasurementError):
+        switching.record_delays(time, level, outn)
+    with pytest.raises(MeasurementError):
+        switching.record_delays(time, level, outp, sign=-1)
+
+
+def test_half_a_cell_and_a_dead_cell_fail():
+    for cell in (CELL / 2, 0.0):
+        time, level, outp, _ = record(400e-12, 300e-12, cell=cell)
+        with pytest.raises(MeasurementError):
+            switching.record_delays(time, level, outp)
+
+
+def test_current_that_never_crosses_its_middle_fails():
+    time = np.linspace(0, 2e-9, 401)
+    with pytest.raises(MeasurementError):
+        switching.crossing(time, 0.4 * ramp(time, 1e-9), 0, 2e-9, 0.5, rising=True)
+    with pytest.raises(MeasurementError):
+        switching.crossing(time, ramp(time, 1e-9), 0, 2e-9, 0.5, rising=False)
+
+
+def test_spread_is_largest_less_smallest_in_either_order():
+    assert switching.spread([3e-12, 9e-12, 5e-12]) == pytest.approx(6e-12)
+    assert switching.spread([9e-12, 3e-12, 5e-12]) == pytest.approx(6e-12)
+    with pytest.raises(MeasurementError):
+        switching.spread([3e-12])
+
+
+@pytest.mark.parametrize("wide", ["on", "off"])
+def test_worst_spread_takes_the_wider_edge_in_either_order(wide):
+    steps = {"on": 2e-12, "off": 5e-12} if wide == "off" else {"on": 5e-12, "off": 2e-12}
+    records = [record(400e-12 + index * steps["on"], 300e-12 - index * steps["off"], seed=index) for index in range(6)]
+    worst, delays = switching.worst_spread(records)
+    assert worst == pytest.approx(25e-12, abs=0.2e-12)
+    assert len(delays["on"]) == 6
+
+
+def write_records(folder, plain_step=3e-12):
+    for index in range(len(switching.DROPS)):
+        time, level, outp, outn = record(400e-12 + index * 0.5e-12, 300e-12, seed=index)
+        _, _, plain_p, plain_n = record(300e-12 + index * plain_step, 250e-12, seed=index)
+        vectors = [level, outp, outn, plain_p, plain_n]
+        np.savetxt(folder / f"switching{index}.txt", np.column_stack([column for vector in vectors for column in (time, vector)]))
+
+
+def test_bench_files_give_the_figures(tmp_path, monkeypatch, capsys):
+    write_records(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert switching.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["delay_difference_ps"]) == pytest.approx(2.5, abs=0.1)
+    assert float(printed["delay_difference_plain_ps"]) == pytest.approx(15, abs=0.1)
+    assert float(printed["delay_on_ps"]) == pytest.approx(401.25, abs=0.1)
+    assert float(printed["delay_off_ps"]) == pytest.approx(300, abs=0.1)
+
+
+def test_missing_or_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_records(tmp_path)
+    (tmp_path / "switching3.txt").unlink()
+    assert switching.main() == 1
+    write_records(tmp_path)
+    (tmp_path / "switching5.txt").write_text("Error: no such vector clk\n")
+    assert switching.main() == 1
+    write_records(tmp_path)
+    lines = (tmp_path / "switching2.txt").read_text().splitlines()
+    (tmp_path / "switching2.txt").write_text("\n".join(line.rsplit(" ", 2)[0] for line in lines))
+    assert switching.main() == 1
