@@ -1,4 +1,4 @@
-* LAWN bias generator start-up: 1 us supply ramp from all nodes at 0 V, and a forced zero-current state
+* LAWN bias generator start-up: 1 us supply ramp from 0 V, and the zero-current state at full supply
 
 .include ../cir/lawn_opamp.spice
 .include ../cir/lawn_bias.spice
@@ -6,7 +6,8 @@
 .include ../cir/lawn_driver.spice
 .include fixture_load.spice
 
-* supply ramping to vdd in 1 us, every node from 0 V
+* supply ramping to vdd in 1 us
+* The operating point at t = 0 is taken at zero supply, so every node of this copy starts at 0 V (vref at 0.6 V).
 vdda_r vdda_r 0 pwl(0 0 1u {vdd})
 vref_r vref_source_r 0 0.6
 rref_r vref_source_r vref_r 1k
@@ -42,12 +43,14 @@ xdriver17_r code_r clk_r gp17_r gn17_r vbh_r vdda_r 0 lawn_driver
 xdriver18_r code_r clk_r gp18_r gn18_r vbh_r vdda_r 0 lawn_driver
 xcore_r gp0_r gp1_r gp2_r gp3_r gp4_r gp5_r gp6_r gp7_r gp8_r gp9_r gp10_r gp11_r gp12_r gp13_r gp14_r gp15_r gp16_r gp17_r gp18_r
 + gn0_r gn1_r gn2_r gn3_r gn4_r gn5_r gn6_r gn7_r gn8_r gn9_r gn10_r gn11_r gn12_r gn13_r gn14_r gn15_r gn16_r gn17_r gn18_r
-+ vbn_r vbc_r vbs_r corep_r coren_r 0 lawn_core
++ vbn_r vbc_r vbs_r corep_r outn_r 0 lawn_core
 vsensep_r outp_r corep_r 0
-vsensen_r outn_r coren_r 0
 xload_r outp_r outn_r vdda_r 0 lawn_load
 
-* supply at vdd, loop held off by initial conditions
+* supply at vdd from the start, loop held in its zero-current state until t = 0
+* The state is forced because in ngspice a 10 ms supply ramp brings the loop up even without the start-up
+* branch, so a slow ramp would not test it. The operating point is solved with the nodes below pinned, and
+* they are released at t = 0.
 vdda_z vdda_z 0 {vdd}
 vref_z vref_source_z 0 0.6
 rref_z vref_source_z vref_z 1k
@@ -83,9 +86,8 @@ xdriver17_z code_z clk_z gp17_z gn17_z vbh_z vdda_z 0 lawn_driver
 xdriver18_z code_z clk_z gp18_z gn18_z vbh_z vdda_z 0 lawn_driver
 xcore_z gp0_z gp1_z gp2_z gp3_z gp4_z gp5_z gp6_z gp7_z gp8_z gp9_z gp10_z gp11_z gp12_z gp13_z gp14_z gp15_z gp16_z gp17_z gp18_z
 + gn0_z gn1_z gn2_z gn3_z gn4_z gn5_z gn6_z gn7_z gn8_z gn9_z gn10_z gn11_z gn12_z gn13_z gn14_z gn15_z gn16_z gn17_z gn18_z
-+ vbn_z vbc_z vbs_z corep_z coren_z 0 lawn_core
++ vbn_z vbc_z vbs_z corep_z outn_z 0 lawn_core
 vsensep_z outp_z corep_z 0
-vsensen_z outn_z coren_z 0
 xload_z outp_z outn_z vdda_z 0 lawn_load
 
 * the zero-current state: PMOS gates at the supply, NMOS gates at ground
@@ -93,9 +95,10 @@ xload_z outp_z outn_z vdda_z 0 lawn_load
 
 .control
 set num_threads=1
-save i(vsensep_r) i(vsensen_r) i(vsensep_z) i(vsensen_z)
-tran 5n 10u uic
-wrdata startup.txt i(vsensep_r) i(vsensen_r) i(vsensep_z) i(vsensen_z)
+save v(vdda_r) i(vsensep_r) v(vdda_z) i(vsensep_z)
+tran 5n 7u
+wrdata startup_ramp.txt v(vdda_r) i(vsensep_r)
+wrdata startup_zero.txt v(vdda_z) i(vsensep_z)
 .endc
 
 .end

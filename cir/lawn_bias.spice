@@ -74,9 +74,12 @@ XNC ibias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 * start-up
 * The op-amp's bias comes from the loop it regulates, so the loop has a zero-current state. While nbias is low,
 * the weak pull-up holds kick high and XST sinks current from the op-amp's bias diode. Once the loop runs,
-* nbias turns XSN on and XST off, and only the pull-up's fraction of a microampere is left.
+* nbias turns XSN on and XST off, and only the pull-up's current is left.
+* l 20 on the high-threshold pfet: 0.31 to 0.84 uA standing current from ss_cold to ff_hot
 XSP kick vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sinks the pull-up's current with kick within 31 mV of ground once nbias is at its 0.70 to 0.79 V
 XSN kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 11 to 16 uA into the bias diode with kick high, 6 pA at most with kick low
 XST ibias kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * switch stack replica: vbs and vbh

@@ -33,14 +33,18 @@ def return_ratio(sense_v, feedback_v, inject_current):
 
     The voltage run injects 1 V with vinject and gives Tv = -v(sense)/v(feedback). The current run injects
     1 A into sense with iinject and gives Ti = -i_drive/i_load, where i(vinject) is minus the load current.
+    Ti is multiplied out, so that a load that draws no current (Ti infinite) leaves T = Tv.
     """
+    feedback_v = np.asarray(feedback_v)
     load_current = -np.asarray(inject_current)
     drive_current = load_current - 1.0
-    if np.any(feedback_v == 0) or np.any(load_current == 0):
-        raise MeasurementError("an injection run returned zero where the loop must respond")
-    voltage_ratio = -np.asarray(sense_v) / np.asarray(feedback_v)
-    current_ratio = -drive_current / load_current
-    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    if np.any(feedback_v == 0):
+        raise MeasurementError("the voltage injection run left no signal on the feedback side")
+    voltage_ratio = -np.asarray(sense_v) / feedback_v
+    denominator = voltage_ratio * load_current - drive_current + 2 * load_current
+    if np.any(denominator == 0):
+        raise MeasurementError("the two injection runs give no finite return ratio")
+    return (-voltage_ratio * drive_current - load_current) / denominator
 
 
 def margins(frequency, loop):

@@ -1,0 +1,83 @@
+"""Start-up time of the bias generator from the full-scale current after the supply comes up."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lawn.data import MeasurementError, columns, figure
+
+BAND = 0.01
+SUPPLY_BAND = 0.001
+FINAL_WINDOW = 1e-6
+FULL_SCALE_RANGE = (1.6e-3, 2.4e-3)
+
+
+def supply_ready(time, supply):
+    """The time at which the supply last enters its final 0.1% band, 0 for a supply that starts there."""
+    final = supply[-1]
+    if final <= 0:
+        raise MeasurementError(f"the supply ends at {final:.3g} V")
+    outside = np.flatnonzero(np.abs(supply - final) > SUPPLY_BAND * final)
+    if not len(outside):
+        return time[0]
+    index = outside[-1]
+    target = final * (1 - SUPPLY_BAND) if supply[index] < final else final * (1 + SUPPLY_BAND)
+    share = (target - supply[index]) / (supply[index + 1] - supply[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def settling(time, supply, current):
+    """Settling time after the supply is ready and the final full-scale current, in seconds and amperes.
+
+    The final value is the time average of the last microsecond, and it must lie in the full-scale window,
+    because a bias generator stuck at zero current settles at once. The record must start at zero current,
+    or a run that skipped its zero state would read as settled at once too.
+    """
+    time, supply, current = (np.asarray(vector, float) for vector in (time, supply, current))
+    if time[-1] - time[0] < 2 * FINAL_WINDOW:
+        raise MeasurementError(f"the record is {1e6 * (time[-1] - time[0]):.3g} us long, too short to find a final value")
+    start = supply_ready(time, supply)
+    if start >= time[-1] - FINAL_WINDOW:
+        raise MeasurementError(f"the supply settles only at {1e6 * start:.3g} us, inside the window that sets the final current")
+
+    tail = time >= time[-1] - FINAL_WINDOW
+    final = np.trapezoid(current[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    if not FULL_SCALE_RANGE[0] <= final <= FULL_SCALE_RANGE[1]:
+        raise MeasurementError(f"the full-scale current ends at {1e3 * final:.4g} mA, outside "
+                               f"{1e3 * FULL_SCALE_RANGE[0]:.3g} to {1e3 * FULL_SCALE_RANGE[1]:.3g} mA")
+
+    if abs(current[0]) > BAND * final:
+        raise MeasurementError(f"the record starts at {1e3 * current[0]:.4g} mA, not from zero current")
+
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(current - final) > BAND * final))
+    if not len(outside):
+        return 0.0, final
+    index = outside[-1]
+    if time[index] >= time[-1] - FINAL_WINDOW:
+        raise MeasurementError(f"the full-scale current still leaves the 1% band at {1e6 * time[index]:.3g} us, "
+                               "inside the window that sets its final value")
+
+    # the band edge between the last sample outside and the first inside
+    edge = final * (1 + BAND) if current[index] > final else final * (1 - BAND)
+    share = (edge - current[index]) / (current[index + 1] - current[index])
+    settled = time[index] + share * (time[index + 1] - time[index])
+    return max(settled - start, 0.0), final
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        for prefix, record in (("", "startup_ramp.txt"), ("zero_state_", "startup_zero.txt")):
+            settle, final = settling(*columns(folder / record, 2))
+            figure(f"{prefix}settle_us", 1e6 * settle)
+            figure(f"{prefix}fs_final_ma", 1e3 * final)
+    except MeasurementError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
