@@ -42,17 +42,17 @@ no covering run yet and stands in ``signoff/pending``.
      - high
      - A bias generator stuck at zero current settles at once.
      - Start-up counts only with a final full scale in 1.6 to 2.4 mA.
-     - Open: the start-up bench is not built yet (pending ``lawn:spec:startup``).
+     - ``tests/test_startup.py`` fails a flat, a low and a negative record. The startup bench prints fs_final_ma at every corner.
    * - R7
      - medium
      - A 2.00 mA centre gives 2.43 mA at res low and -40 C.
      - Untrimmed full scale centred at 1.95 mA at tt, trim 16.
-     - The glitch run at tt reads 1.952 mA. The crossing runs are not made yet.
+     - The trim bench at every corner, and ``make crossings``: 2.370 mA untrimmed (trim 6 reaches 1.998 mA) with ss transistors, low resistance and -40 C, and 1.725 mA (trim 30 reaches 1.991 mA) with ff transistors, high resistance and 105 C, both at 1.62 V.
    * - R8
      - medium
      - The kit's pfet_01v8 drops too much for a PMOS input pair at 0.6 V.
      - pfet_01v8_lvt wherever headroom matters.
-     - Open: the stability bench that prints the tail margin is not entered yet.
+     - The stability bench prints tail_margin_mv and loop_gain_db at every corner (210 mV and 79.6 dB at ss_cold). The vref sweep of 50 mV either way is not recorded yet.
    * - R9
      - medium
      - Quantization hides wrong dynamic parameters in the model agreement at bin 3 of 64.
@@ -67,7 +67,7 @@ no covering run yet and stands in ``signoff/pending``.
      - medium
      - A self-biased loop started by a 1 us ramp may stay off on a 10 ms ramp.
      - A start-up path that works at DC, and a run from a zero-current state.
-     - Open: pending ``startup_dc``.
+     - The startup bench releases the loop from its zero-current state at full supply (project row ``startup_zero_state``). The planted fault ``no_startup_sink`` removes the start-up sink; the loop then stays off at tt. A 10 ms ramp started the loop with or without the branch in one-off runs at the three corners, so the forced state is the case the row holds.
    * - S2
      - medium
      - A DC linearity sweep on a capacitance-only extraction cannot see IR drop on vssa.
