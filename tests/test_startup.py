@@ -104,3 +104,14 @@ def test_missing_or_garbled_record_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         startup.main()
     assert stop.value.code != 0
+
+
+def test_dead_bias_prints_its_final_current_and_no_settling_time(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "startup_ramp.txt", TIME, ramp_supply(), exponential())
+    write(tmp_path / "startup_zero.txt", TIME, ramp_supply(ramp=0), np.full_like(TIME, 1e-10))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup.main()
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["zero_state_fs_final_ma"] == pytest.approx(1e-7, rel=1e-3)
+    assert "zero_state_settle_us" not in printed
+    assert printed["settle_us"] == pytest.approx(0.2 * np.log(100), rel=0.01)
