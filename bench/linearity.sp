@@ -3,103 +3,76 @@
 .include ../cir/lawn_bias.spice
 .include ../cir/lawn_core.spice
 
-* supplies and reference
+* supplies, reference and trim 16
 vdda vdda 0 {vdd}
 vref vref_source 0 0.6
 rref vref_source vref 1k
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 {vdd}
 
-* trim 16
-* Every static level below is a pair of resistors, 50 ohm to the level and 1 Gohm to the other rail, so that the control loop only alters resistors.
-rth0 trim0 vdda 1e9
-rtl0 trim0 0 50
-rth1 trim1 vdda 1e9
-rtl1 trim1 0 50
-rth2 trim2 vdda 1e9
-rtl2 trim2 0 50
-rth3 trim3 vdda 1e9
-rtl3 trim3 0 50
-rth4 trim4 vdda 50
-rtl4 trim4 0 1e9
+xbias vref trim0 trim1 trim2 trim3 trim4 bias_vbn bias_vbc bias_vbs bias_vbh vdda 0 lawn_bias
 
-xbias vref trim0 trim1 trim2 trim3 trim4 vbn vbc vbs vbh vdda 0 lawn_bias
+* bias links to the core, and pins that replace them during the code sweep
+rlinkn bias_vbn vbn 1e-3
+rlinkc bias_vbc vbc 1e-3
+rlinks bias_vbs vbs 1e-3
+rlinkh bias_vbh vbh 1e-3
+vpinn pinn 0 0
+vpinc pinc 0 0
+vpins pins 0 0
+vpinh pinh 0 0
+rpinn pinn vbn 1e15
+rpinc pinc vbc 1e15
+rpins pins vbs 1e15
+rpinh pinh vbh 1e15
 
-* switch gates at code 0, high level from vbh
-rhp0 gp0 vbh 1e9
-rlp0 gp0 0 50
-rhn0 gn0 vbh 50
-rln0 gn0 0 1e9
-rhp1 gp1 vbh 1e9
-rlp1 gp1 0 50
-rhn1 gn1 vbh 50
-rln1 gn1 0 1e9
-rhp2 gp2 vbh 1e9
-rlp2 gp2 0 50
-rhn2 gn2 vbh 50
-rln2 gn2 0 1e9
-rhp3 gp3 vbh 1e9
-rlp3 gp3 0 50
-rhn3 gn3 vbh 50
-rln3 gn3 0 1e9
-rhp4 gp4 vbh 1e9
-rlp4 gp4 0 50
-rhn4 gn4 vbh 50
-rln4 gn4 0 1e9
-rhp5 gp5 vbh 1e9
-rlp5 gp5 0 50
-rhn5 gn5 vbh 50
-rln5 gn5 0 1e9
-rhp6 gp6 vbh 1e9
-rlp6 gp6 0 50
-rhn6 gn6 vbh 50
-rln6 gn6 0 1e9
-rhp7 gp7 vbh 1e9
-rlp7 gp7 0 50
-rhn7 gn7 vbh 50
-rln7 gn7 0 1e9
-rhp8 gp8 vbh 1e9
-rlp8 gp8 0 50
-rhn8 gn8 vbh 50
-rln8 gn8 0 1e9
-rhp9 gp9 vbh 1e9
-rlp9 gp9 0 50
-rhn9 gn9 vbh 50
-rln9 gn9 0 1e9
-rhp10 gp10 vbh 1e9
-rlp10 gp10 0 50
-rhn10 gn10 vbh 50
-rln10 gn10 0 1e9
-rhp11 gp11 vbh 1e9
-rlp11 gp11 0 50
-rhn11 gn11 vbh 50
-rln11 gn11 0 1e9
-rhp12 gp12 vbh 1e9
-rlp12 gp12 0 50
-rhn12 gn12 vbh 50
-rln12 gn12 0 1e9
-rhp13 gp13 vbh 1e9
-rlp13 gp13 0 50
-rhn13 gn13 vbh 50
-rln13 gn13 0 1e9
-rhp14 gp14 vbh 1e9
-rlp14 gp14 0 50
-rhn14 gn14 vbh 50
-rln14 gn14 0 1e9
-rhp15 gp15 vbh 1e9
-rlp15 gp15 0 50
-rhn15 gn15 vbh 50
-rln15 gn15 0 1e9
-rhp16 gp16 vbh 1e9
-rlp16 gp16 0 50
-rhn16 gn16 vbh 50
-rln16 gn16 0 1e9
-rhp17 gp17 vbh 1e9
-rlp17 gp17 0 50
-rhn17 gn17 vbh 50
-rln17 gn17 0 1e9
-rhp18 gp18 vbh 1e9
-rlp18 gp18 0 50
-rhn18 gn18 vbh 50
-rln18 gn18 0 1e9
+* code and switch gates
+* The swept code is rounded before its bits are taken, so a sweep value a hair below an integer
+* still gives that code. The gates sit at the drivers' static levels, vbh high and 0 low.
+vcode code 0 0
+.func bit(code, weight) {floor(floor(code + 0.5) / weight) - 2 * floor(floor(code + 0.5) / (2 * weight))}
+.func thermometer(code, index) {floor(floor(code + 0.5) / 16) > index ? 1 : 0}
+bgp0 gp0 0 v = v(vbh) * bit(v(code), 1)
+bgn0 gn0 0 v = v(vbh) * (1 - bit(v(code), 1))
+bgp1 gp1 0 v = v(vbh) * bit(v(code), 2)
+bgn1 gn1 0 v = v(vbh) * (1 - bit(v(code), 2))
+bgp2 gp2 0 v = v(vbh) * bit(v(code), 4)
+bgn2 gn2 0 v = v(vbh) * (1 - bit(v(code), 4))
+bgp3 gp3 0 v = v(vbh) * bit(v(code), 8)
+bgn3 gn3 0 v = v(vbh) * (1 - bit(v(code), 8))
+bgp4 gp4 0 v = v(vbh) * thermometer(v(code), 0)
+bgn4 gn4 0 v = v(vbh) * (1 - thermometer(v(code), 0))
+bgp5 gp5 0 v = v(vbh) * thermometer(v(code), 1)
+bgn5 gn5 0 v = v(vbh) * (1 - thermometer(v(code), 1))
+bgp6 gp6 0 v = v(vbh) * thermometer(v(code), 2)
+bgn6 gn6 0 v = v(vbh) * (1 - thermometer(v(code), 2))
+bgp7 gp7 0 v = v(vbh) * thermometer(v(code), 3)
+bgn7 gn7 0 v = v(vbh) * (1 - thermometer(v(code), 3))
+bgp8 gp8 0 v = v(vbh) * thermometer(v(code), 4)
+bgn8 gn8 0 v = v(vbh) * (1 - thermometer(v(code), 4))
+bgp9 gp9 0 v = v(vbh) * thermometer(v(code), 5)
+bgn9 gn9 0 v = v(vbh) * (1 - thermometer(v(code), 5))
+bgp10 gp10 0 v = v(vbh) * thermometer(v(code), 6)
+bgn10 gn10 0 v = v(vbh) * (1 - thermometer(v(code), 6))
+bgp11 gp11 0 v = v(vbh) * thermometer(v(code), 7)
+bgn11 gn11 0 v = v(vbh) * (1 - thermometer(v(code), 7))
+bgp12 gp12 0 v = v(vbh) * thermometer(v(code), 8)
+bgn12 gn12 0 v = v(vbh) * (1 - thermometer(v(code), 8))
+bgp13 gp13 0 v = v(vbh) * thermometer(v(code), 9)
+bgn13 gn13 0 v = v(vbh) * (1 - thermometer(v(code), 9))
+bgp14 gp14 0 v = v(vbh) * thermometer(v(code), 10)
+bgn14 gn14 0 v = v(vbh) * (1 - thermometer(v(code), 10))
+bgp15 gp15 0 v = v(vbh) * thermometer(v(code), 11)
+bgn15 gn15 0 v = v(vbh) * (1 - thermometer(v(code), 11))
+bgp16 gp16 0 v = v(vbh) * thermometer(v(code), 12)
+bgn16 gn16 0 v = v(vbh) * (1 - thermometer(v(code), 12))
+bgp17 gp17 0 v = v(vbh) * thermometer(v(code), 13)
+bgn17 gn17 0 v = v(vbh) * (1 - thermometer(v(code), 13))
+bgp18 gp18 0 v = v(vbh) * thermometer(v(code), 14)
+bgn18 gn18 0 v = v(vbh) * (1 - thermometer(v(code), 14))
 
 xcore gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 vbn vbc vbs outp outn 0 lawn_core
 
@@ -109,86 +82,61 @@ voutn outn 0 {vdd - 0.1}
 
 .control
 set num_threads=1
-setplot new
-set sweep = $curplot
-let code = vector(256)
-let ip = vector(256) * 0
-let in = vector(256) * 0
-let state = vector(19) * 0
+save i(voutp) i(voutn) v(vbn) v(vbc) v(vbs) v(vbh)
+set wr_singlescale
+let value = @vdda[dc]
+set supply = "$&value"
+let value = @vref[dc]
+set reference = "$&value"
 
-* code sweep
-let value = 0
-while value lt 256
-  let k = 0
-  while k lt 19
-    if k lt 4
-      let on = floor(value / 2^k) - 2 * floor(value / 2^(k + 1))
-    else
-      let on = floor(value / 16) gt (k - 4)
-    end
-    if on ne state[k]
-      if on eq 1
-        alter rhp$&k 50
-        alter rlp$&k 1e9
-        alter rhn$&k 1e9
-        alter rln$&k 50
-      else
-        alter rhp$&k 1e9
-        alter rlp$&k 50
-        alter rhn$&k 50
-        alter rln$&k 1e9
-      end
-      let state[k] = on
-    end
-    let k = k + 1
-  end
-  set index = "$&value"
-  op
-  let {$sweep}.ip[$index] = -i(voutp)
-  let {$sweep}.in[$index] = -i(voutn)
-  destroy $curplot
-  setplot $sweep
-  let value = value + 1
+* whole circuit at codes 0 and 255
+dc vcode 0 255 255
+let ip = -i(voutp)
+let in = -i(voutn)
+wrdata free.txt ip in
+foreach node n c s h
+  let value = v(vb$node)[0]
+  alter vpin$node dc = $&value
 end
 
-set wr_singlescale
-setscale code
+* code sweep, core alone
+* While the bias generator is in the circuit, Newton fails at every code, even from the last code's
+* solution, so each code needs gmin stepping and a run takes 10 minutes or more. The core draws no DC
+* current from vbn, vbc, vbs or vbh, so for the sweep they are pinned at the free solution and the
+* generator is cut off and switched off. lawn.linearity checks the sweep against free.txt.
+foreach node n c s h
+  alter rlink$node 1e15
+  alter rpin$node 1e-3
+end
+alter vdda dc = 0
+alter vref dc = 0
+alter vtrim4 dc = 0
+dc vcode 0 255 1
+let ip = -i(voutp)
+let in = -i(voutn)
 wrdata linearity.txt ip in
 
-* headroom at trim 31, outputs 0.25 V below vdda
-let k = 0
-while k lt 4
-  alter rth$&k 50
-  alter rtl$&k 1e9
-  let k = k + 1
+* headroom at trim 31, outputs 0.25 V below vdda, every cell on outp and then on outn
+foreach node n c s h
+  alter rlink$node 1e-3
+  alter rpin$node 1e15
 end
-let low = @vdda[dc] - 0.25
-alter voutp $&low
-alter voutn $&low
-
-* conducting side of every cell, all on outp and then all on outn
-let worst = 1
-let side = 0
-while side lt 2
-  let k = 0
-  while k lt 19
-    if side eq 0
-      alter rhp$&k 50
-      alter rlp$&k 1e9
-      alter rhn$&k 1e9
-      alter rln$&k 50
-    else
-      alter rhp$&k 1e9
-      alter rlp$&k 50
-      alter rhn$&k 50
-      alter rln$&k 1e9
-    end
-    let k = k + 1
-  end
-  if side eq 0
-    set on = p
+alter vdda dc = $supply
+alter vref dc = $reference
+foreach trim 0 1 2 3 4
+  alter vtrim$trim dc = $supply
+end
+let low = $supply - 0.25
+alter voutp dc = $&low
+alter voutn dc = $&low
+set worst = 1
+set current = 1
+foreach code 255 0
+  alter vcode dc = $code
+  if $code eq 255
+    set side = p
   else
-    set on = n
+    set side = n
   end
   op
   let margin = vector(76)
@@ -197,18 +145,25 @@ while side lt 2
     set cell = "$&k"
     let margin[4 * k] = @m.xcore.xarray.xu{$cell}_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarray.xu{$cell}_0.msky130_fd_pr__nfet_01v8[vdsat]
     let margin[4 * k + 1] = @m.xcore.xarray.xc{$cell}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarray.xc{$cell}.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin[4 * k + 2] = @m.xcore.xquad{$cell}.xs{$on}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xs{$on}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let margin[4 * k + 3] = @m.xcore.xquad{$cell}.xc{$on}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xc{$on}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin[4 * k + 2] = @m.xcore.xquad{$cell}.xs{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xs{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin[4 * k + 3] = @m.xcore.xquad{$cell}.xc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let k = k + 1
   end
+  let worst = $worst
   let smallest = vecmin(margin)
-  let {$sweep}.worst = ({$sweep}.worst + smallest - abs({$sweep}.worst - smallest)) / 2
-  destroy $curplot
-  setplot $sweep
-  let side = side + 1
+  let worst = (worst + smallest - abs(worst - smallest)) / 2
+  set worst = "$&worst"
+  let current = $current
+  let sunk = -i(voutp) - i(voutn)
+  let current = (current + sunk - abs(current - sunk)) / 2
+  set current = "$&current"
 end
-let headroom_mv = 1000 * worst
-print headroom_mv
+
+* A dead bias would leave every device with a wide margin, so the full scale of the headroom points is
+* printed beside it.
+let headroom_mv = 1000 * $worst
+let headroom_fs_ma = 1000 * $current
+print headroom_mv headroom_fs_ma
 .endc
 
 .end

@@ -26,7 +26,16 @@ Symptom: one mismatch sample of the linearity deck had reached 64 of its 256 cod
 8.5 minutes of a CI run on a clean clone.
 Cause: every code's operating point fails dynamic gmin stepping and falls back to true
 gmin stepping.
-Fix: not made yet. The deck stays out of the configuration, and inl and dnl stay pending.
+Further cause: a single ``.dc`` sweep from each code's last solution failed Newton at every
+code too while the bias generator was in the circuit, with or without looser tolerances,
+KLU, a shunt or more iterations. Holding vbs with a source let the bias converge, so the
+trigger is the replica's vbs loop.
+Fix: the deck solves the whole circuit at codes 0 and 255, then pins vbn, vbc, vbs and
+vbh at that solution, cuts the generator off and sweeps the 256 codes of the core in one
+``.dc``. The core draws no DC current from the four bias nodes, so the pinned sweep is the
+same solution. The post checks the sweep against the free solution at both end codes
+(within 0.01 LSB) and fails on an operating point taken from a transient. One run now
+takes about 2.5 s of CPU.
 Bench: linearity.
 
 Switch cascode bias loop rings
@@ -63,3 +72,14 @@ follower of lawn_replica without the driver's own supply path.
 Fix: the static gates sit behind 2 kohm of res_high_po and 0.8 pF, as each driver's gates
 do in lawn_dac.
 Bench: switching.
+
+Replica's vbh amplifier at its rail
+-----------------------------------
+
+Symptom: in the linearity deck at tt with nominal devices, the vbh loop amplifier's
+output o1 sits at 85 mV, and its inputs stay 64 mV apart (a at 0.367 V, t at 0.431 V), so
+vbh is not regulated to its target.
+Cause: not confirmed. XF1 of the flipped follower is a plain pfet_01v8, so vbh may not
+fall below o1 plus that device's drop.
+Fix: not made yet (pending ``replica_vbh_loop``).
+Bench: linearity, with debug prints of the replica's nodes.

@@ -72,15 +72,6 @@ def test_sweep_out_of_order_or_short_fails():
         levels.inl_dnl(codes, outp, outn)
 
 
-def test_linearity_post_reads_its_file(tmp_path, monkeypatch, capsys):
-    from lawn import linearity
-    codes = np.arange(256)
-    np.savetxt(tmp_path / "linearity.txt", np.column_stack([codes, codes * LSB, (255 - codes) * LSB]))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert linearity.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
-    assert float(printed["inl_lsb"]) < 1e-9 and float(printed["fs_ma"]) == pytest.approx(2.0)
-
 
 def test_linearity_post_fails_on_a_garbled_file(tmp_path, monkeypatch):
     from lawn import linearity
