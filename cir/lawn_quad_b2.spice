@@ -12,6 +12,15 @@ XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 pd=2.58 as=
 XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
 
+* keep-alive bleeds, as in lawn_quad_unary
+* two l 10 devices in series as in lawn_quad_b4, twice this cell's share
+* A single l 20 device made the operating point fail at ss_cold. From the bleed currents at tt, the excess
+* of b1 and b2 together moves the major-carry step by about 0.04 LSB.
+XBP1 dp vbs bp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP2 bp vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN1 dn vbs bn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN2 bn vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 Cdp dp vssa 1f $ estimated wire load
 Cdn dn vssa 1f $ estimated wire load
 

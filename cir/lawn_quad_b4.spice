@@ -12,6 +12,13 @@ XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 pd=5.16 as=
 XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=4 ad=1.16 pd=9.16 as=1.74 ps=13.74
 XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=4 ad=1.16 pd=9.16 as=1.74 ps=13.74
 
+* keep-alive bleeds, as in lawn_quad_unary
+* two l 10 devices in series, a quarter of the unary bleed
+XBP1 dp vbs bp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP2 bp vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN1 dn vbs bn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN2 bn vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 Cdp dp vssa 1f $ estimated wire load
 Cdn dn vssa 1f $ estimated wire load
 

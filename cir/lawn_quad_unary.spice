@@ -12,6 +12,15 @@ XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=16 ad=2.32 pd=20.64 
 XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
 XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
 
+* keep-alive bleeds, gate at vbs
+* Each side passes a fixed bleed to i, also while its switch is off. The off node then sits about 0.2 V above
+* its on level instead of creeping up to 1.3 V through the cascode, so the turn-on delay no longer depends on
+* how long the switch was off. The bleed reaches the off output, so every cell loses the same share of its
+* weight (0.7% at tt) and the code dependence stays linear.
+* 0.45 uA at tt, 0.4% of the cell
+XBP dp vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN dn vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 Cdp dp vssa 4f $ estimated wire load
 Cdn dn vssa 4f $ estimated wire load
 

@@ -1,6 +1,8 @@
 * LAWN switch stack replica: switch gate high level vbh and switch cascode bias vbs
 
-.subckt lawn_replica vbn vbc vbs vbh vdda vssa
+* Both loops are drawn open between each amplifier's output (o1, o2) and its source follower's gate
+* (g1, g2), so that the loop testbench can break them. lawn_replica closes them.
+.subckt lawn_replica_open vbn vbc vbs vbh vdda vssa o1 g1 o2 g2
 
 * stack replica: two units, their source cascode, switch and switch cascode at the unary density
 XU1 a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -10,8 +12,9 @@ XS d vbh i vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=5
 XK vdda vbs d vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * source cascode margin: one unit current across RC
-XRC1 i ic vssa sky130_fd_pr__res_high_po w=1.41 l=41
-XRC2 ic t vssa sky130_fd_pr__res_high_po w=1.41 l=41
+* l 49 puts vbh at ss_cold, trim 16, where it sat when the stack headroom was planned
+XRC1 i ic vssa sky130_fd_pr__res_high_po w=1.41 l=49
+XRC2 ic t vssa sky130_fd_pr__res_high_po w=1.41 l=49
 XT t vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * pmos reference
@@ -19,18 +22,22 @@ XPR pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XNR pb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * vbh loop amplifier
+* The source cascode's drain conductance feeds i back to the a input with the wrong sign. That path
+* leaves about 29 dB of loop gain, so t sits 7 to 13 mV above a, and RC's length allows for it.
 XPT1 tail1 pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIA1 m1 a tail1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIB1 o1 t tail1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLA1 m1 m1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB1 o1 m1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCO1 vssa o1 vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* dominant pole, about 1 pF: unity gain 3 to 4 MHz
+XCO1 o1 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* vbh output stage, flipped voltage follower
+* vbh output stage, pmos source follower
+* A follower adds one pole and no loop of its own. A flipped voltage follower in its place had 30 degrees
+* of local margin near 200 MHz at tt.
 XPO vbh pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
-XF1 x o1 vbh vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFB x vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XF2 vbh x vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt: holds o1 near 0.45 V, where the amplifier works at every corner
+XF1 vssa g1 vbh vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switch margin chain: switch cascode diode over RS, sunk by one unit
 XKD vbs vbs e vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,18 +45,28 @@ XRS1 e es vssa sky130_fd_pr__res_high_po w=1.41 l=44
 XRS2 es f vssa sky130_fd_pr__res_high_po w=1.41 l=44
 XF f vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* vbs loop: holds f on i
+* vbs loop amplifier: holds f on i
 XPT2 tail2 pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIA2 m2 i tail2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIB2 o2 f tail2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLA2 m2 m2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB2 o2 m2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XG g o2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPG g g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPS vbs g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dominant pole, about 1 pF
+* A current-output stage into vbs made vbs a second integrating node beside o2, and the loop oscillated
+* at 28 MHz. The follower below drives vbs from a low impedance, so o2 holds the only slow pole.
+XCO2 o2 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* vbs output stage, pmos source follower
+* XPO2 keeps only about 0.1 V at ss_cold and still gives 25 uA there, enough for the chain and the follower.
+XPO2 vbs pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XF3 vssa g2 vbs vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decoupling
 XDH vssa vbh vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDS vssa vbs vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+.ends lawn_replica_open
+
+.subckt lawn_replica vbn vbc vbs vbh vdda vssa
+Xloop vbn vbc vbs vbh vdda vssa o1 o1 o2 o2 lawn_replica_open
 .ends lawn_replica

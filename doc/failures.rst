@@ -45,11 +45,14 @@ Symptom: with lawn_bias and lawn_core at a static code at tt, a 10 fC kick into 
 (10 uA for 1 ns) started an oscillation of vbs from 1.429 to 1.551 V with a 35.8 ns
 period, still running at 1 us. In the switching bench one cell edge moved vbs by about
 5 mV, and the movement grew.
-Cause: the vbs loop of lawn_replica has two high-impedance nodes (the amplifier output
-o2 and the bottom of the margin chain, f) and no compensation. A gate capacitor on o2
-only slowed the oscillation.
-Fix: not made yet (pending ``replica_vbs_loop``).
-Bench: a scratch kick deck beside the switching bench.
+Cause: the vbs loop of lawn_replica fed vbs from a current output, so vbs (with the
+bottom of the margin chain) was a second integrating node beside the amplifier output o2.
+Broken at o2, the loop had 53 dB of gain, 47.6 MHz unity gain and -24.8 degrees of margin
+at tt. A gate capacitor on o2 only slowed the oscillation.
+Fix: vbs is driven by a PMOS source follower, and o2 carries a 1 pF MIM capacitor as the
+one dominant pole. The margin is now 70 to 85 degrees over the corners, and a kick settles
+within 1 mV in about 11 ns.
+Bench: replica_loop (rows vbs_stability and vbh_stability).
 
 Turn-on slower than turn-off, and history-dependent
 ---------------------------------------------------
@@ -59,8 +62,12 @@ after 283 ps at tt. After 10 ns off, it turns on after 439 ps instead of 510 ps.
 Cause: while a switch is off, the node between it and its cascode creeps up to about
 1.32 V through the cascode's leakage, and at turn-on the cell current first pulls it down
 to about 0.75 V.
-Fix: not made yet (pending ``switch_drain_history``).
-Bench: switching.
+Fix: keep-alive bleeds from each switch drain to the cell's common source, gated by vbs,
+about 0.4% of the cell current and the same share in both states. The turn-on delay after
+a long off and after 10 ns off now differ by 0.1 ps at tt (0.9 ps at ss_cold). The turn-on
+is still 169 ps slower than the turn-off at tt, because the driver's edges are not
+symmetric (pending ``rise_fall_skew``).
+Bench: switching, and a one-level copy of it with a second turn-on.
 
 Static gates tied to vbh ring
 -----------------------------
@@ -79,7 +86,20 @@ Replica's vbh amplifier at its rail
 Symptom: in the linearity deck at tt with nominal devices, the vbh loop amplifier's
 output o1 sits at 85 mV, and its inputs stay 64 mV apart (a at 0.367 V, t at 0.431 V), so
 vbh is not regulated to its target.
-Cause: not confirmed. XF1 of the flipped follower is a plain pfet_01v8, so vbh may not
-fall below o1 plus that device's drop.
-Fix: not made yet (pending ``replica_vbh_loop``).
-Bench: linearity, with debug prints of the replica's nodes.
+Cause: the level-shift device of the flipped follower was the high-threshold pfet_01v8,
+which needed o1 below about 30 mV, so vbh was set by that device's V_SG and the loop gain
+was 0.8.
+Fix: a pfet_01v8_lvt source follower puts o1 near 0.45 V, and the reference resistor of
+the margin chain was lengthened so that vbh at ss_cold and trim 16 stays where the stack
+headroom was planned. The flipped follower was dropped too: its own local loop had 30
+degrees of margin near 200 MHz.
+Bench: replica_loop.
+
+Bleed devices of 20 um length stop the operating point
+------------------------------------------------------
+
+Symptom: "Transient op failed, timestep too small" at ss_cold in the replica loop, switching
+and headroom decks.
+Cause: nfet_01v8 bleeds of l 20 in the binary quads.
+Fix: bleeds of l 10 at most, two in series for the quads of cells 0 to 2.
+Bench: replica_loop and switching at ss_cold.
