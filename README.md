@@ -18,21 +18,49 @@ SPICE by `lawn/netlist.py`. Benches are in `bench/`, measurements in `lawn/`.
 
 ## Results
 
-Every figure is from the schematic (first-cut transistors, estimated wire loads), at tt.
+Every figure below is from the schematic (first-cut transistors, estimated wire loads),
+nominal devices unless a row says otherwise. The figures were printed by one CI run, `.ci/run`
+on a clean clone of commit bc859ff (`make check`, whose `signoff run signoff/lawn.toml`
+ended SIGNOFF OPEN), and can be read again in `build/signoff/lawn/spec/values.csv` and in
+each bench's log under `build/signoff/lawn/spec/`.
 
-| figure | value | limit | source and run |
-|---|---|---|---|
-| level error, tone at bin 3 of 64 | 0.52 LSB | 1 LSB | schematic, `signoff sim signoff/lawn.toml tone --corner tt` |
-| SFDR at 4.6875 MHz | 55.7 dBc (quantization floor 55.4 dBc) | 50 dBc | schematic, the same tone run |
-| power during the tone, load current included | 3.97 mW | 10 mW | schematic, the same tone run |
-| full scale fitted in the tone | 1.951 mA | 1.6 to 2.4 mA | schematic, the same tone run |
-| glitch area, 127 to 128 | 1.37 pV·s | 3 pV·s | schematic, `signoff sim signoff/lawn.toml glitch --corner tt` |
-| full scale at trim 16 | 1.952 mA | 1.6 to 2.4 mA | schematic, the same glitch run |
-| output latency after the falling clock edge | 0.77 ns | | schematic, the same glitch run |
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| level error, tone at bin 3 of 64 | 0.130 LSB | 0.107 LSB | 0.192 LSB | 1 LSB | tone |
+| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.39 dBc | 55.26 dBc | 55.24 dBc | 50 dBc | tone |
+| power during the tone, load current included | 4.02 mW | 3.25 mW | 5.23 mW | 10 mW at tt | tone |
+| full scale fitted in the tone, trim 16 | 1.937 mA | 1.763 mA | 2.277 mA | 1.6 to 2.4 mA | tone |
+| worst INL, 30 mismatch samples | 0.172 LSB | | | 0.8 LSB | linearity |
+| worst DNL, 30 mismatch samples | 0.149 LSB | | | 0.5 LSB | linearity |
+| full scale at trim 16 | 1.944 mA | 1.770 mA | 2.284 mA | 1.6 to 2.4 mA | trim |
+| full scale after the trim search (code) | 2.003 mA (18) | 2.012 mA (25) | 2.003 mA (5) | 1.95 to 2.05 mA | trim |
+| delay spread of one cell over the swing | 1.29 ps | 0.98 ps | 1.28 ps | 10 ps | switching |
+| the same for a plain pair, no cascodes | 6.8 ps | 8.9 ps | 6.3 ps | | switching |
+| glitch area, 127 to 128 | 0.87 pV·s | 2.14 pV·s | 0.67 pV·s | 3 pV·s | glitch |
+| phase margin, reference loop | 101.0 deg | 107.5 deg | 96.2 deg | 60 deg | stability |
+| phase margin, replica vbs and vbh loops | 73.8, 69.3 deg | 84.8, 74.9 deg | 70.4, 67.8 deg | 60 deg | replica_loop |
+| start-up after a 1 us supply ramp | 0.63 us | 0.86 us | 0.48 us | 5 us | startup |
+| start-up from the zero-current state at full supply | 0.98 us | 1.14 us | 1.03 us | 5 us | startup |
 
-The tone run at tt took 6.3 minutes of CPU on one thread. The other rows are listed in
-`signoff/pending` until a whole `signoff run` prints them. The CI time and the CPU time of
-the first tone run at ss_cold are not recorded yet.
+The rows set on the extracted core (SFDR, glitch, delay spread, INL and DNL) are met on the
+schematic only. The core is not drawn yet, and the model, the logic bench and the decoder's
+flow are not built yet. Every row and part still open is listed, with its reason, in
+`signoff/pending`, which CI prints.
+
+Two circuit faults are planted by signoff's fault pass in that CI run, and both are caught:
+`tests/faults/swapped_binary_weights.patch` fails the dnl row, and
+`tests/faults/no_startup_sink.patch` leaves the bias at zero current and fails the
+start-up rows.
+
+The untrimmed full scale at the two crossings of transistors against resistors, from
+`make crossings`, is 2.361 mA (ss, low resistance, -40 C, 1.62 V; trim 6 reaches 1.991 mA)
+and 1.718 mA (ff, high resistance, 105 C, 1.62 V; trim 31 reaches 2.001 mA).
+
+The whole CI run (`.ci/run`, on 8 cores) took 12.9 minutes of wall time: 505 s for the
+spec rows and 238 s for the fault pass, the rest for the build and the tests.
+The longest single bench is the tone at ss_cold: run alone on one thread at the same commit
+(`signoff sim signoff/lawn.toml tone --corner ss_cold`), it took 311 s of CPU and gave the
+same figures as in CI.
 
 ## Use
 
