@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables decoder crossings test signoff check clean
+.PHONY: all tables decoder crossings vref_sweep test signoff check clean
 
 all: decoder
 
@@ -14,6 +14,10 @@ tables:
 # untrimmed and trimmed full scale at the two crossings of transistors against resistors, outside CI
 crossings:
 	$(PYTHON) -m lawn.crossings --out build/crossings
+
+# reference loop at ss_cold with vref 50 mV either side of 0.600 V, outside CI
+vref_sweep: all
+	signoff sim signoff/lawn.toml stability --corner ss_cold --at vref_volts=0.55,0.6,0.65
 
 decoder: build/decoder/lawn_decoder.spice
 

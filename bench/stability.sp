@@ -7,7 +7,8 @@
 
 * supplies and reference
 vdda vdda 0 {vdd}
-vref vref_source 0 0.6
+.param vref_volts=0.6
+vref vref_source 0 {vref_volts}
 rref vref_source vref 1k
 
 * trim 16

@@ -52,7 +52,7 @@ no covering run yet and stands in ``signoff/pending``.
      - medium
      - The kit's pfet_01v8 drops too much for a PMOS input pair at 0.6 V.
      - pfet_01v8_lvt wherever headroom matters.
-     - The stability bench prints tail_margin_mv and loop_gain_db at every corner (210 mV and 79.6 dB at ss_cold). The vref sweep of 50 mV either way is not recorded yet.
+     - The stability bench prints tail_margin_mv and loop_gain_db at every corner (210 mV and 79.6 dB at ss_cold). ``make vref_sweep`` runs it at ss_cold with vref at 0.55, 0.60 and 0.65 V: the tail keeps 269, 210 and 152 mV, the DC loop gain stays 78.8 to 79.6 dB and the margin 104.8 to 110.2 degrees.
    * - R9
      - medium
      - Quantization hides wrong dynamic parameters in the model agreement at bin 3 of 64.
