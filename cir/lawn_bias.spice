@@ -5,12 +5,13 @@
 .subckt lawn_bias_open vref trim0 trim1 trim2 trim3 trim4 vbn vbc vbs vbh vdda vssa sense feedback
 
 * reference loop
-* The op-amp holds vref on sense, so 15.3 uA flows in 39 kohm at tt.
+* The op-amp holds vref on sense, so 15.4 uA flows in 39 kohm at tt.
+* l 40.86 centres the untrimmed full scale at 1.95 mA at tt, trim 16, with the switch drains' bleeds.
 Xamp feedback vref gate ibias vdda vssa lawn_opamp
-XRR1 sense r1 vssa sky130_fd_pr__res_high_po w=1.41 l=41
-XRR2 r1 r2 vssa sky130_fd_pr__res_high_po w=1.41 l=41
-XRR3 r2 r3 vssa sky130_fd_pr__res_high_po w=1.41 l=41
-XRR4 r3 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRR1 sense r1 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRR2 r1 r2 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRR3 r2 r3 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRR4 r3 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
 
 * PMOS mirror, one finger 0.48 uA
 * L 2, 0.96 uA/um: gm/ID 7, vdsat 0.23 V at tt
@@ -59,11 +60,11 @@ XCU vbn vbc ar vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9
 XMC dc gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8.5 l=2 nf=17 ad=1.305 as=1.305 pd=14.22 ps=14.22
 XSC vbc vssa dc vdda sky130_fd_pr__pfet_01v8_lvt w=8.5 l=0.35 nf=17 ad=1.305 as=1.305 pd=14.22 ps=14.22
 XCD vbc vbc vcs vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC1 vcs c1 vssa sky130_fd_pr__res_high_po w=1.41 l=41
-XRC2 c1 c2 vssa sky130_fd_pr__res_high_po w=1.41 l=41
-XRC3 c2 c3 vssa sky130_fd_pr__res_high_po w=1.41 l=41
-XRC4 c3 c4 vssa sky130_fd_pr__res_high_po w=1.41 l=41
-XRC5 c4 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=41
+XRC1 vcs c1 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRC2 c1 c2 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRC3 c2 c3 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRC4 c3 c4 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRC5 c4 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
 
 * op-amp bias, 4 fingers (1.9 uA)
 XMO dbias gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74

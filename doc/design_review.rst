@@ -47,7 +47,7 @@ no covering run yet and stands in ``signoff/pending``.
      - medium
      - A 2.00 mA centre gives 2.43 mA at res low and -40 C.
      - Untrimmed full scale centred at 1.95 mA at tt, trim 16.
-     - The trim bench at every corner, and ``make crossings``: 2.361 mA untrimmed (trim 6 reaches 1.991 mA) with ss transistors, low resistance and -40 C, and 1.718 mA (trim 31 reaches 2.001 mA) with ff transistors, high resistance and 105 C, both at 1.62 V. The second crossing needs the top trim code, so it has no trim left over.
+     - The trim bench at every corner, and ``make crossings``: 2.368 mA untrimmed (trim 6 reaches 1.998 mA) with ss transistors, low resistance and -40 C, and 1.723 mA (trim 31 reaches 2.008 mA) with ff transistors, high resistance and 105 C, both at 1.62 V. The second crossing needs the top trim code, so it has no trim left over.
    * - R8
      - medium
      - The kit's pfet_01v8 drops too much for a PMOS input pair at 0.6 V.

@@ -53,8 +53,8 @@ Two circuit faults are planted by signoff's fault pass in that CI run, and both 
 start-up rows.
 
 The untrimmed full scale at the two crossings of transistors against resistors, from
-`make crossings`, is 2.361 mA (ss, low resistance, -40 C, 1.62 V; trim 6 reaches 1.991 mA)
-and 1.718 mA (ff, high resistance, 105 C, 1.62 V; trim 31 reaches 2.001 mA).
+`make crossings`, is 2.368 mA (ss, low resistance, -40 C, 1.62 V; trim 6 reaches 1.998 mA)
+and 1.723 mA (ff, high resistance, 105 C, 1.62 V; trim 31 reaches 2.008 mA).
 
 The whole CI run (`.ci/run`, on 8 cores) took 12.9 minutes of wall time: 505 s for the
 spec rows and 238 s for the fault pass, the rest for the build and the tests.
