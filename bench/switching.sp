@@ -12,10 +12,11 @@ vdda vdda 0 {vdd}
 * clk rises at n 10 ns and falls at n 10 ns + 5 ns
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 
-* d rises at 1 ns and falls at 11 ns, so the cell turns on at the falling clock edge of 5 ns and off at 15 ns.
+* d rises at 1 and 21 ns and falls at 11 and 31 ns, so the cell turns on at 5 ns after a long off, off at
+* 15 ns, on again at 25 ns after 10 ns off, and off at 35 ns.
 * d moves 1 ns after the rising edge, while the latch holds, as the retiming register's output does in
 * lawn_dac. Moved on the falling edge, d would race the latch opening and the delay would time the race.
-vd d_source 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
+vd d_source 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0 21n 0 21.1n {vdd} 31n {vdd} 31.1n 0)
 
 * trim 16 and the reference
 vhigh logic_high 0 {vdd}
@@ -80,7 +81,7 @@ let index = 0
 foreach drop 0 0.05 0.1 0.15 0.2 0.25
   alter @vdropp[dc] = $drop
   alter @vdropn[dc] = 0.25 - $drop
-  tran 2p 20n 0 5p
+  tran 2p 40n 0 5p
   set name = "switching{$&index}"
   wrdata {$name}.txt v(clk) i(vmeasp) i(vmeasn) i(vplainp) i(vplainn)
   * A failed run must leave no file, rather than the last level's vectors, so the plot goes.

@@ -67,7 +67,8 @@ about 0.4% of the cell current and the same share in both states. The turn-on de
 a long off and after 10 ns off now differ by 0.1 ps at tt (0.9 ps at ss_cold). The turn-on
 is still 169 ps slower than the turn-off at tt, because the driver's edges are not
 symmetric (pending ``rise_fall_skew``).
-Bench: switching, and a one-level copy of it with a second turn-on.
+Bench: switching, which turns the cell on a second time after 10 ns off and prints the
+change as delay_history_ps.
 
 Static gates tied to vbh ring
 -----------------------------

@@ -9,8 +9,9 @@ from lawn.data import MeasurementError
 DROPS = [0.0, 0.05, 0.10, 0.15, 0.20, 0.25]
 UNITS = 16
 
-# the cell turns on at the first falling clock edge of each record and off at the second
-EDGES = ("on", "off")
+# the cell turns on at the first falling clock edge of each record after a long off, off at the
+# second, on again at the third after 10 ns off, and off at the fourth
+EDGES = ("on", "off", "on_again", "off_again")
 BEFORE = (-1.2e-9, -0.2e-9)
 AFTER = (2.5e-9, 4.5e-9)
 
@@ -72,7 +73,7 @@ def record_delays(time, clock, current, sign=1):
     edges = falling_edges(time, clock)
     if len(edges) != len(EDGES):
         raise MeasurementError(f"the record holds {len(edges)} falling clock edges, not {len(EDGES)}")
-    return {name: edge_delay(time, current, edge, (name == "on") == (sign > 0))[0] for name, edge in zip(EDGES, edges)}
+    return {name: edge_delay(time, current, edge, name.startswith("on") == (sign > 0))[0] for name, edge in zip(EDGES, edges)}
 
 
 def spread(delays):
@@ -81,6 +82,14 @@ def spread(delays):
     if len(delays) < 2 or not np.all(np.isfinite(delays)):
         raise MeasurementError("a spread needs two or more finite delays")
     return np.max(delays) - np.min(delays)
+
+
+def history(delays):
+    """Worst change of the turn-on delay between a long off and a 10 ns off, over the levels, in s."""
+    first, again = np.asarray(delays["on"], float), np.asarray(delays["on_again"], float)
+    if not len(first) or first.shape != again.shape:
+        raise MeasurementError("the turn-on delays after a long and a short off do not pair up")
+    return np.max(np.abs(first - again))
 
 
 def worst_spread(records):
@@ -119,6 +128,7 @@ def main():
         figure("delay_difference_plain_ps", difference_plain * 1e12, 4)
         figure("delay_on_ps", np.mean(delays["on"]) * 1e12, 5)
         figure("delay_off_ps", np.mean(delays["off"]) * 1e12, 5)
+        figure("delay_history_ps", history(delays) * 1e12, 4)
     except MeasurementError as error:
         print(f"switching: {error}", file=sys.stderr)
         return 1

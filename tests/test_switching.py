@@ -5,13 +5,16 @@ from lawn import switching
 from lawn.data import MeasurementError
 
 CELL, BASE, WIDTH = 16 * 7.65e-6, 970e-6, 200e-12
-EDGES = (5.05e-9, 15.05e-9)
+EDGES = (5.05e-9, 15.05e-9, 25.05e-9, 35.05e-9)
+STOP = 40e-9
 
 
 def clock(time, vdd=1.8):
-    """The bench's clock: high from 0.1 to 5 ns and from 10.1 to 15 ns, 100 ps edges."""
-    corners = [0, 0.1e-9, 5.0e-9, 5.1e-9, 10.0e-9, 10.1e-9, 15.0e-9, 15.1e-9, 20e-9]
-    levels = [0, vdd, vdd, 0, 0, vdd, vdd, 0, 0]
+    """The bench's clock: high from n 10 + 0.1 ns to n 10 + 5 ns, 100 ps edges."""
+    corners, levels = [0], [0]
+    for start in range(4):
+        corners += [start * 10e-9 + 0.1e-9, start * 10e-9 + 5.0e-9, start * 10e-9 + 5.1e-9, start * 10e-9 + 10e-9]
+        levels += [vdd, vdd, 0, 0]
     return np.interp(time, corners, levels)
 
 
@@ -21,13 +24,17 @@ def ramp(time, middle):
     return (1 - np.cos(np.pi * phase)) / 2
 
 
-def record(on, off, cell=CELL, seed=1):
-    """Time, clock and the currents sunk from outp and outn, the cell on outp from EDGES[0] + on to EDGES[1] + off."""
-    steps = np.random.default_rng(seed).uniform(3e-12, 7e-12, 6000)
+def record(on, off, cell=CELL, seed=1, on_again=None, off_again=None):
+    """Time, clock and the currents sunk from outp and outn, the cell on outp from EDGES[0] + on to EDGES[1] + off,
+    and again from EDGES[2] + on_again to EDGES[3] + off_again (the first pair's delays unless given)."""
+    on_again = on if on_again is None else on_again
+    off_again = off if off_again is None else off_again
+    steps = np.random.default_rng(seed).uniform(3e-12, 7e-12, 12000)
     time = np.concatenate([[0], np.cumsum(steps)])
-    time = time[time < 20e-9]
-    time = np.append(time, 20e-9)
-    share = ramp(time, EDGES[0] + on) - ramp(time, EDGES[1] + off)
+    time = time[time < STOP]
+    time = np.append(time, STOP)
+    share = (ramp(time, EDGES[0] + on) - ramp(time, EDGES[1] + off)
+             + ramp(time, EDGES[2] + on_again) - ramp(time, EDGES[3] + off_again))
     return time, clock(time), BASE + cell * share, BASE + cell * (1 - share)
 
 
@@ -96,6 +103,7 @@ def test_bench_files_give_the_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["delay_difference_plain_ps"]) == pytest.approx(15, abs=0.1)
     assert float(printed["delay_on_ps"]) == pytest.approx(401.25, abs=0.1)
     assert float(printed["delay_off_ps"]) == pytest.approx(300, abs=0.1)
+    assert float(printed["delay_history_ps"]) == pytest.approx(0, abs=0.1)
 
 
 def test_missing_or_garbled_file_fails(tmp_path, monkeypatch):
@@ -110,3 +118,16 @@ def test_missing_or_garbled_file_fails(tmp_path, monkeypatch):
     lines = (tmp_path / "switching2.txt").read_text().splitlines()
     (tmp_path / "switching2.txt").write_text("\n".join(line.rsplit(" ", 2)[0] for line in lines))
     assert switching.main() == 1
+
+
+def test_history_reads_the_turn_on_change_after_a_short_off():
+    time, level, outp, outn = record(412.3e-12, 287.6e-12, on_again=400.0e-12)
+    delays = switching.record_delays(time, level, outp)
+    assert delays["on_again"] == pytest.approx(400.0e-12, abs=0.1e-12)
+    assert delays["off_again"] == pytest.approx(287.6e-12, abs=0.1e-12)
+    paired = {"on": [delays["on"], 300e-12], "on_again": [delays["on_again"], 301e-12]}
+    assert switching.history(paired) == pytest.approx(12.3e-12, abs=0.1e-12)
+    swapped = {"on": [300e-12, delays["on_again"]], "on_again": [301e-12, delays["on"]]}
+    assert switching.history(swapped) == pytest.approx(12.3e-12, abs=0.1e-12)
+    with pytest.raises(MeasurementError):
+        switching.history({"on": [1e-10, 2e-10], "on_again": [1e-10]})
