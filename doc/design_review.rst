@@ -32,7 +32,7 @@ no covering run yet and stands in ``signoff/pending``.
      - high
      - CI time was undercounted.
      - Faults aim at short rows; the first tone run at ss_cold is timed.
-     - A whole ``.ci/run`` on 8 cores took 12.9 minutes (505 s for the spec rows, 238 s for the fault pass), and the tone bench at ss_cold alone took 311 s of CPU; both are in the README. Both planted faults aim at short rows (dnl and the start-up window).
+     - A whole ``.ci/run`` on 8 cores took 14.1 minutes (555 s for the spec rows, 256 s for the fault pass), and the tone bench at ss_cold alone took 311 s of CPU; both are in the README. Both planted faults aim at short rows (dnl and the start-up window).
    * - R5
      - high
      - A dead or inverted DAC fits gain and offset perfectly.
