@@ -28,8 +28,11 @@ Cause: every code's operating point fails dynamic gmin stepping and falls back t
 gmin stepping.
 Further cause: a single ``.dc`` sweep from each code's last solution failed Newton at every
 code too while the bias generator was in the circuit, with or without looser tolerances,
-KLU, a shunt or more iterations. Holding vbs with a source let the bias converge, so the
-trigger is the replica's vbs loop.
+KLU, a shunt or more iterations. With the first replica, holding vbs with a source let the
+bias converge at tt. After the replica's loops were rebuilt, the whole-circuit sweep still
+took gmin stepping at 253 of its 256 codes at tt (a copy of the linearity deck without the
+pins, run once with ``signoff sim`` on the schematic), so the cause in the bias generator
+is not found yet.
 Fix: the deck solves the whole circuit at codes 0 and 255, then pins vbn, vbc, vbs and
 vbh at that solution, cuts the generator off and sweeps the 256 codes of the core in one
 ``.dc``. The core draws no DC current from the four bias nodes, so the pinned sweep is the

@@ -3,20 +3,7 @@
 import numpy as np
 
 from lawn.data import MeasurementError
-
-
-def crossing(time, value, start, stop, level):
-    """The first time after start, and before stop, where value crosses level (linear between points)."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    inside = np.flatnonzero((time >= start) & (time <= stop))
-    if len(inside) < 2:
-        raise MeasurementError(f"no waveform between {start:.4g} and {stop:.4g} s")
-    above = value[inside] > level
-    turns = np.flatnonzero(above[1:] != above[:-1])
-    if not len(turns):
-        raise MeasurementError(f"the waveform never crosses {level:.4g} between {start:.4g} and {stop:.4g} s")
-    first, second = inside[turns[0]], inside[turns[0] + 1]
-    return time[first] + (level - value[first]) * (time[second] - time[first]) / (value[second] - value[first])
+from lawn.waveform import crossing
 
 
 def latency(time, value, edge, period, low, high):

@@ -3,6 +3,7 @@
 import numpy as np
 
 from lawn.data import MeasurementError
+from lawn.waveform import mean_between
 
 FULL_SCALE_MA = (1.6, 2.4)
 CODES = 255
@@ -21,16 +22,7 @@ def settled_means(time, value, starts, period, fraction=0.3):
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.shape != value.shape or len(time) < 2 or not np.all(np.isfinite(value)):
         raise MeasurementError("the waveform needs finite values at every time point")
-    means = []
-    for start in starts:
-        low, high = start + (1 - fraction) * period, start + period
-        if low < time[0] or high > time[-1] * (1 + 1e-12):
-            raise MeasurementError(f"the settled window {low:.4g} to {high:.4g} s lies outside the waveform")
-        inside = (time > low) & (time < high)
-        points = np.concatenate([[low], time[inside], [high]])
-        values = np.interp(points, time, value)
-        means.append(np.trapezoid(values, points) / (high - low))
-    return np.array(means)
+    return np.array([mean_between(time, value, start + (1 - fraction) * period, start + period) for start in starts])
 
 
 def level_error(levels, codes):

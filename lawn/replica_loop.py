@@ -8,6 +8,7 @@ import numpy as np
 
 from lawn.data import MeasurementError, columns, figure
 from lawn.loop import complex_columns, margins, return_ratio
+from lawn.waveform import mean_between, settled_from
 
 LOOPS = ("vbs", "vbh")
 
@@ -40,20 +41,18 @@ def settle_time(time, value, kick, window=WINDOW, tolerance=TOLERANCE):
     stop = kick + window
     if kick < time[0] or stop > time[-1] * (1 + 1e-12):
         raise MeasurementError(f"the window {kick:.4g} to {stop:.4g} s lies outside the record")
-    inside = (time >= kick) & (time <= stop)
+    inside = (time > kick) & (time < stop)
     points = np.concatenate([[kick], time[inside], [stop]])
     values = np.interp(points, time, value)
 
     tail = points >= stop - FINAL_SHARE * window
-    final = np.trapezoid(values[tail], points[tail]) / (points[tail][-1] - points[tail][0])
+    final = mean_between(time, value, stop - FINAL_SHARE * window, stop)
     error = np.abs(values - final)
     if np.max(error[tail]) > tolerance:
         raise MeasurementError(f"the level still moves by {np.max(error[tail]) * 1e3:.3g} mV at the end of its window")
     if np.max(error) <= tolerance:
         raise MeasurementError(f"the kick at {kick:.4g} s moved the level by less than {tolerance * 1e3:.3g} mV")
-    last = np.flatnonzero(error > tolerance)[-1]
-    share = (error[last] - tolerance) / (error[last] - error[last + 1])
-    return points[last] + share * (points[last + 1] - points[last]) - kick
+    return settled_from(points, values, final, tolerance, kick) - kick
 
 
 def main():

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lawn.data import MeasurementError, columns, figure
+from lawn.waveform import mean_between, settled_from
 
 BAND = 0.01
 SUPPLY_BAND = 0.001
@@ -33,8 +34,7 @@ def final_current(time, current):
     time, current = np.asarray(time, float), np.asarray(current, float)
     if time[-1] - time[0] < 2 * FINAL_WINDOW:
         raise MeasurementError(f"the record is {1e6 * (time[-1] - time[0]):.3g} us long, too short to find a final value")
-    tail = time >= time[-1] - FINAL_WINDOW
-    return np.trapezoid(current[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    return mean_between(time, current, time[-1] - FINAL_WINDOW, time[-1])
 
 
 class DeadBias(MeasurementError):
@@ -60,20 +60,14 @@ def settling(time, supply, current):
     if abs(current[0]) > BAND * final:
         raise MeasurementError(f"the record starts at {1e3 * current[0]:.4g} mA, not from zero current")
 
-    after = time >= start
-    outside = np.flatnonzero(after & (np.abs(current - final) > BAND * final))
-    if not len(outside):
-        return 0.0, final
-    index = outside[-1]
-    if time[index] >= time[-1] - FINAL_WINDOW:
-        raise MeasurementError(f"the full-scale current still leaves the 1% band at {1e6 * time[index]:.3g} us, "
+    try:
+        settled = settled_from(time, current, final, BAND * final, start)
+    except MeasurementError:
+        raise MeasurementError("the full-scale current still leaves the 1% band at the end of the record") from None
+    if settled >= time[-1] - FINAL_WINDOW:
+        raise MeasurementError(f"the full-scale current still leaves the 1% band at {1e6 * settled:.3g} us, "
                                "inside the window that sets its final value")
-
-    # the band edge between the last sample outside and the first inside
-    edge = final * (1 + BAND) if current[index] > final else final * (1 - BAND)
-    share = (edge - current[index]) / (current[index + 1] - current[index])
-    settled = time[index] + share * (time[index + 1] - time[index])
-    return max(settled - start, 0.0), final
+    return settled - start, final
 
 
 def main():

@@ -4,6 +4,7 @@ import numpy as np
 
 from lawn import levels
 from lawn.data import MeasurementError
+from lawn.waveform import crossing, mean_between
 
 # outp's drop under vdda in switching0.txt to switching5.txt, outn dropping by the rest of 0.25 V
 DROPS = [0.0, 0.05, 0.10, 0.15, 0.20, 0.25]
@@ -25,31 +26,6 @@ def falling_edges(time, clock):
     above = clock > middle
     turns = np.flatnonzero(above[:-1] & ~above[1:])
     return time[turns] + (middle - clock[turns]) * (time[turns + 1] - time[turns]) / (clock[turns + 1] - clock[turns])
-
-
-def mean_between(time, value, start, stop):
-    """Mean of the piecewise-linear waveform from start to stop."""
-    if start < time[0] or stop > time[-1] * (1 + 1e-12):
-        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inside], [stop]])
-    return np.trapezoid(np.interp(points, time, value), points) / (stop - start)
-
-
-def crossing(time, value, start, stop, level, rising):
-    """First time after start, and before stop, where value passes level in the given direction."""
-    inside = np.flatnonzero((time >= start) & (time <= stop))
-    if len(inside) < 2:
-        raise MeasurementError(f"no waveform between {start:.4g} and {stop:.4g} s")
-    sample = value[inside] - level
-    if not rising:
-        sample = -sample
-    turns = np.flatnonzero((sample[:-1] <= 0) & (sample[1:] > 0))
-    if not len(turns):
-        direction = "rises" if rising else "falls"
-        raise MeasurementError(f"the current never {direction} through {level:.4g} A between {start:.4g} and {stop:.4g} s")
-    first, second = inside[turns[0]], inside[turns[0] + 1]
-    return time[first] + (level - value[first]) * (time[second] - time[first]) / (value[second] - value[first])
 
 
 def edge_delay(time, current, edge, rising):
