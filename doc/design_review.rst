@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it. The
 table keeps each finding, and the test or run that covers it now. A case marked open has
-no covering run yet and stands in ``signoff/pending``.
+no covering run yet and stands in ``signoff/pending``. Every simulated figure in the table is
+from the schematic; the core is not drawn yet, and the model is not built.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,7 @@ no covering run yet and stands in ``signoff/pending``.
      - high
      - CI time was undercounted.
      - Faults aim at short rows; the first tone run at ss_cold is timed.
-     - A whole ``.ci/run`` on 8 cores took 14.1 minutes (555 s for the spec rows, 256 s for the fault pass), and the tone bench at ss_cold alone took 311 s of CPU; both are in the README. Both planted faults aim at short rows (dnl and the start-up window).
+     - A whole ``.ci/run`` of commit 768f657 on 8 cores took 14.1 minutes (555 s for the spec rows, 256 s for the fault pass), and the tone bench at ss_cold alone (``signoff sim``, commit bc859ff) took 311 s of CPU; both are in the README. Both planted faults aim at short rows (dnl and the start-up window).
    * - R5
      - high
      - A dead or inverted DAC fits gain and offset perfectly.
@@ -52,7 +53,7 @@ no covering run yet and stands in ``signoff/pending``.
      - medium
      - The kit's pfet_01v8 drops too much for a PMOS input pair at 0.6 V.
      - pfet_01v8_lvt wherever headroom matters.
-     - The stability bench prints tail_margin_mv and loop_gain_db at every corner (210 mV and 79.6 dB at ss_cold). ``make vref_sweep`` runs it at ss_cold with vref at 0.55, 0.60 and 0.65 V: the tail keeps 269, 210 and 152 mV, the DC loop gain stays 78.8 to 79.6 dB and the margin 104.8 to 110.2 degrees.
+     - The stability bench prints tail_margin_mv and loop_gain_db at every corner (210 mV and 79.6 dB at ss_cold in the CI run of commit 768f657). ``make vref_sweep`` runs it at ss_cold with vref at 0.55, 0.60 and 0.65 V: the tail keeps 269, 210 and 152 mV, the DC loop gain stays 78.8 to 79.6 dB and the margin 104.8 to 110.2 degrees.
    * - R9
      - medium
      - Quantization hides wrong dynamic parameters in the model agreement at bin 3 of 64.
@@ -67,7 +68,7 @@ no covering run yet and stands in ``signoff/pending``.
      - medium
      - A self-biased loop started by a 1 us ramp may stay off on a 10 ms ramp.
      - A start-up path that works at DC, and a run from a zero-current state.
-     - The startup bench releases the loop from its zero-current state at full supply (project row ``startup_zero_state``). The planted fault ``no_startup_sink`` removes the start-up sink; the loop then stays off at tt. A 10 ms ramp started the loop with or without the branch in one-off runs at the three corners, so the forced state is the case the row holds.
+     - The startup bench releases the loop from its zero-current state at full supply (project row ``startup_zero_state``). The planted fault ``no_startup_sink`` removes the start-up sink; the loop then stays off at tt in the fault pass of that CI run. A 10 ms ramp started the loop with or without the branch in one-off runs at the three corners, so the forced state is the case the row holds.
    * - S2
      - medium
      - A DC linearity sweep on a capacitance-only extraction cannot see IR drop on vssa.

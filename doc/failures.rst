@@ -1,6 +1,11 @@
 Design failures
 ===============
 
+Every figure here is from the schematic. A figure of a circuit that has since changed comes
+from a one-off run on that circuit, named in its note as such, and cannot be repeated now.
+A figure after a fix comes from the CI run of commit 768f657 unless the note names
+another run.
+
 Tone bench wrote no data
 ------------------------
 
@@ -13,7 +18,8 @@ Bench: tone.
 Whole-DAC transients too slow
 -----------------------------
 
-Symptom: the glitch deck took 12 minutes of CPU for 116 ns.
+Symptom: the glitch deck took 12 minutes of CPU for 116 ns (one-off ``signoff sim`` at tt
+of the first deck).
 Cause: the transient step of 5 ps also set the largest time step.
 Fix: a 20 ps step for the glitch deck and 100 ps for the tone; ngspice still shortens
 its steps at every edge.
@@ -23,7 +29,7 @@ Linearity sweep too slow for CI
 -------------------------------
 
 Symptom: one mismatch sample of the linearity deck had reached 64 of its 256 codes after
-8.5 minutes of a CI run on a clean clone.
+8.5 minutes of a CI run on a clean clone of an earlier commit.
 Cause: every code's operating point fails dynamic gmin stepping and falls back to true
 gmin stepping.
 Further cause: a single ``.dc`` sweep from each code's last solution failed Newton at every
@@ -38,36 +44,37 @@ vbh at that solution, cuts the generator off and sweeps the 256 codes of the cor
 ``.dc``. The core draws no DC current from the four bias nodes, so the pinned sweep is the
 same solution. The post checks the sweep against the free solution at both end codes
 (within 0.01 LSB) and fails on an operating point taken from a transient. One run now
-takes about 2.5 s of CPU.
+takes about 2.5 s of CPU in ngspice (one-off timing of the run deck at each corner).
 Bench: linearity.
 
 Switch cascode bias loop rings
 ------------------------------
 
 Symptom: with lawn_bias and lawn_core at a static code at tt, a 10 fC kick into vbs
-(10 uA for 1 ns) started an oscillation of vbs from 1.429 to 1.551 V with a 35.8 ns
+(10 uA for 1 ns, a one-off kick deck on the first replica) started an oscillation of vbs from 1.429 to 1.551 V with a 35.8 ns
 period, still running at 1 us. In the switching bench one cell edge moved vbs by about
 5 mV, and the movement grew.
 Cause: the vbs loop of lawn_replica fed vbs from a current output, so vbs (with the
 bottom of the margin chain) was a second integrating node beside the amplifier output o2.
-Broken at o2, the loop had 53 dB of gain, 47.6 MHz unity gain and -24.8 degrees of margin
-at tt. A gate capacitor on o2 only slowed the oscillation.
+Broken at o2 in a one-off loop-gain deck, the loop had 53 dB of gain, 47.6 MHz unity gain
+and -24.8 degrees of margin at tt. A gate capacitor on o2 only slowed the oscillation.
 Fix: vbs is driven by a PMOS source follower, and o2 carries a 1 pF MIM capacitor as the
 one dominant pole. The margin is now 70 to 85 degrees over the corners, and a kick settles
-within 1 mV in about 11 ns.
+within 1 mV in 9 to 12 ns.
 Bench: replica_loop (rows vbs_stability and vbh_stability).
 
 Turn-on slower than turn-off, and history-dependent
 ---------------------------------------------------
 
-Symptom: the cascoded unary cell turns on 510 ps after the latch clock edge and off
-after 283 ps at tt. After 10 ns off, it turns on after 439 ps instead of 510 ps.
+Symptom: in the switching bench on the first quads (one-off ``signoff sim`` at tt), the
+cascoded unary cell turned on 510 ps after the latch clock edge and off after 283 ps.
+In a one-off copy with a second turn-on, it turned on after 439 ps after 10 ns off.
 Cause: while a switch is off, the node between it and its cascode creeps up to about
 1.32 V through the cascode's leakage, and at turn-on the cell current first pulls it down
 to about 0.75 V.
 Fix: keep-alive bleeds from each switch drain to the cell's common source, gated by vbs,
 about 0.4% of the cell current and the same share in both states. The turn-on delay after
-a long off and after 10 ns off now differ by 0.1 ps at tt (0.9 ps at ss_cold). The turn-on
+a long off and after 10 ns off now differ by 0.07 ps at tt (1.0 ps at ss_cold). The turn-on
 is still 169 ps slower than the turn-off at tt, because the driver's edges are not
 symmetric (pending ``rise_fall_skew``).
 Bench: switching, which turns the cell on a second time after 10 ns off and prints the
@@ -76,7 +83,7 @@ change as delay_history_ps.
 Static gates tied to vbh ring
 -----------------------------
 
-Symptom: in the first switching deck, vbh rang for over 20 ns (about 6 ns period, 7 mV)
+Symptom: in the first switching deck (one-off run at tt), vbh rang for over 20 ns (about 6 ns period, 7 mV)
 and put about 5 uA into the measured output currents.
 Cause: the static cells' gates were tied straight to vbh, so 18 switches hung on the
 follower of lawn_replica without the driver's own supply path.
@@ -87,7 +94,8 @@ Bench: switching.
 Replica's vbh amplifier at its rail
 -----------------------------------
 
-Symptom: in the linearity deck at tt with nominal devices, the vbh loop amplifier's
+Symptom: in a one-off run of the linearity deck at tt on the first replica, nominal devices,
+with the replica's nodes printed, the vbh loop amplifier's
 output o1 sits at 85 mV, and its inputs stay 64 mV apart (a at 0.367 V, t at 0.431 V), so
 vbh is not regulated to its target.
 Cause: the level-shift device of the flipped follower was the high-threshold pfet_01v8,
@@ -102,8 +110,8 @@ Bench: replica_loop.
 Bleed devices of 20 um length stop the operating point
 ------------------------------------------------------
 
-Symptom: "Transient op failed, timestep too small" at ss_cold in the replica loop, switching
-and headroom decks.
+Symptom: "Transient op failed, timestep too small" at ss_cold in one-off runs of the replica
+loop, switching and headroom decks.
 Cause: nfet_01v8 bleeds of l 20 in the binary quads.
 Fix: bleeds of l 10 at most, two in series for the quads of cells 0 to 2.
 Bench: replica_loop and switching at ss_cold.
