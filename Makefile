@@ -11,9 +11,9 @@ all: decoder
 tables:
 	$(PYTHON) -m lawn.tables --out build/tables --jobs $(JOBS)
 
-# untrimmed and trimmed full scale at the two crossings of transistors against resistors, outside CI
-crossings:
-	$(PYTHON) -m lawn.crossings --out build/crossings
+# each block's shortest bench at the two crossings of transistors against passives, outside CI
+crossings: all
+	$(PYTHON) -m lawn.crossings --out build/crossings --jobs $(JOBS)
 
 # reference loop at ss_cold with vref 50 mV either side of 0.600 V, outside CI
 vref_sweep: all
