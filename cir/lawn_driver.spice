@@ -1,40 +1,65 @@
 * LAWN switch driver: latch open while clk is low, outputs at the reduced high level
 
+* Each output stage has a latch of its own, one on d and one on its inverse, so gp and gn move at one
+* depth after the edge. Fed from q and qb of one latch, gn moved an inverter later, and steering to outn
+* turned both switches off at once.
 .subckt lawn_driver d clk gp gn vbh vdda vssa
 
 * local clock inverse
 XCIP clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCIN clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* input transmission gate, open while clk is low
-XTIN d clkb n1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTIP d clk n1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* input inverters
+* d settles while the latches hold, so these add no delay at the edge. Both latch inputs come from
+* one inverter size, since the source that a gate sees decides how fast its node flips when it opens.
+XDBP db d vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDBN db d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDDP dd db vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDDN dd db vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* storage pair
-XI1P qb n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XI1N qb n1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI2P q qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XI2N q qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* latch of gp, on d
+XTPN dd clkb np vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTPP dd clk np vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* skewed inverter: a strong fall turns the pull-up on early, a slow rise holds the pull-down back
+* The falling gate must wait until the rising one is near V_H, because the switch runs only 50 to 110 mV
+* above its threshold there. The gates then cross above the source plus a threshold in both directions.
+XBPP qbp np vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBPN qbp np vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQPP qp qbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQPN qp qbp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFPN qp clk np vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFPP qp clkb np vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* feedback transmission gate, closed while clk is high
-XTFN q clk n1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTFP q clkb n1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* latch of gn, on the inverse of d, a copy of the one above
+XTNN db clkb nn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTNP db clk nn vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBNP qbn nn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBNN qbn nn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQNP qn qbn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQNN qn qbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFNN qn clk nn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFNP qn clkb nn vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* own supply path of the output stage: 2 kohm from vbh and 0.8 pF here, so an edge draws on its own charge
+* own supply path of the output stages: 2 kohm from vbh and 0.8 pF here, so an edge draws on its own charge
 * w 0.69 l 3.9: about 2 kohm of res_high_po
 XRH vbh vh vssa sky130_fd_pr__res_high_po w=0.69 l=3.9
 * nfet_01v8 gate capacitor, 10 x 10 um
 XCH vssa vh vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* output stage at V_H: a strong lvt pull-up and a weak pull-down shift the crossing high
-XOPP gp qb vh vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOPN gp qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XONP gn q vh vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XONN gn q vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* output stages at V_H: a strong lvt pull-up and a weak pull-down shift the crossing high
+XOPP gp qbp vh vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOPN gp qbp vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XONP gn qbn vh vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XONN gn qbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * estimated wire load
-Cn1 n1 vssa 1f
-Cq q vssa 1f
-Cqb qb vssa 1f
+Cdb db vssa 1f
+Cdd dd vssa 1f
+Cnp np vssa 1f
+Cqp qp vssa 1f
+Cqbp qbp vssa 1f
+Cnn nn vssa 1f
+Cqn qn vssa 1f
+Cqbn qbn vssa 1f
 
 .ends lawn_driver
