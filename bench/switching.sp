@@ -1,4 +1,4 @@
-* LAWN switching: delay of one unary cell over the output swing, cascoded quad and plain pair, trim 16
+* LAWN switching: delay of one unary cell over the output swing and in both directions, cascoded quad and plain pair, trim 16
 .include ../cir/lawn_opamp.spice
 .include ../cir/lawn_replica.spice
 .include ../cir/lawn_bias.spice
@@ -74,7 +74,8 @@ vplainn outn_hold outn_plain 0
 
 .control
 set num_threads=1
-save v(clk) i(vmeasp) i(vmeasn) i(vplainp) i(vplainn)
+* The cell's common source is probed as the core's own net i11, which an extracted core keeps.
+save v(clk) i(vmeasp) i(vmeasn) i(vplainp) i(vplainn) v(xcore.i11)
 
 * one record a level, switching0.txt to switching5.txt
 let index = 0
@@ -83,7 +84,7 @@ foreach drop 0 0.05 0.1 0.15 0.2 0.25
   alter @vdropn[dc] = 0.25 - $drop
   tran 2p 40n 0 5p
   set name = "switching{$&index}"
-  wrdata {$name}.txt v(clk) i(vmeasp) i(vmeasn) i(vplainp) i(vplainn)
+  wrdata {$name}.txt v(clk) i(vmeasp) i(vmeasn) i(vplainp) i(vplainn) v(xcore.i11)
   * A failed run must leave no file, rather than the last level's vectors, so the plot goes.
   destroy all
   let index = index + 1

@@ -1,4 +1,5 @@
-"""Switching delay of one unary cell against its output levels, and its spread over the swing."""
+"""Switching delay of one unary cell against its output levels, its spread over the swing, and the difference
+between its two directions."""
 
 import numpy as np
 
@@ -28,16 +29,17 @@ def falling_edges(time, clock):
     return time[turns] + (middle - clock[turns]) * (time[turns + 1] - time[turns]) / (clock[turns + 1] - clock[turns])
 
 
-def edge_delay(time, current, edge, rising):
+def edge_delay(time, current, edge, rising, cells=1):
     """Delay from a clock edge to the 50% point of the current's step, and the step in A.
 
-    The step must go the expected way and be one unary cell, 16 LSB of a full scale that
-    the levels module accepts, so a dead cell or swapped edges fail.
+    The step must go the expected way and be cells times one unary cell, 16 LSB of a full scale
+    that the levels module accepts, so a dead cell or swapped edges fail. A differential current
+    moves by two cells.
     """
     before = mean_between(time, current, edge + BEFORE[0], edge + BEFORE[1])
     after = mean_between(time, current, edge + AFTER[0], edge + AFTER[1])
     step = after - before if rising else before - after
-    levels.check_full_scale(step * levels.CODES / UNITS * 1e3)
+    levels.check_full_scale(step / cells * levels.CODES / UNITS * 1e3)
     return crossing(time, current, edge, edge + AFTER[0], (before + after) / 2, rising) - edge, step
 
 
@@ -50,6 +52,51 @@ def record_delays(time, clock, current, sign=1):
     if len(edges) != len(EDGES):
         raise MeasurementError(f"the record holds {len(edges)} falling clock edges, not {len(EDGES)}")
     return {name: edge_delay(time, current, edge, name.startswith("on") == (sign > 0))[0] for name, edge in zip(EDGES, edges)}
+
+
+def differential_delays(time, clock, sunk_p, sunk_n):
+    """Delays of each edge of one record on the cell's differential current, outp side less outn side."""
+    time, clock, sunk_p, sunk_n = (np.asarray(array, float) for array in (time, clock, sunk_p, sunk_n))
+    if not time.shape == clock.shape == sunk_p.shape == sunk_n.shape or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the record needs one time point per value, in order")
+    edges = falling_edges(time, clock)
+    if len(edges) != len(EDGES):
+        raise MeasurementError(f"the record holds {len(edges)} falling clock edges, not {len(EDGES)}")
+    difference = sunk_p - sunk_n
+    return {name: edge_delay(time, difference, edge, name.startswith("on"), cells=2)[0] for name, edge in zip(EDGES, edges)}
+
+
+def direction_difference(delays):
+    """Worst difference between the on and off delays of one pair of edges, over the levels, in s."""
+    pairs = [(delays[on], delays[off]) for on, off in (("on", "off"), ("on_again", "off_again"))]
+    differences = [np.abs(np.asarray(on, float) - np.asarray(off, float)) for on, off in pairs if len(on) == len(off)]
+    if len(differences) != 2 or not len(differences[0]) or not all(np.all(np.isfinite(each)) for each in differences):
+        raise MeasurementError("the on and off delays do not pair up")
+    return max(np.max(each) for each in differences)
+
+
+def source_dips(time, clock, source):
+    """Fall of the cell's common source node below its level before each edge, in V, by edge.
+
+    The level before is the mean over the same window as the currents'; the lowest point is taken
+    from the edge to the start of the settled window after it.
+    """
+    time, clock, source = (np.asarray(array, float) for array in (time, clock, source))
+    if not time.shape == clock.shape == source.shape or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the record needs one time point per value, in order")
+    edges = falling_edges(time, clock)
+    if len(edges) != len(EDGES):
+        raise MeasurementError(f"the record holds {len(edges)} falling clock edges, not {len(EDGES)}")
+    if not np.all(np.isfinite(source)) or not np.ptp(source) > 0:
+        raise MeasurementError("the source node never moves")
+    dips = {}
+    for name, edge in zip(EDGES, edges):
+        before = mean_between(time, source, edge + BEFORE[0], edge + BEFORE[1])
+        inside = (time >= edge) & (time <= edge + AFTER[0])
+        if not np.any(inside):
+            raise MeasurementError(f"no source waveform after the {name} edge")
+        dips[name] = before - np.min(source[inside])
+    return dips
 
 
 def spread(delays):
@@ -84,6 +131,24 @@ def worst_spread(records):
     return worst, outp
 
 
+def directions(records):
+    """Differential delays, their worst direction difference, and the worst source dips of each direction.
+
+    records holds one (time, clock, outp, outn, source) per level. Returns the differential delays by edge
+    (lists over the levels), the direction difference in s, and the worst dip in V on turning on and off.
+    """
+    delays = {name: [] for name in EDGES}
+    dips = {name: [] for name in EDGES}
+    for time, clock, sunk_p, sunk_n, source in records:
+        for name, delay in differential_delays(time, clock, sunk_p, sunk_n).items():
+            delays[name].append(delay)
+        for name, dip in source_dips(time, clock, source).items():
+            dips[name].append(dip)
+    dip_on = max(max(dips["on"]), max(dips["on_again"]))
+    dip_off = max(max(dips["off"]), max(dips["off_again"]))
+    return delays, direction_difference(delays), dip_on, dip_off
+
+
 def main():
     import os
     import sys
@@ -93,18 +158,25 @@ def main():
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        cascoded, plain = [], []
+        cascoded, plain, cells = [], [], []
         for index in range(len(DROPS)):
-            time, clock, sunk_p, sunk_n, plain_p, plain_n = columns(folder / f"switching{index}.txt", 5)
+            time, clock, sunk_p, sunk_n, plain_p, plain_n, source = columns(folder / f"switching{index}.txt", 6)
             cascoded.append((time, clock, sunk_p, sunk_n))
             plain.append((time, clock, plain_p, plain_n))
+            cells.append((time, clock, sunk_p, sunk_n, source))
         difference, delays = worst_spread(cascoded)
         difference_plain, _ = worst_spread(plain)
+        differential, between, dip_on, dip_off = directions(cells)
         figure("delay_difference_ps", difference * 1e12, 4)
         figure("delay_difference_plain_ps", difference_plain * 1e12, 4)
         figure("delay_on_ps", np.mean(delays["on"]) * 1e12, 5)
         figure("delay_off_ps", np.mean(delays["off"]) * 1e12, 5)
         figure("delay_history_ps", history(delays) * 1e12, 4)
+        figure("differential_delay_on_ps", np.mean(differential["on"]) * 1e12, 5)
+        figure("differential_delay_off_ps", np.mean(differential["off"]) * 1e12, 5)
+        figure("direction_difference_ps", between * 1e12, 4)
+        figure("source_dip_on_mv", dip_on * 1e3, 4)
+        figure("source_dip_off_mv", dip_off * 1e3, 4)
     except MeasurementError as error:
         print(f"switching: {error}", file=sys.stderr)
         return 1
