@@ -1,4 +1,4 @@
-"""Glitch area of one code transition, against the settled levels of the same run."""
+"""Glitch areas of 127 to 128 and of 128 to 127, against the settled levels of the same run."""
 
 import numpy as np
 
@@ -38,26 +38,47 @@ def area(time, value, edge, delay, before, after, end):
 
 
 # glitch bench: the code sequence that bench/glitch.sp launches, one code a sample
-SEQUENCE = [0, 0, 0, 0, 255, 255, 127, 127, 128, 128]
-SETTLED = {0: 3, 255: 5, 127: 7, 128: 8}
-STEP_SAMPLE, GLITCH_SAMPLE = 4, 8
+SEQUENCE = [0, 0, 0, 0, 255, 255, 127, 127, 128, 128, 127, 127]
+SETTLED = {0: 3, 255: 5}
+STEP_SAMPLE = 4
+
+# each transition: its sample, and the samples whose settled windows give the levels before and after
+TRANSITIONS = {"up": (8, 7, 8), "down": (10, 9, 10)}
+
+
+def worse(energies):
+    """The larger glitch area and its direction."""
+    if not energies or not all(np.isfinite(value) and value >= 0 for value in energies.values()):
+        raise MeasurementError("every direction needs a finite, non-negative glitch area")
+    direction = max(energies, key=energies.get)
+    return energies[direction], direction
 
 
 def measure(time, difference, current):
-    """Glitch area of 127 to 128 in V s, against the settled levels, at the latency of the 0 to 255 step."""
+    """Glitch areas of 127 to 128 and of 128 to 127 in V s, each against the settled levels of the same run, at the
+    latency of the 0 to 255 step. Returns the areas by direction, the latency and the full scale in mA."""
     from lawn import levels, stimulus
 
     period = stimulus.PERIOD
-    start = {code: stimulus.output_start(sample) for code, sample in SETTLED.items()}
-    voltage = {code: levels.settled_means(time, difference, [at], period)[0] for code, at in start.items()}
-    amps = {code: levels.settled_means(time, current, [at], period)[0] for code, at in start.items()}
-    full_scale_ma = levels.check_full_scale((amps[255] - amps[0]) / 2 * 1e3)
-    if not amps[128] > amps[127]:
-        raise MeasurementError("code 128 does not sink more differential current than code 127")
-    step_edge, glitch_edge = stimulus.output_start(STEP_SAMPLE), stimulus.output_start(GLITCH_SAMPLE)
-    delay = latency(time, difference, step_edge, period, voltage[0], voltage[255])
-    energy = area(time, difference, glitch_edge, delay, voltage[127], voltage[128], glitch_edge + 0.7 * period)
-    return energy, delay, full_scale_ma
+    samples = sorted(set(SETTLED.values()) | {sample for steps in TRANSITIONS.values() for sample in steps[1:]})
+    starts = [stimulus.output_start(sample) for sample in samples]
+    voltage = dict(zip(samples, levels.settled_means(time, difference, starts, period)))
+    amps = dict(zip(samples, levels.settled_means(time, current, starts, period)))
+    full_scale_ma = levels.check_full_scale((amps[SETTLED[255]] - amps[SETTLED[0]]) / 2 * 1e3)
+    for sample in samples:
+        code = SEQUENCE[sample]
+        if code in (127, 128) and not amps[SETTLED[0]] < amps[sample] < amps[SETTLED[255]]:
+            raise MeasurementError(f"sample {sample} (code {code}) does not sit between codes 0 and 255")
+
+    step_edge = stimulus.output_start(STEP_SAMPLE)
+    delay = latency(time, difference, step_edge, period, voltage[SETTLED[0]], voltage[SETTLED[255]])
+    energies = {}
+    for direction, (sample, before, after) in TRANSITIONS.items():
+        if not (amps[after] - amps[before]) * (SEQUENCE[after] - SEQUENCE[before]) > 0:
+            raise MeasurementError(f"the {direction} step of sample {sample} goes the wrong way")
+        edge = stimulus.output_start(sample)
+        energies[direction] = area(time, difference, edge, delay, voltage[before], voltage[after], edge + 0.7 * period)
+    return energies, delay, full_scale_ma
 
 
 def main():
@@ -69,10 +90,13 @@ def main():
 
     try:
         time, difference, current = columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / "glitch.txt", 2)
-        energy, delay, full_scale_ma = measure(time, difference, current)
+        energies, delay, full_scale_ma = measure(time, difference, current)
+        energy, _ = worse(energies)
     except MeasurementError as error:
         print(f"glitch: {error}", file=sys.stderr)
         return 1
+    figure("energy_up_pvs", energies["up"] * 1e12, 4)
+    figure("energy_down_pvs", energies["down"] * 1e12, 4)
     figure("energy_pvs", energy * 1e12, 4)
     figure("latency_ns", delay * 1e9, 4)
     figure("fs_ma", full_scale_ma, 5)

@@ -53,3 +53,104 @@ def test_step_without_height_or_outside_the_record_fails():
     value[5] = np.inf
     with pytest.raises(MeasurementError):
         glitch.area(time, value, 1e-9, 0.3e-9, 0.0, STEP, 8e-9)
+
+
+I_LSB, OHMS = 2e-3 / 255, 100.0
+
+
+def sine_shape(time, start, decay=200e-12, period=300e-12):
+    shape = np.exp(-(time - start) / decay) * np.sin(2 * np.pi * (time - start) / period) * (time > start)
+    return shape / np.trapezoid(np.abs(shape), time)
+
+
+def whole_record(up, down, delay=600e-12, codes=None):
+    """The glitch bench's differential voltage and current: RC steps at each code change, delay after the
+    switching edge, and damped sines of areas up and down (V s) 2 ns after the 127 to 128 and 128 to 127 edges."""
+    from lawn import stimulus
+
+    codes = glitch.SEQUENCE if codes is None else codes
+    time = np.arange(0, 126e-9, 5e-12)
+    current = np.full_like(time, (2 * codes[0] - 255) * I_LSB)
+    for sample in range(1, len(codes)):
+        start = stimulus.output_start(sample) + delay
+        change = 2 * (codes[sample] - codes[sample - 1]) * I_LSB
+        current += change * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
+    voltage = OHMS * current
+    for sample, size in ((8, up), (10, down)):
+        voltage += size * sine_shape(time, stimulus.output_start(sample) + 2e-9)
+    return time, voltage, current
+
+
+@pytest.mark.parametrize("up, down", [(1.0e-12, 2.0e-12), (2.0e-12, 1.0e-12)])
+def test_both_directions_and_the_worse_of_them(up, down):
+    time, voltage, current = whole_record(up, down)
+    energies, delay, full_scale_ma = glitch.measure(time, voltage, current)
+    rc = 2 * I_LSB * OHMS * TAU * np.log(2)
+    assert energies["up"] == pytest.approx(up + rc, rel=0.05)
+    assert energies["down"] == pytest.approx(down + rc, rel=0.05)
+    assert glitch.worse(energies) == (pytest.approx(2e-12 + rc, rel=0.05), "down" if down > up else "up")
+    assert delay == pytest.approx(600e-12 + TAU * np.log(2), abs=2e-12)
+    assert full_scale_ma == pytest.approx(2.0, rel=1e-3)
+
+
+def test_worse_of_unequal_areas_in_either_order():
+    assert glitch.worse({"up": 1e-12, "down": 3e-12}) == (3e-12, "down")
+    assert glitch.worse({"up": 3e-12, "down": 1e-12}) == (3e-12, "up")
+    for bad in ({}, {"up": np.nan, "down": 1e-12}, {"up": 1e-12, "down": -1e-12}):
+        with pytest.raises(MeasurementError):
+            glitch.worse(bad)
+
+
+def test_sequence_that_does_not_step_back_fails():
+    codes = list(glitch.SEQUENCE)
+    codes[10:] = [128, 128]
+    time, voltage, current = whole_record(0.5e-12, 0.5e-12, codes=codes)
+    with pytest.raises(MeasurementError):
+        glitch.measure(time, voltage, current)
+
+
+def write_record(path, up=0.5e-12, down=0.7e-12):
+    time, voltage, current = whole_record(up, down)
+    np.savetxt(path, np.column_stack([time, voltage, time, current]))
+
+
+def test_bench_file_gives_both_directions(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "glitch.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert glitch.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    rc = 2 * I_LSB * OHMS * TAU * np.log(2) * 1e12
+    assert float(printed["energy_up_pvs"]) == pytest.approx(0.5 + rc, rel=0.05)
+    assert float(printed["energy_down_pvs"]) == pytest.approx(0.7 + rc, rel=0.05)
+    assert float(printed["energy_pvs"]) == pytest.approx(0.7 + rc, rel=0.05)
+    assert float(printed["fs_ma"]) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_missing_or_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert glitch.main() == 1
+    path = tmp_path / "glitch.txt"
+    path.write_text("Error: no such vector outn\n")
+    assert glitch.main() == 1
+    write_record(path)
+    np.savetxt(path, np.loadtxt(path)[:, :2])
+    assert glitch.main() == 1
+    write_record(path)
+    np.savetxt(path, np.loadtxt(path)[: len(np.loadtxt(path)) * 9 // 10])
+    assert glitch.main() == 1
+
+
+def test_whole_record_with_a_static_error_reads_only_the_rc_areas():
+    # code 128 lands 0.2 LSB high, which the settled levels of the same run absorb in both directions
+    codes = [code + 0.2 * (code == 128) for code in glitch.SEQUENCE]
+    time, voltage, current = whole_record(0.0, 0.0, codes=codes)
+    energies, _, _ = glitch.measure(time, voltage, current)
+    rc = 1.2 * 2 * I_LSB * OHMS * TAU * np.log(2)
+    assert energies["up"] == pytest.approx(rc, rel=0.05)
+    assert energies["down"] == pytest.approx(rc, rel=0.05)
+
+
+def test_dead_dac_fails():
+    time, voltage, current = whole_record(0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        glitch.measure(time, voltage * 0, current * 0)

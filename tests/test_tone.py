@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lawn import glitch, spectrum, stimulus, tone
+from lawn import spectrum, stimulus, tone
 from lawn.data import MeasurementError
 
 LSB, LOAD, TAU = 2e-3 / 255, 100.0, 100e-12
@@ -64,20 +64,3 @@ def test_missing_or_garbled_record_fails(tmp_path):
     with pytest.raises(MeasurementError):
         tone.measure(tmp_path / "tone.txt", codes)
 
-
-def test_glitch_bench_reads_an_rc_transition_with_a_static_error():
-    codes = glitch.SEQUENCE
-    time, current = settle(codes)
-    # code 128 lands 0.2 LSB high, which the settled levels absorb
-    after = stimulus.output_start(glitch.GLITCH_SAMPLE)
-    current[time >= after] += 2 * LSB * 0.2 * (1 - np.exp(-(time[time >= after] - after) / TAU))
-    energy, delay, full_scale = glitch.measure(time, current * LOAD, current)
-    assert delay == pytest.approx(TAU * np.log(2), rel=0.02)
-    assert energy == pytest.approx(2 * LSB * 1.2 * LOAD * TAU * np.log(2), rel=0.05)
-    assert full_scale == pytest.approx(2.0, rel=1e-3)
-
-
-def test_glitch_bench_fails_on_a_dead_dac():
-    time, current = settle(glitch.SEQUENCE, gain=0.0)
-    with pytest.raises(MeasurementError):
-        glitch.measure(time, current * LOAD, current)
