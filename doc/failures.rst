@@ -115,3 +115,108 @@ loop, switching and headroom decks.
 Cause: nfet_01v8 bleeds of l 20 in the binary quads.
 Fix: bleeds of l 10 at most, two in series for the quads of cells 0 to 2.
 Bench: replica_loop and switching at ss_cold.
+
+Switch gates one inverter apart
+-------------------------------
+
+Symptom: in a one-off scratch copy of the switching deck at tt, one output level (both
+outputs 0.125 V down), on the driver of commit 7279b38, the cell's differential current
+reached 50% 430 ps after the clock edge when steering to outp and 470 ps when steering to
+outn. The gates crossed at 1.19 V and 0.30 V, and the common source dipped 64 mV and
+168 mV. With the glitch bench playing both directions on that driver (one-off
+``signoff sim`` at tt), 128 to 127 read 3.45 pV·s against 0.87 pV·s for 127 to 128.
+Cause: gp was driven from qb and gn from q, one inverter later. Steering to outn, the weak
+pull-down on gp started before the strong pull-up on gn, so both switches were off for a
+while.
+Fix: each output stage has a latch of its own, one on d and one on its inverse, so both
+gates move at one depth after the edge. The figures that the benches print now are in the
+last note of this group.
+Bench: switching (direction_difference_ps, source_dip_on_mv, source_dip_off_mv) and glitch
+(energy_up_pvs, energy_down_pvs).
+
+Latch on d beside a latch on an inverter
+----------------------------------------
+
+Symptom: the first two-latch driver, in the one-off scratch deck at tt, steered to outp
+after 409 ps and to outn after 419 ps.
+Cause: one latch took d straight from the bench's 50 ohm source and the other took the
+output of a minimum inverter. When a latch opens, its node pushes charge back into its
+source, so the latch behind the weaker source flipped later.
+Fix: both latch inputs come from inverters of one size.
+Bench: switching.
+
+Gates of equal depth crossed low
+--------------------------------
+
+Symptom: with both latches behind equal inverters and the output stages unchanged, the
+directions agreed within 1 ps in the scratch deck, but at ff_hot the gates crossed at
+0.72 V and 0.82 V and the common source dipped 127 mV and 121 mV.
+Cause: V_H lies well below vdda, so the lvt pull-up turns on only once qb falls below
+V_H less its threshold, while the pull-down turns on as soon as qb rises past an nfet
+threshold. The falling gate therefore left before the rising one arrived.
+Further cause: the switch runs only 50 to 110 mV above its threshold at V_H (0.70, 0.80
+and 0.58 V with body effect at tt, ss_cold and ff_hot, from one-off operating points), so
+the gates must cross close to V_H to keep both switches on. A skewed qb inverter with a
+1 um nfet and a 0.42/0.15 pfet put the crossing at 1.14 V at ff_hot, still 28 to 53 mV
+short of the source plus that threshold.
+Fix: the qb inverter has a 1 um nfet and a 0.42/0.3 pfet, so the pull-up starts early and
+the pull-down waits. In the scratch deck with the final driver, the gates cross 14 to
+21 mV above the source plus threshold at tt, 10 mV at ss_cold and 25 to 38 mV at ff_hot.
+Bench: switching (source_dip_on_mv, source_dip_off_mv).
+
+Direction difference at ss_cold from a disturbed latch input
+-------------------------------------------------------------
+
+Symptom: ``signoff sim signoff/lawn.toml switching --corner ss_cold -j 1`` at commit
+df70705 printed direction_difference_ps = 14.01 (turning on after 954.5 ps on average,
+off after 965.3 ps), against 3.34 ps at tt.
+Cause: the inverter that drove the latch of gp took its input from db, which the other
+latch's node moves by 0.18 V when both open. That latch then flipped later in both
+directions. At ss_cold the gates wait near V_H until the falling one leaves, so the falling
+gate's start sets the delay, and the slow latch showed only when gp fell.
+Fix: each latch input is driven by its own inverter from a quiet node (db from d, dd from
+x, which only feeds that inverter), at twice the latch's inverter size.
+Bench: switching at ss_cold.
+
+Driver figures after the fixes
+------------------------------
+
+From ``signoff sim signoff/lawn.toml switching|glitch --corner X -j 1`` at commit d5753da,
+schematic, nominal devices, trim 16:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - direction_difference_ps
+     - 1.81
+     - 3.30
+     - 1.40
+   * - delay_difference_ps
+     - 1.28
+     - 0.93
+     - 1.11
+   * - differential delay, on and off (ps)
+     - 597.8, 597.1
+     - 924.5, 921.9
+     - 464.9, 464.5
+   * - source dip, on and off (mV)
+     - 42.7, 42.1
+     - 32.2, 31.3
+     - 52.8, 52.2
+   * - glitch area, 127 to 128 and 128 to 127 (pV·s)
+     - 0.81, 0.80
+     - 0.94, 0.93
+     - 0.80, 0.78
+
+The outp current alone still gains the cell later than it loses it (delay_on_ps less
+delay_off_ps is 58, 39 and 78 ps). In a one-off scratch run at tt, the drain of the switch
+turning on falls from 0.97 V to 0.75 V before its cascode passes the current, while the
+other side loses its current as soon as its gate falls. Both outputs see this alike, so
+the differential current does not. The plain pair's spread (delay_difference_plain_ps) rose
+to 16.5, 26.0 and 13.6 ps, from 6.8, 8.9 and 6.3 ps in the README's CI run of commit
+768f657. Its cause has not been looked into, since that pair is printed only for
+comparison.
