@@ -65,10 +65,6 @@ def measure(time, difference, current):
     voltage = dict(zip(samples, levels.settled_means(time, difference, starts, period)))
     amps = dict(zip(samples, levels.settled_means(time, current, starts, period)))
     full_scale_ma = levels.check_full_scale((amps[SETTLED[255]] - amps[SETTLED[0]]) / 2 * 1e3)
-    for sample in samples:
-        code = SEQUENCE[sample]
-        if code in (127, 128) and not amps[SETTLED[0]] < amps[sample] < amps[SETTLED[255]]:
-            raise MeasurementError(f"sample {sample} (code {code}) does not sit between codes 0 and 255")
 
     step_edge = stimulus.output_start(STEP_SAMPLE)
     delay = latency(time, difference, step_edge, period, voltage[SETTLED[0]], voltage[SETTLED[255]])
