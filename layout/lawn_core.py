@@ -1,0 +1,276 @@
+"""LAWN core layout: the unit array in common centroid, the 19 cascoded switch quads, the vssa mesh."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.linalg import spsolve
+
+# device sizes, one line each to follow the schematic
+UNIT_W, UNIT_L = 3.0, 4.0
+SOURCE_CASCODE_W, SOURCE_CASCODE_L = 2.0, 0.25
+SWITCH_W, SWITCH_L = 1.0, 0.15
+CASCODE_W, CASCODE_L = 2.0, 0.25
+BLEED_W = 0.42
+
+GRID = 0.005
+LAYER = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+         "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+         "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+         "lvtn": (125, 44), "npc": (95, 20)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cuts: size, spacing, enclosure below, enclosure above
+CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+
+
+def cuts(cell, layer, x0, y0, x1, y1):
+    """An array of cuts centred in a box, as many as fit."""
+    size, space = CUT[layer]
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+    left = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(cell, layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+    return nx * ny
+
+
+def via_stack(cell, x, y, bottom, top, width=0.5, height=0.5):
+    """Vias from one metal to another, centred at (x, y), with pads on every metal between."""
+    metals = ["met1", "met2", "met3", "met4"]
+    vias = {"met1": "via1", "met2": "via2", "met3": "via3"}
+    start, stop = metals.index(bottom), metals.index(top)
+    for metal in metals[start:stop + 1]:
+        rect(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    for metal in metals[start:stop]:
+        margin = 0.09
+        cuts(cell, vias[metal], x - width / 2 + margin, y - height / 2 + margin, x + width / 2 - margin,
+             y + height / 2 - margin)
+
+
+# ---- devices ----
+
+SD = 0.29          # source/drain strip between gates, one licon column
+BAR = 0.33         # gate poly bar with its licon row
+BAR_GAP = 0.25     # diffusion edge to gate bar
+
+
+def mos(cell, x, y, w, l, nf, bar="bottom", pad="left", pad_metal=True):
+    """An nfet of nf fingers with its diffusion from (x, y), gates joined by a contacted poly bar.
+
+    Every source/drain strip carries li, mcon and a met1 strip over the diffusion; strip 0 is a source.
+    The gate bar's li runs out to a met1 pad beyond the diffusion on the side that pad names.
+    """
+    length = nf * (l + SD) + SD
+    rect(cell, "diff", x, y, x + length, y + w)
+    rect(cell, "nsdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    strips = []
+    for i in range(nf + 1):
+        sx = x + i * (l + SD)
+        cuts(cell, "licon", sx + 0.06, y + 0.06, sx + 0.23, y + w - 0.06)
+        rect(cell, "li", sx + 0.06, y - 0.02, sx + 0.23, y + w + 0.02)
+        cuts(cell, "mcon", sx + 0.06, y + 0.06, sx + 0.23, y + w - 0.06)
+        rect(cell, "met1", sx + 0.03, y + 0.03 - (0.06 if w < 0.6 else 0), sx + 0.26,
+             y + w - 0.03 + (0.06 if w < 0.6 else 0))
+        strips.append((sx + 0.03, sx + 0.26))
+
+    # gates and their bar
+    if bar == "bottom":
+        bar_y0, bar_y1 = y - BAR_GAP - BAR, y - BAR_GAP
+        finger_y0, finger_y1 = bar_y0, y + w + 0.13
+    else:
+        bar_y0, bar_y1 = y + w + BAR_GAP, y + w + BAR_GAP + BAR
+        finger_y0, finger_y1 = y - 0.13, bar_y1
+    for i in range(nf):
+        gx = x + SD + i * (l + SD)
+        rect(cell, "poly", gx, finger_y0, gx + l, finger_y1)
+        cuts(cell, "licon", gx + l / 2 - 0.085, bar_y0 + 0.08, gx + l / 2 + 0.085, bar_y1 - 0.08) if l < 0.5 else \
+            cuts(cell, "licon", gx + 0.05, bar_y0 + 0.08, gx + l - 0.05, bar_y1 - 0.08)
+    bar_x0, bar_x1 = x + SD, x + length - SD
+    if l < 0.5:
+        bar_x0, bar_x1 = min(bar_x0, x + SD + l / 2 - 0.135), max(bar_x1, x + length - SD - l / 2 + 0.135)
+    rect(cell, "poly", bar_x0, bar_y0, bar_x1, bar_y1)
+    rect(cell, "npc", bar_x0 - 0.1, bar_y0 - 0.02, bar_x1 + 0.1, bar_y1 + 0.02)
+    pad_x = x - 0.515 if pad == "left" else x + length + 0.515
+    rect(cell, "li", min(pad_x - 0.085, bar_x0), bar_y0, max(pad_x + 0.085, bar_x1), bar_y1)
+    if pad_metal:
+        rect(cell, "mcon", pad_x - 0.085, bar_y0 + 0.08, pad_x + 0.085, bar_y1 - 0.08)
+        rect(cell, "met1", pad_x - 0.115, bar_y0 + 0.02, pad_x + 0.115, bar_y1 - 0.02)
+    return {"x0": x, "x1": x + length, "y0": y, "y1": y + w, "strips": strips, "bar": (bar_y0, bar_y1),
+            "pad": (pad_x, (bar_y0 + bar_y1) / 2)}
+
+
+def tap(cell, x0, y0, x1, y1):
+    """A p-tap strip with li and met1 over its contacts."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horizontal = x1 - x0 > y1 - y0
+    inset_x, inset_y = (0.12, 0.12) if horizontal else (0.12, 0.12)
+    cuts(cell, "licon", x0 + inset_x, y0 + inset_y, x1 - inset_x, y1 - inset_y)
+    rect(cell, "li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+    cuts(cell, "mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    rect(cell, "met1", x0, y0, x1, y1)
+
+
+def comb(cell, device, parity, y0, y1):
+    """Joins the strips of one parity (0 sources, 1 drains) with a met1 bar from y0 to y1."""
+    strips = device["strips"][parity::2]
+    for sx0, sx1 in strips:
+        rect(cell, "met1", sx0, min(y0, device["y0"] + 0.1), sx1, max(y1, device["y1"] - 0.1))
+    rect(cell, "met1", strips[0][0], y0, strips[-1][1], y1)
+    return strips[0][0], strips[-1][1]
+
+
+# ---- unit array ----
+
+PITCH_X, PITCH_Y = 5.6, 5.3        # unit tile
+UNIT_AT = (0.9, 0.8)               # diffusion corner in the tile
+RAIL = (-0.195, 0.605)             # vssa met1 rail over the tap strip
+VBN = (4.45, 4.85)                 # vbn met1 rail
+JOG_Y = 2.3                        # drain to track
+TRACK_X0, TRACK_PITCH = 1.6, 0.45  # a<k> tracks on met2 over the gates
+STACK_X = 0.45                     # vssa via stack from the rail to the met3 strap
+STRAP = (-1.2, 2.8)                # vssa met3 strap of each column
+
+
+def unit_tile(name, dummy=False):
+    """One tile of the array: a unit (or a dummy with every terminal on vssa), its tap and rails."""
+    cell = gdstk.Cell(name)
+    tap(cell, 0, 0, PITCH_X, 0.41)
+    rect(cell, "met1", 0, RAIL[0], PITCH_X, RAIL[1])
+    rect(cell, "met1", 0, VBN[0], PITCH_X, VBN[1])
+    device = mos(cell, *UNIT_AT, UNIT_W, UNIT_L, 1, bar="top", pad_metal=not dummy)
+    source, drain = device["strips"]
+    rect(cell, "met1", source[0], RAIL[1] - 0.1, source[1], device["y1"] - 0.1)
+    pad_x, pad_y = device["pad"]
+    if dummy:
+        # gate to source in li, drain to source in met1
+        rect(cell, "li", source[0] + 0.03, device["y1"] - 0.1, source[1] - 0.03, device["bar"][1])
+        rect(cell, "met1", source[0], JOG_Y - 0.13, drain[1], JOG_Y + 0.13)
+    else:
+        rect(cell, "met1", pad_x - 0.115, pad_y, pad_x + 0.115, VBN[0] + 0.1)
+    via_stack(cell, STACK_X, 0.205, "met1", "met3")
+    return cell
+
+
+# ---- switch quads ----
+
+QUAD_X = 26.0                      # quad pitch; the p half is mirrored into the n half about its centre
+CENTRE = QUAD_X / 2
+BLEED_X = 1.2                      # bleed diffusion from the tap column
+ROW_Y = {"bleed2": 2.0, "bleed1": 4.0, "source_cascode": 5.85, "switch": 9.13, "cascode": 11.41}
+COMB = {"a": (4.77, 5.07), "i": (8.05, 8.35), "dp": (10.33, 10.63), "out": (13.61, 13.91)}
+RAILS = {"vssa": (0.0, 1.0), "vbs_bleed2": (1.385, 1.785), "vbs_bleed1": (3.385, 3.785), "vbc": (8.0, 8.4),
+         "vbs": (10.795, 11.195), "outp": (14.5, 15.7), "outn": (16.3, 17.5)}
+TOP = 18.5                         # gate lines end here, on the drivers' side
+TAP_TOP = 14.0
+
+
+def device_length(l, nf):
+    return nf * (l + SD) + SD
+
+
+def half_quad(name, units, bleed):
+    """The p half of a quad: switch, switch cascode, bleed and their links, and the tap column at x = 0."""
+    cell = gdstk.Cell(name)
+
+    # tap column on the quad's edge, shared with the neighbour
+    rect(cell, "tap", -0.205, 0.1, 0.205, TAP_TOP)
+    rect(cell, "psdm", -0.33, -0.025, 0.33, TAP_TOP + 0.125)
+    cuts(cell, "licon", -0.085, 0.22, 0.085, TAP_TOP - 0.12)
+    rect(cell, "li", -0.165, 0.14, 0.165, TAP_TOP - 0.04)
+    cuts(cell, "mcon", -0.085, 0.3, 0.085, 0.7)
+    via_stack(cell, 0, 0.5, "met1", "met3")
+
+    # switch and cascode, both ending 0.515 from the centre so that the cascode's gate pad sits on it
+    switch = mos(cell, CENTRE - 0.515 - device_length(SWITCH_L, units), ROW_Y["switch"], SWITCH_W, SWITCH_L, units)
+    cascode = mos(cell, CENTRE - 0.515 - device_length(CASCODE_L, units), ROW_Y["cascode"], CASCODE_W, CASCODE_L,
+                  units, pad="right")
+    rect(cell, "lvtn", min(switch["x0"], cascode["x0"]) + SD - 0.18, switch["y0"] - 0.18, CENTRE,
+         cascode["y1"] + 0.18)
+    via_stack(cell, CENTRE, sum(cascode["bar"]) / 2, "met1", "met3")
+
+    # bleeds, gates at vbs
+    if bleed == "series":
+        upper = mos(cell, BLEED_X, ROW_Y["bleed1"], BLEED_W, 10.0, 1)
+        lower = mos(cell, CENTRE - 0.515 - device_length(10.0, 1), ROW_Y["bleed2"], BLEED_W, 10.0, 1, pad="right")
+        via_stack(cell, CENTRE, sum(lower["bar"]) / 2, "met1", "met3")
+        dp_strip, i_strip = upper["strips"][0], lower["strips"][0]
+        upper_mid, lower_mid = upper["strips"][1], lower["strips"][1]
+        rect(cell, "met1", lower_mid[0], lower["y1"] - 0.1, lower_mid[1], 3.1)
+        rect(cell, "met1", upper_mid[0], 2.85, lower_mid[1], 3.1)
+        rect(cell, "met1", upper_mid[0], 2.85, upper_mid[1], upper["y0"] + 0.1)
+    else:
+        upper = mos(cell, BLEED_X, ROW_Y["bleed1"], BLEED_W, 5.0 if bleed == "l5" else 10.0, 1)
+        i_strip, dp_strip = upper["strips"]
+        lower = upper
+    via_stack(cell, upper["pad"][0], upper["pad"][1], "met1", "met3")
+    links = []
+    for strip, device, comb_name in [(i_strip, lower, "i"), (dp_strip, upper, "dp")]:
+        x = (strip[0] + strip[1]) / 2
+        y0, y1 = (device["y0"] + device["y1"]) / 2, sum(COMB[comb_name]) / 2
+        via_stack(cell, x, y0, "met1", "met2", 0.26, 0.32)
+        via_stack(cell, x, y1, "met1", "met2", 0.32, 0.3)
+        rect(cell, "met2", x - 0.07, y0, x + 0.07, y1)
+        links.append(x)
+
+    # combs: i below the switch, dp between switch and cascode, the output above the cascode
+    comb(cell, switch, 0, *COMB["i"])
+    rect(cell, "met1", min(links) - 0.13, COMB["i"][0], CENTRE, COMB["i"][1])
+    comb(cell, switch, 1, *COMB["dp"])
+    left, right = comb(cell, cascode, 0, *COMB["dp"])
+    rect(cell, "met1", min(links) - 0.13, COMB["dp"][0], right, COMB["dp"][1])
+    comb(cell, cascode, 1, *COMB["out"])
+
+    # gate line from the drivers' side, output stub up to the far bus
+    gate_x, gate_y = switch["pad"]
+    via_stack(cell, gate_x, gate_y, "met1", "met2", 0.32, 0.32)
+    rect(cell, "met2", gate_x - 0.07, gate_y, gate_x + 0.07, TOP)
+    out_x = sum(cascode["strips"][-1 if units % 2 == 1 else -2]) / 2
+    via_stack(cell, out_x, sum(COMB["out"]) / 2, "met1", "met2", 0.26, 0.32)
+    rect(cell, "met2", out_x - 0.07, sum(COMB["out"]) / 2, out_x + 0.07, RAILS["outn"][1])
+    return cell, {"gate_x": gate_x, "out_x": out_x}
+
+
+def quad(name, units, bleed):
+    """A switch quad with its cell's source cascode below it; units 1 to 16, bleed 'l5', 'l10' or 'series'."""
+    cell = gdstk.Cell(name)
+    half, info = half_quad(name + "_half", units, bleed)
+    cell.add(gdstk.Reference(half))
+    cell.add(gdstk.Reference(half, (QUAD_X, 0), rotation=math.pi, x_reflection=True))
+
+    # source cascode, a from below and i into the switches' comb
+    source_cascode = mos(cell, CENTRE - device_length(SOURCE_CASCODE_L, units) / 2, ROW_Y["source_cascode"],
+                         SOURCE_CASCODE_W, SOURCE_CASCODE_L, units)
+    left, right = comb(cell, source_cascode, 0, *COMB["a"])
+    rect(cell, "met1", min(left, CENTRE - 0.3), COMB["a"][0], max(right, CENTRE + 0.3), COMB["a"][1])
+    comb(cell, source_cascode, 1, *COMB["i"])
+    via_stack(cell, CENTRE, sum(COMB["a"]) / 2, "met1", "met4")
+    pad_x, pad_y = source_cascode["pad"]
+    via_stack(cell, pad_x, pad_y, "met1", "met2", 0.32, 0.32)
+    rect(cell, "met2", pad_x - 0.07, pad_y, pad_x + 0.07, sum(RAILS["vbc"]) / 2)
+    via_stack(cell, pad_x, sum(RAILS["vbc"]) / 2, "met2", "met3", 0.4, 0.4)
+
+    # each output stub reaches the far bus and lands on its own
+    out_x = info["out_x"]
+    via_stack(cell, out_x, sum(RAILS["outp"]) / 2, "met2", "met3", 0.4, 0.4)
+    via_stack(cell, QUAD_X - out_x, sum(RAILS["outn"]) / 2, "met2", "met3", 0.4, 0.4)
+    return cell, info
