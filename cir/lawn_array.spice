@@ -316,46 +316,4 @@ XU18_14 a18 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU18_15 a18 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XC18 i18 vbc a18 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
 
-* estimated wire loads
-Ca0 a0 vssa 4f $ estimated wire load
-Ca1 a1 vssa 8f $ estimated wire load
-Ca2 a2 vssa 16f $ estimated wire load
-Ca3 a3 vssa 32f $ estimated wire load
-Ca4 a4 vssa 64f $ estimated wire load
-Ca5 a5 vssa 64f $ estimated wire load
-Ca6 a6 vssa 64f $ estimated wire load
-Ca7 a7 vssa 64f $ estimated wire load
-Ca8 a8 vssa 64f $ estimated wire load
-Ca9 a9 vssa 64f $ estimated wire load
-Ca10 a10 vssa 64f $ estimated wire load
-Ca11 a11 vssa 64f $ estimated wire load
-Ca12 a12 vssa 64f $ estimated wire load
-Ca13 a13 vssa 64f $ estimated wire load
-Ca14 a14 vssa 64f $ estimated wire load
-Ca15 a15 vssa 64f $ estimated wire load
-Ca16 a16 vssa 64f $ estimated wire load
-Ca17 a17 vssa 64f $ estimated wire load
-Ca18 a18 vssa 64f $ estimated wire load
-Ci0 i0 vssa 15f $ estimated wire load
-Ci1 i1 vssa 15f $ estimated wire load
-Ci2 i2 vssa 15f $ estimated wire load
-Ci3 i3 vssa 15f $ estimated wire load
-Ci4 i4 vssa 15f $ estimated wire load
-Ci5 i5 vssa 15f $ estimated wire load
-Ci6 i6 vssa 15f $ estimated wire load
-Ci7 i7 vssa 15f $ estimated wire load
-Ci8 i8 vssa 15f $ estimated wire load
-Ci9 i9 vssa 15f $ estimated wire load
-Ci10 i10 vssa 15f $ estimated wire load
-Ci11 i11 vssa 15f $ estimated wire load
-Ci12 i12 vssa 15f $ estimated wire load
-Ci13 i13 vssa 15f $ estimated wire load
-Ci14 i14 vssa 15f $ estimated wire load
-Ci15 i15 vssa 15f $ estimated wire load
-Ci16 i16 vssa 15f $ estimated wire load
-Ci17 i17 vssa 15f $ estimated wire load
-Ci18 i18 vssa 15f $ estimated wire load
-Cvbn vbn vssa 300f $ estimated wire load
-Cvbc vbc vssa 30f $ estimated wire load
-
 .ends lawn_array

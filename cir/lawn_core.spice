@@ -34,8 +34,4 @@ Xquad16 i16 gp16 gn16 vbs outp outn vssa lawn_quad_unary
 Xquad17 i17 gp17 gn17 vbs outp outn vssa lawn_quad_unary
 Xquad18 i18 gp18 gn18 vbs outp outn vssa lawn_quad_unary
 
-Coutp outp vssa 50f $ estimated wire load
-Coutn outn vssa 50f $ estimated wire load
-Cvbs vbs vssa 30f $ estimated wire load
-
 .ends lawn_core

@@ -21,7 +21,4 @@ XBP2 bp vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.
 XBN1 dn vbs bn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN2 bn vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-Cdp dp vssa 1f $ estimated wire load
-Cdn dn vssa 1f $ estimated wire load
-
 .ends lawn_quad_b2

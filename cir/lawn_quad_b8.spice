@@ -17,7 +17,4 @@ XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=8 ad=2.32 pd=18.
 XBP dp vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN dn vbs i vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-Cdp dp vssa 2f $ estimated wire load
-Cdn dn vssa 2f $ estimated wire load
-
 .ends lawn_quad_b8

@@ -119,13 +119,11 @@ def mos(cell, x, y, w, l, nf, bar="bottom", pad="left", pad_metal=True):
 
 
 def tap(cell, x0, y0, x1, y1):
-    """A p-tap strip with li and met1 over its contacts."""
+    """A horizontal p-tap strip with li and met1 over its contacts, to abut its neighbours."""
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    horizontal = x1 - x0 > y1 - y0
-    inset_x, inset_y = (0.12, 0.12) if horizontal else (0.12, 0.12)
-    cuts(cell, "licon", x0 + inset_x, y0 + inset_y, x1 - inset_x, y1 - inset_y)
-    rect(cell, "li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+    cuts(cell, "licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    rect(cell, "li", x0, y0 + 0.04, x1, y1 - 0.04)
     cuts(cell, "mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
     rect(cell, "met1", x0, y0, x1, y1)
 
@@ -235,8 +233,7 @@ def half_quad(name, units, bleed):
     # combs: i below the switch, dp between switch and cascode, the output above the cascode
     comb(cell, switch, 0, *COMB["i"])
     rect(cell, "met1", min(links) - 0.13, COMB["i"][0], CENTRE, COMB["i"][1])
-    comb(cell, switch, 1, *COMB["dp"])
-    left, right = comb(cell, cascode, 0, *COMB["dp"])
+    right = max(comb(cell, switch, 1, *COMB["dp"])[1], comb(cell, cascode, 0, *COMB["dp"])[1])
     rect(cell, "met1", min(links) - 0.13, COMB["dp"][0], right, COMB["dp"][1])
     comb(cell, cascode, 1, *COMB["out"])
 
@@ -274,3 +271,153 @@ def quad(name, units, bleed):
     via_stack(cell, out_x, sum(RAILS["outp"]) / 2, "met2", "met3", 0.4, 0.4)
     via_stack(cell, QUAD_X - out_x, sum(RAILS["outn"]) / 2, "met2", "met3", 0.4, 0.4)
     return cell, info
+
+
+# ---- placement ----
+
+# Each unary cell takes four mirror quads (+-x, +-y) of the 16 x 16 grid, given by their column and row
+# index u, v counted out from the centre. Every cell then has its centroid at the centre, and its sums of
+# x squared and y squared lie within 2.7 (in pitches squared) of the mean, so linear gradients cancel and
+# quadratic ones leave at most that. The cells are listed in switching order, which keeps the running sum
+# of those residues within 1.4 at every code.
+UNARY = [[(0, 7), (2, 5), (6, 0), (6, 1)], [(0, 6), (3, 5), (4, 0), (7, 4)], [(1, 4), (3, 7), (4, 3), (7, 0)],
+         [(1, 5), (3, 0), (4, 1), (7, 7)], [(2, 0), (4, 2), (4, 7), (6, 5)], [(2, 1), (3, 6), (5, 1), (6, 6)],
+         [(0, 5), (1, 6), (5, 2), (7, 3)], [(1, 2), (3, 3), (4, 6), (7, 5)], [(2, 3), (3, 4), (5, 0), (6, 7)],
+         [(0, 4), (2, 6), (6, 2), (6, 4)], [(0, 3), (3, 2), (4, 5), (7, 6)], [(0, 2), (5, 3), (5, 5), (5, 6)],
+         [(2, 2), (2, 7), (4, 4), (7, 2)], [(1, 3), (1, 7), (5, 4), (7, 1)], [(2, 4), (3, 1), (5, 7), (6, 3)]]
+
+# binary cells at the centre, as (x, y) in pitches from the centre; the one spare place is a dummy
+BINARY = [[(1.5, -1.5)], [(1.5, 1.5), (-1.5, -1.5)],
+          [(0.5, 0.5), (0.5, -0.5), (-0.5, 0.5), (-0.5, -0.5)],
+          [(0.5, 1.5), (0.5, -1.5), (-0.5, 1.5), (-0.5, -1.5), (1.5, 0.5), (1.5, -0.5), (-1.5, 0.5), (-1.5, -0.5)]]
+QUAD_KIND = [(1, "series"), (2, "series"), (4, "series"), (8, "l10")] + [(16, "l5")] * 15
+
+SIDE = 18                          # tiles a side, with the ring of dummies
+BUS = (-12.5, -0.5)                # vssa met3 bus below the array
+TOP_BAR = (93.9, 94.9)             # met3 bar joining the straps' tops
+CHANNEL_Y0, CHANNEL_PITCH = 96.9, 0.8
+QUAD_Y = 112.3
+FULL_SCALE = 2.0e-3
+
+
+def placement():
+    """Cell index of every tile (column, row) of the array that holds a unit."""
+    def tile(x, y):
+        return int(round(x + 7.5)) + 1, int(round(y + 7.5)) + 1
+    cells = {}
+    for index, points in enumerate(BINARY):
+        for x, y in points:
+            cells[tile(x, y)] = index
+    for index, quads in enumerate(UNARY, start=len(BINARY)):
+        for u, v in quads:
+            for sx in (-1, 1):
+                for sy in (-1, 1):
+                    cells[tile(sx * (u + 0.5), sy * (v + 0.5))] = index
+    return cells
+
+
+def moments(cells):
+    """Per cell: unit count, sum of x, sum of y, sum of x squared, sum of y squared (pitches from the centre)."""
+    table = {}
+    for (column, row), index in cells.items():
+        x, y = column - 1 - 7.5, row - 1 - 7.5
+        entry = table.setdefault(index, [0, 0.0, 0.0, 0.0, 0.0])
+        entry[0] += 1
+        entry[1] += x
+        entry[2] += y
+        entry[3] += x * x
+        entry[4] += y * y
+    return table
+
+
+def quad_origin(index):
+    return snap(SIDE * PITCH_X / 2 - len(QUAD_KIND) * QUAD_X / 2 + index * QUAD_X), QUAD_Y
+
+
+def channel_y(index):
+    return CHANNEL_Y0 + CHANNEL_PITCH * index
+
+
+def label(cell, text, layer, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def draw(library):
+    top = gdstk.Cell("lawn_core")
+    unit, dummy = unit_tile("lawn_unit"), unit_tile("lawn_dummy", dummy=True)
+    cells = placement()
+
+    # tiles, drain jogs and the a<k> tracks over each column
+    tracks = {}
+    for column in range(SIDE):
+        present = sorted({index for (c, r), index in cells.items() if c == column})
+        for row in range(SIDE):
+            x, y = column * PITCH_X, row * PITCH_Y
+            index = cells.get((column, row))
+            top.add(gdstk.Reference(dummy if index is None else unit, (x, y)))
+            if index is None:
+                continue
+            track_x = x + TRACK_X0 + TRACK_PITCH * present.index(index)
+            drain_x1 = x + UNIT_AT[0] + device_length(UNIT_L, 1) - 0.03
+            rect(top, "met1", track_x - 0.16, y + JOG_Y - 0.13, drain_x1, y + JOG_Y + 0.13)
+            via_stack(top, track_x, y + JOG_Y, "met1", "met2", 0.32, 0.26)
+            low = tracks.setdefault((index, track_x), y + JOG_Y)
+            tracks[(index, track_x)] = min(low, y + JOG_Y)
+    for (index, track_x), low in tracks.items():
+        rect(top, "met2", track_x - 0.07, low, track_x + 0.07, channel_y(index))
+        via_stack(top, track_x, channel_y(index), "met2", "met3", 0.4, 0.4)
+
+    # vssa: straps over every column, the bus below and the bar on top
+    width = SIDE * PITCH_X
+    for column in range(SIDE):
+        rect(top, "met3", column * PITCH_X + STRAP[0], BUS[0], column * PITCH_X + STRAP[1], TOP_BAR[1])
+    rect(top, "met3", STRAP[0], BUS[0], width - PITCH_X + STRAP[1], BUS[1])
+    rect(top, "met3", STRAP[0], TOP_BAR[0], width - PITCH_X + STRAP[1], TOP_BAR[1])
+    label(top, "vssa", "met3", width / 2, sum(BUS) / 2)
+
+    # vbn: the row rails joined on both ring columns
+    for x in (2.5, width - PITCH_X + 2.5):
+        for row in range(SIDE):
+            via_stack(top, x, row * PITCH_Y + sum(VBN) / 2, "met1", "met2", 0.32, 0.3)
+        rect(top, "met2", x - 0.07, sum(VBN) / 2, x + 0.07, (SIDE - 1) * PITCH_Y + sum(VBN) / 2)
+    label(top, "vbn", "met2", 2.5, sum(VBN) / 2 + PITCH_Y / 2)
+
+    # quads in a row, each fed from its own channel track through a met4 riser
+    kinds = {}
+    for index, (units, bleed) in enumerate(QUAD_KIND):
+        if (units, bleed) not in kinds:
+            kinds[(units, bleed)] = quad(f"lawn_quad_{units}", units, bleed)
+        cell, info = kinds[(units, bleed)]
+        x, y = quad_origin(index)
+        top.add(gdstk.Reference(cell, (x, y)))
+        riser_x = x + CENTRE
+        via_stack(top, riser_x, channel_y(index), "met3", "met4", 0.4, 0.4)
+        rect(top, "met4", riser_x - 0.2, channel_y(index), riser_x + 0.2, y + sum(COMB["a"]) / 2)
+        xs = [track_x for (cell_index, track_x) in tracks if cell_index == index] + [riser_x]
+        rect(top, "met3", min(xs) - 0.2, channel_y(index) - 0.2, max(xs) + 0.2, channel_y(index) + 0.2)
+        label(top, f"gp{index}", "met2", x + info["gate_x"], y + TOP - 0.1)
+        label(top, f"gn{index}", "met2", x + QUAD_X - info["gate_x"], y + TOP - 0.1)
+        label(top, f"i{index}", "met1", x + CENTRE, y + sum(COMB["i"]) / 2)
+
+    # rails along the quad row, the vbs rails joined at the left end
+    left, right = quad_origin(0)[0] - 3.0, quad_origin(len(QUAD_KIND) - 1)[0] + QUAD_X + 0.5
+    for name, (y0, y1) in RAILS.items():
+        rect(top, "met3", left, QUAD_Y + y0, right, QUAD_Y + y1)
+    join_x = left + 0.5
+    ys = [QUAD_Y + sum(RAILS[name]) / 2 for name in ("vbs_bleed2", "vbs_bleed1", "vbs")]
+    for y in ys:
+        via_stack(top, join_x, y, "met2", "met3", 0.4, 0.4)
+    rect(top, "met2", join_x - 0.07, ys[0], join_x + 0.07, ys[-1])
+    for name in ("vbs", "vbc", "outp", "outn"):
+        label(top, name, "met3", left + 0.2, QUAD_Y + sum(RAILS[name]) / 2)
+
+    # the quad row's taps join the array's vssa through met4 on the quad boundaries over the array
+    for index in range(len(QUAD_KIND) + 1):
+        x = quad_origin(0)[0] + index * QUAD_X
+        if PITCH_X < x < width - 2 * PITCH_X:
+            via_stack(top, x, sum(TOP_BAR) / 2, "met3", "met4")
+            via_stack(top, x, QUAD_Y + sum(RAILS["vssa"]) / 2, "met3", "met4")
+            rect(top, "met4", x - 0.25, sum(TOP_BAR) / 2, x + 0.25, QUAD_Y + sum(RAILS["vssa"]) / 2)
+
+    library.add(top, *top.dependencies(True))
+    return top
