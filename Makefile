@@ -4,9 +4,9 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables decoder crossings vref_sweep test signoff check clean
+.PHONY: all tables decoder layout layout_png crossings vref_sweep test signoff check clean
 
-all: decoder
+all: decoder layout
 
 tables:
 	$(PYTHON) -m lawn.tables --out build/tables --jobs $(JOBS)
@@ -20,6 +20,12 @@ vref_sweep: all
 	signoff sim signoff/lawn.toml stability --corner ss_cold --at vref_volts=0.55,0.6,0.65
 
 decoder: build/decoder/lawn_decoder.spice
+
+# the drawn core; prints the static drop between unit sources on vssa
+layout: build/layout/lawn_core.gds
+
+build/layout/lawn_core.gds: layout/lawn_core.py
+	$(PYTHON) -m layout.lawn_core $@
 
 build/decoder/lawn_decoder.spice: rtl/lawn_decoder.sv flow/synth.ys lawn/netlist.py
 	mkdir -p build/decoder

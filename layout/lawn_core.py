@@ -331,7 +331,9 @@ def moments(cells):
 
 
 def quad_origin(index):
-    return snap(SIDE * PITCH_X / 2 - len(QUAD_KIND) * QUAD_X / 2 + index * QUAD_X), QUAD_Y
+    """Binary quads in the middle of the row over the array, unary ones alternating outwards in switching order."""
+    order = [16, 14, 12, 10, 8, 6, 4, 0, 1, 2, 3, 5, 7, 9, 11, 13, 15, 17, 18]
+    return snap(SIDE * PITCH_X / 2 - len(QUAD_KIND) * QUAD_X / 2 + order.index(index) * QUAD_X), QUAD_Y
 
 
 def channel_y(index):
@@ -400,7 +402,8 @@ def draw(library):
         label(top, f"i{index}", "met1", x + CENTRE, y + sum(COMB["i"]) / 2)
 
     # rails along the quad row, the vbs rails joined at the left end
-    left, right = quad_origin(0)[0] - 3.0, quad_origin(len(QUAD_KIND) - 1)[0] + QUAD_X + 0.5
+    left = SIDE * PITCH_X / 2 - len(QUAD_KIND) * QUAD_X / 2 - 3.0
+    right = SIDE * PITCH_X / 2 + len(QUAD_KIND) * QUAD_X / 2 + 0.5
     for name, (y0, y1) in RAILS.items():
         rect(top, "met3", left, QUAD_Y + y0, right, QUAD_Y + y1)
     join_x = left + 0.5
@@ -413,7 +416,7 @@ def draw(library):
 
     # the quad row's taps join the array's vssa through met4 on the quad boundaries over the array
     for index in range(len(QUAD_KIND) + 1):
-        x = quad_origin(0)[0] + index * QUAD_X
+        x = left + 3.0 + index * QUAD_X
         if PITCH_X < x < width - 2 * PITCH_X:
             via_stack(top, x, sum(TOP_BAR) / 2, "met3", "met4")
             via_stack(top, x, QUAD_Y + sum(RAILS["vssa"]) / 2, "met3", "met4")
@@ -421,3 +424,128 @@ def draw(library):
 
     library.add(top, *top.dependencies(True))
     return top
+
+
+# ---- static drop on vssa ----
+
+def sheet_resistances(tech):
+    """Worst sheet resistance of met1 and met3 (ohm/sq) and worst resistance of one via1 and via2 (ohm),
+    over every variant in the text of the kit's Magic technology file."""
+    wanted = {"met1": r"^\s*resist\s+\(allm1\)/metal1\s+(\S+)", "met3": r"^\s*resist\s+\(allm3\)/metal3\s+(\S+)",
+              "via1": r"^\s*contact\s+m2c\s+(\S+)", "via2": r"^\s*contact\s+m3c\s+(\S+)"}
+    values = {}
+    for name, pattern in wanted.items():
+        found = re.findall(pattern, tech, flags=re.MULTILINE)
+        if not found:
+            raise ValueError(f"no resistance for {name} in the technology file")
+        try:
+            milliohms = [float(text) for text in found]
+        except ValueError:
+            raise ValueError(f"unreadable resistance for {name}: {found}") from None
+        if min(milliohms) <= 0:
+            raise ValueError(f"resistance for {name} is not positive: {found}")
+        values[name] = max(milliohms) / 1000
+    return values
+
+
+def potentials(resistors, sinks, ground):
+    """Node potentials of a resistor network (ohms) with currents (A) flowing into it at the sink nodes
+    and out of it at the ground node, which sits at 0 V."""
+    nodes = {ground: 0}
+    for a, b, ohms in resistors:
+        if not ohms > 0:
+            raise ValueError(f"resistor {a} to {b} of {ohms} ohm")
+        for node in (a, b):
+            nodes.setdefault(node, len(nodes))
+    missing = [node for node in sinks if node not in nodes]
+    if missing:
+        raise ValueError(f"sinks on nodes that no resistor reaches: {missing[:3]}")
+    rows, columns, values = [], [], []
+    for a, b, ohms in resistors:
+        i, j = nodes[a], nodes[b]
+        rows += [i, j, i, j]
+        columns += [i, j, j, i]
+        values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
+    size = len(nodes)
+    matrix = coo_matrix((values, (rows, columns)), shape=(size, size)).tocsc()[1:, 1:]
+    current = np.zeros(size)
+    for node, amps in sinks.items():
+        current[nodes[node]] += amps
+    with np.errstate(all="ignore"):
+        solution = spsolve(matrix, current[1:]) if size > 1 else np.zeros(0)
+    if not np.all(np.isfinite(solution)) or np.max(np.abs(matrix @ solution - current[1:]), initial=0) > 1e-9:
+        raise ValueError("the network does not reach the ground from every node")
+    result = {node: 0.0 for node in nodes}
+    for node, index in nodes.items():
+        if index:
+            result[node] = float(solution[index - 1])
+    return result
+
+
+def vssa_network(sheet):
+    """The vssa rails, straps, bus and via stacks as drawn, with every unit sinking its share of full scale."""
+    resistors = []
+    rail_width, strap_width = RAIL[1] - RAIL[0], STRAP[1] - STRAP[0]
+    stack = sheet["via1"] / cut_count("via1", 0.5, 0.5) + sheet["via2"] / cut_count("via2", 0.5, 0.5)
+    source_x = UNIT_AT[0] + 0.145
+    strap_x = (STRAP[0] + STRAP[1]) / 2
+    for row in range(SIDE):
+        y = row * PITCH_Y
+        points = sorted([(c * PITCH_X + STACK_X, ("stack", c, row)) for c in range(SIDE)]
+                        + [(c * PITCH_X + source_x, ("source", c, row)) for c in range(SIDE)])
+        for (x0, a), (x1, b) in zip(points, points[1:]):
+            resistors.append((a, b, sheet["met1"] * (x1 - x0) / rail_width))
+        for column in range(SIDE):
+            resistors.append((("stack", column, row), ("strap", column, row), stack))
+            if row:
+                resistors.append((("strap", column, row - 1), ("strap", column, row), sheet["met3"] * PITCH_Y / strap_width))
+
+    # straps into the bus below and the bar on top; both run along x at the straps' centres
+    stack_y = (RAIL[0] + RAIL[1]) / 2
+    bus_width, bar_width = BUS[1] - BUS[0], TOP_BAR[1] - TOP_BAR[0]
+    for column in range(SIDE):
+        down = stack_y - (BUS[0] + BUS[1]) / 2
+        up = (TOP_BAR[0] + TOP_BAR[1]) / 2 - ((SIDE - 1) * PITCH_Y + stack_y)
+        resistors.append((("strap", column, 0), ("bus", column), sheet["met3"] * down / strap_width))
+        resistors.append((("strap", column, SIDE - 1), ("bar", column), sheet["met3"] * up / strap_width))
+        if column:
+            resistors.append((("bar", column - 1), ("bar", column), sheet["met3"] * PITCH_X / bar_width))
+    port_x = SIDE * PITCH_X / 2
+    points = sorted([(c * PITCH_X + strap_x, ("bus", c)) for c in range(SIDE)] + [(port_x, "port")])
+    for (x0, a), (x1, b) in zip(points, points[1:]):
+        resistors.append((a, b, sheet["met3"] * (x1 - x0) / bus_width))
+
+    units = placement()
+    sinks = {("source", column, row): FULL_SCALE / len(units) for column, row in units}
+    return resistors, sinks, "port"
+
+
+def source_spread(sheet):
+    """Largest difference between unit source potentials at full scale, in V."""
+    resistors, sinks, ground = vssa_network(sheet)
+    volts = potentials(resistors, sinks, ground)
+    sources = [volts[node] for node in sinks]
+    return max(sources) - min(sources)
+
+
+def cut_count(layer, width, height):
+    size, space = CUT[layer]
+    inner = [width - 0.18, height - 0.18]
+    return math.prod(max(1, int((side - size) / (size + space) + 1e-9) + 1) for side in inner)
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build/layout/lawn_core.gds")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    draw(library)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+
+    tech = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.tech"
+    sheet = sheet_resistances(tech.read_text())
+    print(f"wrote {out}")
+    print(f"vssa_source_spread_mv = {source_spread(sheet) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
