@@ -1,5 +1,6 @@
 """LAWN core layout: the unit array in common centroid, the 19 cascoded switch quads, the vssa mesh."""
 
+import datetime
 import math
 import os
 import re
@@ -139,14 +140,15 @@ def comb(cell, device, parity, y0, y1):
 
 # ---- unit array ----
 
-PITCH_X, PITCH_Y = 5.6, 5.3        # unit tile
-UNIT_AT = (0.9, 0.8)               # diffusion corner in the tile
-RAIL = (-0.195, 0.605)             # vssa met1 rail over the tap strip
-VBN = (4.45, 4.85)                 # vbn met1 rail
-JOG_Y = 2.3                        # drain to track
-TRACK_X0, TRACK_PITCH = 1.6, 0.45  # a<k> tracks on met2 over the gates
-STACK_X = 0.45                     # vssa via stack from the rail to the met3 strap
-STRAP = (-1.2, 2.8)                # vssa met3 strap of each column
+SIDE = 18                                     # tiles a side, with the ring of dummies
+UNIT_AT = (0.9, 0.8)                          # diffusion corner in the tile
+RAIL = (-0.195, 0.605)                        # vssa met1 rail over the tap strip
+VBN = (UNIT_AT[1] + UNIT_W + 0.65, UNIT_AT[1] + UNIT_W + 1.05)
+PITCH_X, PITCH_Y = UNIT_L + 1.6, VBN[1] + 0.45
+JOG_Y = UNIT_AT[1] + UNIT_W / 2               # drain to track
+TRACK_X0, TRACK_PITCH = 1.6, 0.45             # a<k> tracks on met2 over the gates
+STACK_X = 0.45                                # vssa via stack from the rail to the met3 strap
+STRAP = (-1.2, 2.8)                           # vssa met3 strap of each column
 
 
 def unit_tile(name, dummy=False):
@@ -174,12 +176,20 @@ def unit_tile(name, dummy=False):
 QUAD_X = 26.0                      # quad pitch; the p half is mirrored into the n half about its centre
 CENTRE = QUAD_X / 2
 BLEED_X = 1.2                      # bleed diffusion from the tap column
-ROW_Y = {"bleed2": 2.0, "bleed1": 4.0, "source_cascode": 5.85, "switch": 9.13, "cascode": 11.41}
-COMB = {"a": (4.77, 5.07), "i": (8.05, 8.35), "dp": (10.33, 10.63), "out": (13.61, 13.91)}
-RAILS = {"vssa": (0.0, 1.0), "vbs_bleed2": (1.385, 1.785), "vbs_bleed1": (3.385, 3.785), "vbc": (8.0, 8.4),
-         "vbs": (10.795, 11.195), "outp": (14.5, 15.7), "outn": (16.3, 17.5)}
-TOP = 18.5                         # gate lines end here, on the drivers' side
-TAP_TOP = 14.0
+ROW_Y = {"bleed2": 2.0, "bleed1": 4.0, "source_cascode": 5.85}
+COMB = {"a": (ROW_Y["source_cascode"] - 1.08, ROW_Y["source_cascode"] - 0.78)}
+COMB["i"] = (ROW_Y["source_cascode"] + SOURCE_CASCODE_W + 0.2, ROW_Y["source_cascode"] + SOURCE_CASCODE_W + 0.5)
+ROW_Y["switch"] = COMB["i"][1] + 0.78
+COMB["dp"] = (ROW_Y["switch"] + SWITCH_W + 0.2, ROW_Y["switch"] + SWITCH_W + 0.5)
+ROW_Y["cascode"] = COMB["dp"][1] + 0.78
+COMB["out"] = (ROW_Y["cascode"] + CASCODE_W + 0.2, ROW_Y["cascode"] + CASCODE_W + 0.5)
+RAILS = {"vssa": (0.0, 1.0), "vbs_bleed2": (1.385, 1.785), "vbs_bleed1": (3.385, 3.785),
+         "vbc": (COMB["i"][0] - 0.05, COMB["i"][1] + 0.05),
+         "vbs": (ROW_Y["cascode"] - 0.615, ROW_Y["cascode"] - 0.215),
+         "outp": (COMB["out"][1] + 0.59, COMB["out"][1] + 1.79),
+         "outn": (COMB["out"][1] + 2.39, COMB["out"][1] + 3.59)}
+TOP = RAILS["outn"][1] + 1.0                  # gate lines end here, on the drivers' side
+TAP_TOP = COMB["out"][1] + 0.09
 
 
 def device_length(l, nf):
@@ -292,11 +302,10 @@ BINARY = [[(1.5, -1.5)], [(1.5, 1.5), (-1.5, -1.5)],
           [(0.5, 1.5), (0.5, -1.5), (-0.5, 1.5), (-0.5, -1.5), (1.5, 0.5), (1.5, -0.5), (-1.5, 0.5), (-1.5, -0.5)]]
 QUAD_KIND = [(1, "series"), (2, "series"), (4, "series"), (8, "l10")] + [(16, "l5")] * 15
 
-SIDE = 18                          # tiles a side, with the ring of dummies
-BUS = (-12.5, -0.5)                # vssa met3 bus below the array
-TOP_BAR = (93.9, 94.9)             # met3 bar joining the straps' tops
-CHANNEL_Y0, CHANNEL_PITCH = 96.9, 0.8
-QUAD_Y = 112.3
+BUS = (-12.5, -0.5)                           # vssa met3 bus below the array
+TOP_BAR = (SIDE * PITCH_Y - 1.5, SIDE * PITCH_Y - 0.5)
+CHANNEL_Y0, CHANNEL_PITCH = SIDE * PITCH_Y + 1.5, 0.8
+QUAD_Y = CHANNEL_Y0 + (len(QUAD_KIND) - 1) * CHANNEL_PITCH + 1.0
 FULL_SCALE = 2.0e-3
 
 
@@ -482,6 +491,13 @@ def potentials(resistors, sinks, ground):
     return result
 
 
+def wire(sheet, layer, length, width):
+    """Resistance of a straight piece of metal, in ohm."""
+    if not (length >= 0 and width > 0):
+        raise ValueError(f"{layer} piece of length {length} and width {width}")
+    return sheet[layer] * length / width
+
+
 def vssa_network(sheet):
     """The vssa rails, straps, bus and via stacks as drawn, with every unit sinking its share of full scale."""
     resistors = []
@@ -494,11 +510,12 @@ def vssa_network(sheet):
         points = sorted([(c * PITCH_X + STACK_X, ("stack", c, row)) for c in range(SIDE)]
                         + [(c * PITCH_X + source_x, ("source", c, row)) for c in range(SIDE)])
         for (x0, a), (x1, b) in zip(points, points[1:]):
-            resistors.append((a, b, sheet["met1"] * (x1 - x0) / rail_width))
+            resistors.append((a, b, wire(sheet, "met1", x1 - x0, rail_width)))
         for column in range(SIDE):
             resistors.append((("stack", column, row), ("strap", column, row), stack))
             if row:
-                resistors.append((("strap", column, row - 1), ("strap", column, row), sheet["met3"] * PITCH_Y / strap_width))
+                resistors.append((("strap", column, row - 1), ("strap", column, row),
+                                  wire(sheet, "met3", PITCH_Y, strap_width)))
 
     # straps into the bus below and the bar on top; both run along x at the straps' centres
     stack_y = (RAIL[0] + RAIL[1]) / 2
@@ -506,26 +523,34 @@ def vssa_network(sheet):
     for column in range(SIDE):
         down = stack_y - (BUS[0] + BUS[1]) / 2
         up = (TOP_BAR[0] + TOP_BAR[1]) / 2 - ((SIDE - 1) * PITCH_Y + stack_y)
-        resistors.append((("strap", column, 0), ("bus", column), sheet["met3"] * down / strap_width))
-        resistors.append((("strap", column, SIDE - 1), ("bar", column), sheet["met3"] * up / strap_width))
+        resistors.append((("strap", column, 0), ("bus", column), wire(sheet, "met3", down, strap_width)))
+        resistors.append((("strap", column, SIDE - 1), ("bar", column), wire(sheet, "met3", up, strap_width)))
         if column:
-            resistors.append((("bar", column - 1), ("bar", column), sheet["met3"] * PITCH_X / bar_width))
+            resistors.append((("bar", column - 1), ("bar", column), wire(sheet, "met3", PITCH_X, bar_width)))
     port_x = SIDE * PITCH_X / 2
     points = sorted([(c * PITCH_X + strap_x, ("bus", c)) for c in range(SIDE)] + [(port_x, "port")])
     for (x0, a), (x1, b) in zip(points, points[1:]):
-        resistors.append((a, b, sheet["met3"] * (x1 - x0) / bus_width))
+        resistors.append((a, b, wire(sheet, "met3", x1 - x0, bus_width)))
 
     units = placement()
     sinks = {("source", column, row): FULL_SCALE / len(units) for column, row in units}
     return resistors, sinks, "port"
 
 
+def spread(resistors, sinks, ground):
+    """Largest difference between the potentials of the sink nodes."""
+    volts = potentials(resistors, sinks, ground)
+    values = [volts[node] for node in sinks]
+    return max(values) - min(values)
+
+
 def source_spread(sheet):
     """Largest difference between unit source potentials at full scale, in V."""
-    resistors, sinks, ground = vssa_network(sheet)
-    volts = potentials(resistors, sinks, ground)
-    sources = [volts[node] for node in sinks]
-    return max(sources) - min(sources)
+    return spread(*vssa_network(sheet))
+
+
+def kit_sheet_resistances(pdk_root):
+    return sheet_resistances((Path(pdk_root) / "sky130A/libs.tech/magic/sky130A.tech").read_text())
 
 
 def cut_count(layer, width, height):
@@ -539,10 +564,9 @@ def main(argv):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     draw(library)
     out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
+    library.write_gds(str(out), timestamp=datetime.datetime(2000, 1, 1))
 
-    tech = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.tech"
-    sheet = sheet_resistances(tech.read_text())
+    sheet = kit_sheet_resistances(os.environ["PDK_ROOT"])
     print(f"wrote {out}")
     print(f"vssa_source_spread_mv = {source_spread(sheet) * 1e3:.4f}")
 
