@@ -5,20 +5,22 @@
 * binary cell 0, 1 units
 * unit: gm/ID 7.8 at L 4, 2.55 uA/um, vdsat 0.23 V at tt (0.21 V at ss_cold, trim 31)
 XU0_0 a0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-* cascode: one 2 um finger per unit, gm/ID 17 at L 0.25 and ss_cold, vdsat 0.08 V
+* cascode: gm/ID 17 at L 0.25 and ss_cold, vdsat 0.08 V
+* Each cell's cascode is drawn beside its quad, so the long route from the array is on a<k>, behind the
+* cascode; its fingers carry up to four units, as in the quads.
 XC0 i0 vbc a0 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 
 * binary cell 1, 2 units
 XU1_0 a1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU1_1 a1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC1 i1 vbc a1 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
+XC1 i1 vbc a1 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
 
 * binary cell 2, 4 units
 XU2_0 a2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU2_1 a2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU2_2 a2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU2_3 a2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC2 i2 vbc a2 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 pd=9.16 as=1.74 ps=13.74
+XC2 i2 vbc a2 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=2.32 pd=16.58 as=2.32 ps=16.58
 
 * binary cell 3, 8 units
 XU3_0 a3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -29,7 +31,7 @@ XU3_4 a3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 p
 XU3_5 a3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU3_6 a3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU3_7 a3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC3 i3 vbc a3 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=8 ad=2.32 pd=18.32 as=2.9 ps=22.9
+XC3 i3 vbc a3 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 
 * unary cell 0, 16 units
 XU4_0 a4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -48,7 +50,7 @@ XU4_12 a4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 
 XU4_13 a4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU4_14 a4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU4_15 a4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC4 i4 vbc a4 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC4 i4 vbc a4 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 1, 16 units
 XU5_0 a5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -67,7 +69,7 @@ XU5_12 a5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 
 XU5_13 a5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU5_14 a5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU5_15 a5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC5 i5 vbc a5 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC5 i5 vbc a5 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 2, 16 units
 XU6_0 a6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -86,7 +88,7 @@ XU6_12 a6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 
 XU6_13 a6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU6_14 a6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU6_15 a6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC6 i6 vbc a6 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC6 i6 vbc a6 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 3, 16 units
 XU7_0 a7 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -105,7 +107,7 @@ XU7_12 a7 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 
 XU7_13 a7 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU7_14 a7 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU7_15 a7 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC7 i7 vbc a7 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC7 i7 vbc a7 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 4, 16 units
 XU8_0 a8 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -124,7 +126,7 @@ XU8_12 a8 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 
 XU8_13 a8 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU8_14 a8 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU8_15 a8 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC8 i8 vbc a8 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC8 i8 vbc a8 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 5, 16 units
 XU9_0 a9 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -143,7 +145,7 @@ XU9_12 a9 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 
 XU9_13 a9 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU9_14 a9 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU9_15 a9 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC9 i9 vbc a9 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC9 i9 vbc a9 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 6, 16 units
 XU10_0 a10 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -162,7 +164,7 @@ XU10_12 a10 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU10_13 a10 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU10_14 a10 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU10_15 a10 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC10 i10 vbc a10 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC10 i10 vbc a10 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 7, 16 units
 XU11_0 a11 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -181,7 +183,7 @@ XU11_12 a11 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU11_13 a11 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU11_14 a11 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU11_15 a11 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC11 i11 vbc a11 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC11 i11 vbc a11 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 8, 16 units
 XU12_0 a12 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -200,7 +202,7 @@ XU12_12 a12 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU12_13 a12 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU12_14 a12 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU12_15 a12 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC12 i12 vbc a12 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC12 i12 vbc a12 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 9, 16 units
 XU13_0 a13 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -219,7 +221,7 @@ XU13_12 a13 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU13_13 a13 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU13_14 a13 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU13_15 a13 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC13 i13 vbc a13 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC13 i13 vbc a13 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 10, 16 units
 XU14_0 a14 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -238,7 +240,7 @@ XU14_12 a14 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU14_13 a14 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU14_14 a14 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU14_15 a14 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC14 i14 vbc a14 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC14 i14 vbc a14 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 11, 16 units
 XU15_0 a15 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -257,7 +259,7 @@ XU15_12 a15 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU15_13 a15 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU15_14 a15 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU15_15 a15 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC15 i15 vbc a15 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC15 i15 vbc a15 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 12, 16 units
 XU16_0 a16 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -276,7 +278,7 @@ XU16_12 a16 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU16_13 a16 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU16_14 a16 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU16_15 a16 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC16 i16 vbc a16 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC16 i16 vbc a16 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 13, 16 units
 XU17_0 a17 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -295,7 +297,7 @@ XU17_12 a17 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU17_13 a17 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU17_14 a17 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU17_15 a17 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC17 i17 vbc a17 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC17 i17 vbc a17 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * unary cell 14, 16 units
 XU18_0 a18 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
@@ -314,6 +316,6 @@ XU18_12 a18 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.8
 XU18_13 a18 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU18_14 a18 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
 XU18_15 a18 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 pd=6.58 as=0.87 ps=6.58
-XC18 i18 vbc a18 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+XC18 i18 vbc a18 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 .ends lawn_array

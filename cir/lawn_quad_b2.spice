@@ -3,14 +3,14 @@
 .subckt lawn_quad_b2 i gp gn vbs outp outn vssa
 
 * switches
-* unary current density, one 1 um finger per unit
-XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 pd=2.58 as=0.58 ps=5.16
-XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 pd=2.58 as=0.58 ps=5.16
+* unary current density, fingers of up to four units as in lawn_quad_unary
+XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
+XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 
 * cascodes
-* unary current density, one 2 um finger per unit
-XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
-XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=2 ad=0.58 pd=4.58 as=1.16 ps=9.16
+* unary current density, fingers of up to four units as in lawn_quad_unary
+XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
+XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
 
 * keep-alive bleeds, as in lawn_quad_unary
 * two l 10 devices in series as in lawn_quad_b4, twice this cell's share

@@ -3,14 +3,14 @@
 .subckt lawn_quad_b4 i gp gn vbs outp outn vssa
 
 * switches
-* unary current density, one 1 um finger per unit
-XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 pd=5.16 as=0.87 ps=7.74
-XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 pd=5.16 as=0.87 ps=7.74
+* unary current density, fingers of up to four units as in lawn_quad_unary
+XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
+XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
 
 * cascodes
-* unary current density, one 2 um finger per unit
-XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=4 ad=1.16 pd=9.16 as=1.74 ps=13.74
-XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=4 ad=1.16 pd=9.16 as=1.74 ps=13.74
+* unary current density, fingers of up to four units as in lawn_quad_unary
+XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 pd=16.58 as=2.32 ps=16.58
+XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 pd=16.58 as=2.32 ps=16.58
 
 * keep-alive bleeds, as in lawn_quad_unary
 * two l 10 devices in series, a quarter of the unary bleed

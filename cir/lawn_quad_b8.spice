@@ -3,14 +3,14 @@
 .subckt lawn_quad_b8 i gp gn vbs outp outn vssa
 
 * switches
-* unary current density, one 1 um finger per unit
-XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 pd=10.32 as=1.45 ps=12.9
-XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 pd=10.32 as=1.45 ps=12.9
+* unary current density, fingers of up to four units as in lawn_quad_unary
+XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 pd=8.58 as=2.32 ps=17.16
+XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 pd=8.58 as=2.32 ps=17.16
 
 * cascodes
-* unary current density, one 2 um finger per unit
-XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=8 ad=2.32 pd=18.32 as=2.9 ps=22.9
-XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=8 ad=2.32 pd=18.32 as=2.9 ps=22.9
+* unary current density, fingers of up to four units as in lawn_quad_unary
+XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
+XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16
 
 * keep-alive bleeds, as in lawn_quad_unary
 * about half the unary bleed

@@ -3,14 +3,16 @@
 .subckt lawn_quad_unary i gp gn vbs outp outn vssa
 
 * switches
-* 1 um fingers, one per unit: gm/ID 19 at L 0.15, 8.4 uA/um at ss_cold, trim 31
-XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=16 ad=2.32 pd=20.64 as=2.61 ps=23.22
-XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=16 ad=2.32 pd=20.64 as=2.61 ps=23.22
+* 4 um fingers, four units a finger: gm/ID 19 at L 0.15, 8.4 uA/um at ss_cold, trim 31
+* Each drawn finger is a device of its own in the extracted core, so fingers of four units keep the
+* benches' run time near the schematic's.
+XSP dp gp i vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74
+XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74
 
 * cascodes
-* 2 um fingers, one per unit: wide and weak to keep vbs low at ss_cold
-XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
-XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=4.64 pd=36.64 as=5.22 ps=41.22
+* 8 um fingers, four units a finger: wide and weak to keep vbs low at ss_cold
+XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
+XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74
 
 * keep-alive bleeds, gate at vbs
 * Each side passes a fixed bleed to i, also while its switch is off. The off node then sits about 0.2 V above

@@ -176,13 +176,15 @@ def unit_tile(name, dummy=False):
 QUAD_X = 26.0                      # quad pitch; the p half is mirrored into the n half about its centre
 CENTRE = QUAD_X / 2
 BLEED_X = 1.2                      # bleed diffusion from the tap column
+FINGER_UNITS = 4                   # units a finger in the quads' devices
 ROW_Y = {"bleed2": 2.0, "bleed1": 4.0, "source_cascode": 5.85}
 COMB = {"a": (ROW_Y["source_cascode"] - 1.08, ROW_Y["source_cascode"] - 0.78)}
-COMB["i"] = (ROW_Y["source_cascode"] + SOURCE_CASCODE_W + 0.2, ROW_Y["source_cascode"] + SOURCE_CASCODE_W + 0.5)
+COMB["i"] = (ROW_Y["source_cascode"] + FINGER_UNITS * SOURCE_CASCODE_W + 0.2,
+             ROW_Y["source_cascode"] + FINGER_UNITS * SOURCE_CASCODE_W + 0.5)
 ROW_Y["switch"] = COMB["i"][1] + 0.78
-COMB["dp"] = (ROW_Y["switch"] + SWITCH_W + 0.2, ROW_Y["switch"] + SWITCH_W + 0.5)
+COMB["dp"] = (ROW_Y["switch"] + FINGER_UNITS * SWITCH_W + 0.2, ROW_Y["switch"] + FINGER_UNITS * SWITCH_W + 0.5)
 ROW_Y["cascode"] = COMB["dp"][1] + 0.78
-COMB["out"] = (ROW_Y["cascode"] + CASCODE_W + 0.2, ROW_Y["cascode"] + CASCODE_W + 0.5)
+COMB["out"] = (ROW_Y["cascode"] + FINGER_UNITS * CASCODE_W + 0.2, ROW_Y["cascode"] + FINGER_UNITS * CASCODE_W + 0.5)
 RAILS = {"vssa": (0.0, 1.0), "vbs_bleed2": (1.385, 1.785), "vbs_bleed1": (3.385, 3.785),
          "vbc": (COMB["i"][0] - 0.05, COMB["i"][1] + 0.05),
          "vbs": (ROW_Y["cascode"] - 0.615, ROW_Y["cascode"] - 0.215),
@@ -194,6 +196,13 @@ TAP_TOP = COMB["out"][1] + 0.09
 
 def device_length(l, nf):
     return nf * (l + SD) + SD
+
+
+def fingers(units):
+    """Finger count of a quad device and units a finger. Every finger is a device of its own in the
+    extracted netlist, so wide fingers keep the benches' simulation time near the schematic's."""
+    count = max(1, units // FINGER_UNITS)
+    return count, units / count
 
 
 def half_quad(name, units, bleed):
@@ -209,9 +218,11 @@ def half_quad(name, units, bleed):
     via_stack(cell, 0, 0.5, "met1", "met3")
 
     # switch and cascode, both ending 0.515 from the centre so that the cascode's gate pad sits on it
-    switch = mos(cell, CENTRE - 0.515 - device_length(SWITCH_L, units), ROW_Y["switch"], SWITCH_W, SWITCH_L, units)
-    cascode = mos(cell, CENTRE - 0.515 - device_length(CASCODE_L, units), ROW_Y["cascode"], CASCODE_W, CASCODE_L,
-                  units, pad="right")
+    count, per = fingers(units)
+    switch = mos(cell, CENTRE - 0.515 - device_length(SWITCH_L, count), ROW_Y["switch"], per * SWITCH_W, SWITCH_L,
+                 count)
+    cascode = mos(cell, CENTRE - 0.515 - device_length(CASCODE_L, count), ROW_Y["cascode"], per * CASCODE_W,
+                  CASCODE_L, count, pad="right")
     rect(cell, "lvtn", min(switch["x0"], cascode["x0"]) + SD - 0.18, switch["y0"] - 0.18, CENTRE,
          cascode["y1"] + 0.18)
     via_stack(cell, CENTRE, sum(cascode["bar"]) / 2, "met1", "met3")
@@ -227,7 +238,8 @@ def half_quad(name, units, bleed):
         rect(cell, "met1", upper_mid[0], 2.85, lower_mid[1], 3.1)
         rect(cell, "met1", upper_mid[0], 2.85, upper_mid[1], upper["y0"] + 0.1)
     else:
-        upper = mos(cell, BLEED_X, ROW_Y["bleed1"], BLEED_W, 5.0 if bleed == "l5" else 10.0, 1)
+        length = 5.0 if bleed == "l5" else 10.0
+        upper = mos(cell, CENTRE - 0.515 - device_length(length, 1), ROW_Y["bleed1"], BLEED_W, length, 1, pad="right")
         i_strip, dp_strip = upper["strips"]
         lower = upper
     via_stack(cell, upper["pad"][0], upper["pad"][1], "met1", "met3")
@@ -251,7 +263,7 @@ def half_quad(name, units, bleed):
     gate_x, gate_y = switch["pad"]
     via_stack(cell, gate_x, gate_y, "met1", "met2", 0.32, 0.32)
     rect(cell, "met2", gate_x - 0.07, gate_y, gate_x + 0.07, TOP)
-    out_x = sum(cascode["strips"][-1 if units % 2 == 1 else -2]) / 2
+    out_x = sum(cascode["strips"][-1 if count % 2 == 1 else -2]) / 2
     via_stack(cell, out_x, sum(COMB["out"]) / 2, "met1", "met2", 0.26, 0.32)
     rect(cell, "met2", out_x - 0.07, sum(COMB["out"]) / 2, out_x + 0.07, RAILS["outn"][1])
     return cell, {"gate_x": gate_x, "out_x": out_x}
@@ -265,8 +277,9 @@ def quad(name, units, bleed):
     cell.add(gdstk.Reference(half, (QUAD_X, 0), rotation=math.pi, x_reflection=True))
 
     # source cascode, a from below and i into the switches' comb
-    source_cascode = mos(cell, CENTRE - device_length(SOURCE_CASCODE_L, units) / 2, ROW_Y["source_cascode"],
-                         SOURCE_CASCODE_W, SOURCE_CASCODE_L, units)
+    count, per = fingers(units)
+    source_cascode = mos(cell, CENTRE - device_length(SOURCE_CASCODE_L, count) / 2, ROW_Y["source_cascode"],
+                         per * SOURCE_CASCODE_W, SOURCE_CASCODE_L, count)
     left, right = comb(cell, source_cascode, 0, *COMB["a"])
     rect(cell, "met1", min(left, CENTRE - 0.3), COMB["a"][0], max(right, CENTRE + 0.3), COMB["a"][1])
     comb(cell, source_cascode, 1, *COMB["i"])
