@@ -27,6 +27,12 @@ layout: build/layout/lawn_core.gds
 build/layout/lawn_core.gds: layout/lawn_core.py
 	$(PYTHON) -m layout.lawn_core $@
 
+# picture of the core for the docs, committed; KLayout's Python renders it
+layout_png: doc/lawn_core.png
+
+doc/lawn_core.png: build/layout/lawn_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 build/decoder/lawn_decoder.spice: rtl/lawn_decoder.sv flow/synth.ys lawn/netlist.py
 	mkdir -p build/decoder
 	cp $(LIBERTY) build/decoder/cells.lib
