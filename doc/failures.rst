@@ -115,3 +115,48 @@ loop, switching and headroom decks.
 Cause: nfet_01v8 bleeds of l 20 in the binary quads.
 Fix: bleeds of l 10 at most, two in series for the quads of cells 0 to 2.
 Bench: replica_loop and switching at ss_cold.
+
+Dp comb of the one-unit quad left open
+--------------------------------------
+
+Symptom: the first LVS of the whole drawn core (``signoff run signoff/lawn_core.toml --only lvs``)
+found 128 nets in the layout against 126 in the schematic, with the dp and dn nets of quads 0 and 1
+unmatched.
+Cause: in the quads of one and two units the switch's drain strip lies right of the cascode's source
+strip, and the dp comb was drawn across the cascode's strips only.
+Fix: the dp comb spans the strips of both devices.
+Bench: lvs of lawn_core.
+
+Gaps in the array's tap li
+--------------------------
+
+Symptom: drc of the first whole core failed li.3 at every tile boundary of the array (306 places in
+KLayout, 1836 in Magic).
+Cause: each tile's tap li stopped 0.04 um short of the tile edge, so neighbouring tiles left 0.08 um
+gaps.
+Fix: the tap li runs across the whole tile, and neighbours abut.
+Bench: drc of lawn_core.
+
+Via pad notches a comb
+----------------------
+
+Symptom: met1.2 beside the dp comb in the first drawn unary quad (drc of that quad alone on a scratch
+configuration, not kept).
+Cause: the via pad where a bleed link lands on the comb was 0.32 um tall on a 0.30 um comb, leaving a
+0.01 um step and a 0.06 um notch beside the next strip.
+Fix: pads that land on a comb are as tall as the comb.
+Bench: drc of lawn_core.
+
+Extracted core too slow with one finger a unit
+----------------------------------------------
+
+Symptom: the switching bench at tt took 915 s of CPU on the extracted core against 184 s on the
+schematic (``signoff sim signoff/lawn.toml switching --corner tt -j 1``, with and without
+``--schematic``, commit bde65a6, run beside one other ngspice process of the same size).
+Cause: every drawn finger is a device of its own in the extracted netlist, so the 1 um and 2 um
+fingers (one a unit) of the switches, cascodes and source cascodes made 1643 devices, where the
+schematic has one instance with nf for each.
+Fix: those devices are drawn with fingers of four units (4 um and 8 um) and the schematics follow.
+The extracted core has 693 devices, and the same run took 295 s at commit bb4a306 (delay spread
+1.297 ps extracted against 1.006 ps on the schematic).
+Bench: switching, CPU time from ``/usr/bin/time`` around ``signoff sim``.

@@ -173,11 +173,13 @@ def unit_tile(name, dummy=False):
 
 # ---- switch quads ----
 
-QUAD_X = 26.0                      # quad pitch; the p half is mirrored into the n half about its centre
+QUAD_X = 11.0                      # quad pitch; the p half is mirrored into the n half about its centre
 CENTRE = QUAD_X / 2
-BLEED_X = 1.2                      # bleed diffusion from the tap column
 FINGER_UNITS = 4                   # units a finger in the quads' devices
-ROW_Y = {"bleed2": 2.0, "bleed1": 4.0, "source_cascode": 5.85}
+BLEED_L = {"l5": 5.0, "l10": 10.0, "series": 10.0}
+BLEED_X = (1.2, 2.8)               # right edges of the upright bleeds' diffusion
+BLEED_Y = 2.1                      # their lower end
+ROW_Y = {"source_cascode": BLEED_Y + max(BLEED_L.values()) + 2.01}
 COMB = {"a": (ROW_Y["source_cascode"] - 1.08, ROW_Y["source_cascode"] - 0.78)}
 COMB["i"] = (ROW_Y["source_cascode"] + FINGER_UNITS * SOURCE_CASCODE_W + 0.2,
              ROW_Y["source_cascode"] + FINGER_UNITS * SOURCE_CASCODE_W + 0.5)
@@ -185,7 +187,7 @@ ROW_Y["switch"] = COMB["i"][1] + 0.78
 COMB["dp"] = (ROW_Y["switch"] + FINGER_UNITS * SWITCH_W + 0.2, ROW_Y["switch"] + FINGER_UNITS * SWITCH_W + 0.5)
 ROW_Y["cascode"] = COMB["dp"][1] + 0.78
 COMB["out"] = (ROW_Y["cascode"] + FINGER_UNITS * CASCODE_W + 0.2, ROW_Y["cascode"] + FINGER_UNITS * CASCODE_W + 0.5)
-RAILS = {"vssa": (0.0, 1.0), "vbs_bleed2": (1.385, 1.785), "vbs_bleed1": (3.385, 3.785),
+RAILS = {"vssa": (0.0, 1.0), "vbs_bleed": (BLEED_Y - 0.715, BLEED_Y - 0.315),
          "vbc": (COMB["i"][0] - 0.05, COMB["i"][1] + 0.05),
          "vbs": (ROW_Y["cascode"] - 0.615, ROW_Y["cascode"] - 0.215),
          "outp": (COMB["out"][1] + 0.59, COMB["out"][1] + 1.79),
@@ -203,6 +205,24 @@ def fingers(units):
     extracted netlist, so wide fingers keep the benches' simulation time near the schematic's."""
     count = max(1, units // FINGER_UNITS)
     return count, units / count
+
+
+def bleed_device(name, length):
+    """A bleed drawn along x, to be placed upright: turned by 90 degrees its source strip is at the
+    bottom, its drain strip at the top and its gate pad below, right of the diffusion."""
+    cell = gdstk.Cell(name)
+    device = mos(cell, 0, 0, BLEED_W, length, 1)
+    for x0, x1 in device["strips"]:
+        rect(cell, "met1", x0 - 0.015, -0.015, x1 + 0.015, BLEED_W + 0.015)
+    return cell
+
+
+def upright(cell, device, x, y, length):
+    """Places a bleed with the right edge of its diffusion at x and its lower end at y.
+    Returns the centres of its lower strip, upper strip and gate pad."""
+    cell.add(gdstk.Reference(device, (x, y), rotation=math.pi / 2))
+    middle = x - BLEED_W / 2
+    return (middle, y + SD / 2), (middle, y + length + 1.5 * SD), (x + 0.415, y - 0.515)
 
 
 def half_quad(name, units, bleed):
@@ -227,27 +247,27 @@ def half_quad(name, units, bleed):
          cascode["y1"] + 0.18)
     via_stack(cell, CENTRE, sum(cascode["bar"]) / 2, "met1", "met3")
 
-    # bleeds, gates at vbs
+    # upright bleeds, gates at vbs; a series pair stands side by side, joined at the top
+    length = BLEED_L[bleed]
+    device = bleed_device(f"lawn_bleed_l{length:g}", length)
+    first = upright(cell, device, BLEED_X[0], BLEED_Y, length)
     if bleed == "series":
-        upper = mos(cell, BLEED_X, ROW_Y["bleed1"], BLEED_W, 10.0, 1)
-        lower = mos(cell, CENTRE - 0.515 - device_length(10.0, 1), ROW_Y["bleed2"], BLEED_W, 10.0, 1, pad="right")
-        via_stack(cell, CENTRE, sum(lower["bar"]) / 2, "met1", "met3")
-        dp_strip, i_strip = upper["strips"][0], lower["strips"][0]
-        upper_mid, lower_mid = upper["strips"][1], lower["strips"][1]
-        rect(cell, "met1", lower_mid[0], lower["y1"] - 0.1, lower_mid[1], 3.1)
-        rect(cell, "met1", upper_mid[0], 2.85, lower_mid[1], 3.1)
-        rect(cell, "met1", upper_mid[0], 2.85, upper_mid[1], upper["y0"] + 0.1)
+        second = upright(cell, device, BLEED_X[1], BLEED_Y, length)
+        rect(cell, "met1", first[1][0] - 0.24, first[1][1] - 0.13, second[1][0] + 0.24, first[1][1] + 0.13)
+        ends = [(second[0], "i"), (first[0], "dp")]
+        pads = [first[2], second[2]]
     else:
-        length = 5.0 if bleed == "l5" else 10.0
-        upper = mos(cell, CENTRE - 0.515 - device_length(length, 1), ROW_Y["bleed1"], BLEED_W, length, 1, pad="right")
-        i_strip, dp_strip = upper["strips"]
-        lower = upper
-    via_stack(cell, upper["pad"][0], upper["pad"][1], "met1", "met3")
+        # the drain end steps right, so that its link clears the source end's link
+        jog_x = BLEED_X[0] + 0.7
+        rect(cell, "met1", first[1][0] - 0.24, first[1][1] - 0.13, jog_x + 0.16, first[1][1] + 0.13)
+        ends = [(first[0], "i"), ((jog_x, first[1][1]), "dp")]
+        pads = [first[2]]
+    for pad in pads:
+        via_stack(cell, *pad, "met1", "met3")
     links = []
-    for strip, device, comb_name in [(i_strip, lower, "i"), (dp_strip, upper, "dp")]:
-        x = (strip[0] + strip[1]) / 2
-        y0, y1 = (device["y0"] + device["y1"]) / 2, sum(COMB[comb_name]) / 2
-        via_stack(cell, x, y0, "met1", "met2", 0.26, 0.32)
+    for (x, y0), comb_name in ends:
+        y1 = sum(COMB[comb_name]) / 2
+        via_stack(cell, x, y0, "met1", "met2", 0.32, 0.26)
         via_stack(cell, x, y1, "met1", "met2", 0.32, 0.3)
         rect(cell, "met2", x - 0.07, y0, x + 0.07, y1)
         links.append(x)
@@ -429,7 +449,7 @@ def draw(library):
     for name, (y0, y1) in RAILS.items():
         rect(top, "met3", left, QUAD_Y + y0, right, QUAD_Y + y1)
     join_x = left + 0.5
-    ys = [QUAD_Y + sum(RAILS[name]) / 2 for name in ("vbs_bleed2", "vbs_bleed1", "vbs")]
+    ys = [QUAD_Y + sum(RAILS[name]) / 2 for name in ("vbs_bleed", "vbs")]
     for y in ys:
         via_stack(top, join_x, y, "met2", "met3", 0.4, 0.4)
     rect(top, "met2", join_x - 0.07, ys[0], join_x + 0.07, ys[-1])
