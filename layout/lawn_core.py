@@ -26,7 +26,7 @@ LAYER = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
          "lvtn": (125, 44), "npc": (95, 20)}
 LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# cuts: size, spacing, enclosure below, enclosure above
+# cut size and spacing
 CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
 
 
@@ -61,10 +61,10 @@ def via_stack(cell, x, y, bottom, top, width=0.5, height=0.5):
     start, stop = metals.index(bottom), metals.index(top)
     for metal in metals[start:stop + 1]:
         rect(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    # a 0.09 um margin meets the enclosure rules of every via
     for metal in metals[start:stop]:
-        margin = 0.09
-        cuts(cell, vias[metal], x - width / 2 + margin, y - height / 2 + margin, x + width / 2 - margin,
-             y + height / 2 - margin)
+        cuts(cell, vias[metal], x - width / 2 + 0.09, y - height / 2 + 0.09, x + width / 2 - 0.09,
+             y + height / 2 - 0.09)
 
 
 # ---- devices ----
@@ -103,7 +103,9 @@ def mos(cell, x, y, w, l, nf, bar="bottom", pad="left", pad_metal=True):
     for i in range(nf):
         gx = x + SD + i * (l + SD)
         rect(cell, "poly", gx, finger_y0, gx + l, finger_y1)
-        cuts(cell, "licon", gx + l / 2 - 0.085, bar_y0 + 0.08, gx + l / 2 + 0.085, bar_y1 - 0.08) if l < 0.5 else \
+        if l < 0.5:
+            cuts(cell, "licon", gx + l / 2 - 0.085, bar_y0 + 0.08, gx + l / 2 + 0.085, bar_y1 - 0.08)
+        else:
             cuts(cell, "licon", gx + 0.05, bar_y0 + 0.08, gx + l - 0.05, bar_y1 - 0.08)
     bar_x0, bar_x1 = x + SD, x + length - SD
     if l < 0.5:
@@ -319,10 +321,10 @@ def quad(name, units, bleed):
 # ---- placement ----
 
 # Each unary cell takes four mirror quads (+-x, +-y) of the 16 x 16 grid, given by their column and row
-# index u, v counted out from the centre. Every cell then has its centroid at the centre, and its sums of
-# x squared and y squared lie within 2.7 (in pitches squared) of the mean, so linear gradients cancel and
-# quadratic ones leave at most that. The cells are listed in switching order, which keeps the running sum
-# of those residues within 1.4 at every code.
+# index u, v counted out from the centre. Every cell then has its centroid at the centre, so linear
+# gradients cancel, and its sums of x squared and of y squared lie within 3% of the mean, so a quadratic
+# gradient leaves at most 3% of its cell-to-cell error. The cells are listed in switching order, which
+# keeps the running sum of those residues within 1.5% of one cell's at every code.
 UNARY = [[(0, 7), (2, 5), (6, 0), (6, 1)], [(0, 6), (3, 5), (4, 0), (7, 4)], [(1, 4), (3, 7), (4, 3), (7, 0)],
          [(1, 5), (3, 0), (4, 1), (7, 7)], [(2, 0), (4, 2), (4, 7), (6, 5)], [(2, 1), (3, 6), (5, 1), (6, 6)],
          [(0, 5), (1, 6), (5, 2), (7, 3)], [(1, 2), (3, 3), (4, 6), (7, 5)], [(2, 3), (3, 4), (5, 0), (6, 7)],

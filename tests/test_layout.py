@@ -91,6 +91,10 @@ def test_every_cell_is_centred_and_quadratic_terms_nearly_equal():
     assert [table[k][0] for k in range(19)] == [1, 2, 4, 8] + [16] * 15
     unary = [table[k] for k in range(4, 19)]
     mean = sum(entry[3] for entry in unary) / 15
+    running_x = running_y = 0
     for count, sum_x, sum_y, sum_xx, sum_yy in unary:
         assert sum_x == 0 and sum_y == 0
         assert abs(sum_xx - mean) < 0.03 * mean and abs(sum_yy - mean) < 0.03 * mean
+        running_x += sum_xx - mean
+        running_y += sum_yy - mean
+        assert abs(running_x) < 0.015 * mean and abs(running_y) < 0.015 * mean
