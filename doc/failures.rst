@@ -158,5 +158,6 @@ fingers (one a unit) of the switches, cascodes and source cascodes made 1643 dev
 schematic has one instance with nf for each.
 Fix: those devices are drawn with fingers of four units (4 um and 8 um) and the schematics follow.
 The extracted core has 693 devices, and the same run took 295 s at commit bb4a306 (delay spread
-1.297 ps extracted against 1.006 ps on the schematic).
+1.297 ps extracted against 1.006 ps on the schematic). With the quads drawn at their final 11 um pitch
+(commit 8b388e4) it took 312 s extracted and 163 s on the schematic (1.334 ps and 1.098 ps).
 Bench: switching, CPU time from ``/usr/bin/time`` around ``signoff sim``.

@@ -51,7 +51,7 @@ def cuts(cell, layer, x0, y0, x1, y1):
     for i in range(nx):
         for j in range(ny):
             rect(cell, layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
-    return nx * ny
+    return bottom, bottom + (ny - 1) * pitch + size
 
 
 def via_stack(cell, x, y, bottom, top, width=0.5, height=0.5):
@@ -88,9 +88,9 @@ def mos(cell, x, y, w, l, nf, bar="bottom", pad="left", pad_metal=True):
         sx = x + i * (l + SD)
         cuts(cell, "licon", sx + 0.06, y + 0.06, sx + 0.23, y + w - 0.06)
         rect(cell, "li", sx + 0.06, y - 0.02, sx + 0.23, y + w + 0.02)
-        cuts(cell, "mcon", sx + 0.06, y + 0.06, sx + 0.23, y + w - 0.06)
-        rect(cell, "met1", sx + 0.03, y + 0.03 - (0.06 if w < 0.6 else 0), sx + 0.26,
-             y + w - 0.03 + (0.06 if w < 0.6 else 0))
+        low, high = cuts(cell, "mcon", sx + 0.06, y + 0.06, sx + 0.23, y + w - 0.06)
+        reach = 0.03 if w < 0.6 else -0.03       # a short strip reaches past the diffusion for met1 area
+        rect(cell, "met1", sx + 0.03, min(y - reach, low - 0.06), sx + 0.26, max(y + w + reach, high + 0.06))
         strips.append((sx + 0.03, sx + 0.26))
 
     # gates and their bar
