@@ -65,6 +65,12 @@ XRC2 c1 c2 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
 XRC3 c2 c3 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
 XRC4 c3 c4 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
 XRC5 c4 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+* vbc decoupling, 10 pF of nfet_01v8 gate
+* Every cell's common source dips as it switches and kicks vbc through 510 um of source cascodes. Without
+* this the kick of a full-scale step reached 7 mV and took 40 ns to leave through the diode.
+XDC1 vssa vbc vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDC2 vssa vbc vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDC3 vssa vbc vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * op-amp bias, 4 fingers (1.9 uA)
 XMO dbias gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74

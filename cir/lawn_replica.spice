@@ -35,9 +35,12 @@ XCO1 o1 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * vbh output stage, pmos source follower
 * A follower adds one pole and no loop of its own. A flipped voltage follower in its place had 30 degrees
 * of local margin near 200 MHz at tt.
-XPO vbh pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
-* lvt: holds o1 near 0.45 V, where the amplifier works at every corner
-XF1 vssa g1 vbh vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A full-scale step takes about 0.5 pC from the drivers' 15 pF of local supply, and vbh must give it back
+* well within a sample. 24 fingers (180 uA at tt) and a wide follower put vbh's source resistance near
+* 300 ohm; the first cut's 45 uA follower left vbh 25 mV low for 40 ns and the output 0.6 LSB short.
+XPO vbh pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=14.5 pd=109.9 ps=114.5
+* high-threshold pfet at low density: holds o1 near 0.4 to 0.65 V, where the amplifier works at every corner
+XF1 vssa g1 vbh vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.4
 
 * switch margin chain: switch cascode diode over RS, sunk by one unit
 XKD vbs vbs e vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
