@@ -84,10 +84,6 @@ voutn outn 0 {vdd - 0.1}
 set num_threads=1
 save i(voutp) i(voutn) v(vbn) v(vbc) v(vbs) v(vbh)
 set wr_singlescale
-let value = @vdda[dc]
-set supply = "$&value"
-let value = @vref[dc]
-set reference = "$&value"
 
 * whole circuit at codes 0 and 255
 dc vcode 0 255 255
@@ -115,55 +111,6 @@ dc vcode 0 255 1
 let ip = -i(voutp)
 let in = -i(voutn)
 wrdata linearity.txt ip in
-
-* headroom at trim 31, outputs 0.25 V below vdda, every cell on outp and then on outn
-foreach node n c s h
-  alter rlink$node 1e-3
-  alter rpin$node 1e15
-end
-alter vdda dc = $supply
-alter vref dc = $reference
-foreach trim 0 1 2 3 4
-  alter vtrim$trim dc = $supply
-end
-let low = $supply - 0.25
-alter voutp dc = $&low
-alter voutn dc = $&low
-set worst = 1
-set current = 1
-foreach code 255 0
-  alter vcode dc = $code
-  if $code eq 255
-    set side = p
-  else
-    set side = n
-  end
-  op
-  let margin = vector(76)
-  let k = 0
-  while k lt 19
-    set cell = "$&k"
-    let margin[4 * k] = @m.xcore.xarray.xu{$cell}_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarray.xu{$cell}_0.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin[4 * k + 1] = @m.xcore.xarray.xc{$cell}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarray.xc{$cell}.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin[4 * k + 2] = @m.xcore.xquad{$cell}.xs{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xs{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let margin[4 * k + 3] = @m.xcore.xquad{$cell}.xc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xquad{$cell}.xc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let k = k + 1
-  end
-  let worst = $worst
-  let smallest = vecmin(margin)
-  let worst = (worst + smallest - abs(worst - smallest)) / 2
-  set worst = "$&worst"
-  let current = $current
-  let sunk = -i(voutp) - i(voutn)
-  let current = (current + sunk - abs(current - sunk)) / 2
-  set current = "$&current"
-end
-
-* A dead bias would leave every device with a wide margin, so the full scale of the headroom points is
-* printed beside it.
-let headroom_mv = 1000 * $worst
-let headroom_fs_ma = 1000 * $current
-print headroom_mv headroom_fs_ma
 .endc
 
 .end

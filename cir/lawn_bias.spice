@@ -55,10 +55,11 @@ XU4 ar vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=
 XCU vbn vbc ar vssa sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * cascode bias
-* One cascode finger, diode-connected, stands on five reference-resistor segments. 17 fingers of the mirror
-* put 17/32 of vref/4 on each segment, so the unit drains sit at 0.40 V at every corner.
-XMC dc gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8.5 l=2 nf=17 ad=1.305 as=1.305 pd=14.22 ps=14.22
-XSC vbc vssa dc vdda sky130_fd_pr__pfet_01v8_lvt w=8.5 l=0.35 nf=17 ad=1.305 as=1.305 pd=14.22 ps=14.22
+* One cascode finger, diode-connected, stands on five reference-resistor segments. 18 fingers of the mirror
+* put 18/32 of vref/4 on each segment, so the unit drains sit near 0.40 V at every corner. The unit source's
+* V_DSAT reaches about 0.34 V at ff_hot, where 17 fingers left it only 38 mV at trim 16.
+XMC dc gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9 l=2 nf=18 ad=1.305 as=1.45 pd=14.22 ps=15.8
+XSC vbc vssa dc vdda sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=18 ad=1.305 as=1.45 pd=14.22 ps=15.8
 XCD vbc vbc vcs vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRC1 vcs c1 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
 XRC2 c1 c2 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86

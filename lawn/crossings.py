@@ -45,18 +45,20 @@ def run(name, folder):
     (folder / "header.spice").write_text(header(*CROSSINGS[name]))
     (folder / "cells.spice").write_text("".join(f".include {kit.ROOT}/cir/{cell}.spice\n" for cell in CELLS))
     log = kit.run(trim.deck(folder / "header.spice", folder / "cells.spice"), folder, "trim")
-    return trim.choose(trim.results(log))
+    found = trim.results(log)
+    untrimmed, trimmed, code = trim.choose(found)
+    return untrimmed, trimmed, code, trim.headroom(found, code)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/crossings")
     args = parser.parse_args()
-    print(f"{'crossing':16} {'fs_untrimmed_ma':>16} {'fs_trimmed_ma':>14} {'trim_code':>10}")
+    print(f"{'crossing':16} {'fs_untrimmed_ma':>16} {'fs_trimmed_ma':>14} {'trim_code':>10} {'headroom_mv':>12}")
     try:
         for name in CROSSINGS:
-            untrimmed, trimmed, code = run(name, args.out)
-            print(f"{name:16} {untrimmed:16.4f} {trimmed:14.4f} {code:10d}")
+            untrimmed, trimmed, code, margin = run(name, args.out)
+            print(f"{name:16} {untrimmed:16.4f} {trimmed:14.4f} {code:10d} {margin:12.1f}")
     except (MeasurementError, RuntimeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lawn.data import MeasurementError, figure
 from lawn.levels import check_full_scale
 
@@ -14,7 +16,18 @@ TARGET_MA = 2.0
 MID = 16
 BITS = 5
 
-RESULT = re.compile(r"^trim_result\s*=?\s*(\S+)\s+(\S+)\s*$")
+RESULT = re.compile(r"^trim_result\s*=?\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+# The headroom probe is one unit stack of kit devices in the bench, at the core's bias lines and output
+# level, so its margins survive the core's extraction, where the array's devices are renumbered.
+PROBE = ["* headroom probe: unit source, source cascode, switch and switch cascode of one unit",
+         "xprobe_unit probe_a vbn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+         "xprobe_cascode probe_i vbc probe_a 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+         "xprobe_switch probe_d vbh probe_i 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+         "xprobe_switch_cascode probe_out vbs probe_d 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+         "eprobe probe_out 0 outp 0 1"]
+MARGINS = ["let unit_margin = @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vdsat]",
+           "let cascode_margin = @m.xprobe_cascode.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_cascode.msky130_fd_pr__nfet_01v8[vdsat]"]
 
 
 def deck(header, netlist):
@@ -22,7 +35,7 @@ def deck(header, netlist):
 
     The search runs in ngspice's control language, so that one run keeps one mismatch draw. It keeps the
     largest code whose full scale is at most the target, then measures the next code up, and echoes
-    'trim_result CODE AMPS' for every code it measured.
+    'trim_result CODE AMPS UNIT_MARGIN CASCODE_MARGIN' for every code it measured, the margins in volts.
     """
     lines = ["* LAWN trim search, bias and core at code 255", f".include {header}", f".include {netlist}",
              f".include {ROOT}/bench/fixture_load.spice", "", "vdda vdda 0 {vdd}",
@@ -38,18 +51,22 @@ def deck(header, netlist):
     off = " ".join(["0"] * 19)
     lines += [f"xcore {on}", f"+ {off}", "+ vbn vbc vbs corep coren 0 lawn_core",
               "vmeasp outp corep 0", "vmeasn outn coren 0", "xload outp outn vdda 0 lawn_load", ""]
+    lines += PROBE + [""]
 
     control = [".control", "set num_threads=1", "set code = 0", ""]
-    control += set_trim_lines(str(MID)) + ["op", "let fs = i(vmeasp)", f"echo trim_result {MID} $&fs", ""]
+    control += set_trim_lines(str(MID)) + measure_lines(str(MID)) + [""]
     control += ["foreach step 16 8 4 2 1", "  let trial = $code + $step", "  set trial = \"$&trial\""]
-    control += ["  " + line for line in set_trim_lines("$trial")]
-    control += ["  op", "  let fs = i(vmeasp)", "  echo trim_result $trial $&fs",
-                f"  if fs le {TARGET_MA * 1e-3:.6e}", "    set code = \"$trial\"", "  end", "end", ""]
+    control += ["  " + line for line in set_trim_lines("$trial") + measure_lines("$trial")]
+    control += [f"  if fs le {TARGET_MA * 1e-3:.6e}", "    set code = \"$trial\"", "  end", "end", ""]
     control += ["let upper = $code + 1", "set upper = \"$&upper\"", f"if $upper le {2 ** BITS - 1}"]
-    control += ["  " + line for line in set_trim_lines("$upper")]
-    control += ["  op", "  let fs = i(vmeasp)", "  echo trim_result $upper $&fs", "end"]
-    control += set_trim_lines("$code") + ["op", "let fs = i(vmeasp)", "echo trim_result $code $&fs", ".endc", ".end"]
+    control += ["  " + line for line in set_trim_lines("$upper") + measure_lines("$upper")]
+    control += ["end"] + set_trim_lines("$code") + measure_lines("$code") + [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+def measure_lines(code):
+    """Control lines that solve the operating point and echo the full scale and the probe's margins."""
+    return ["op", "let fs = i(vmeasp)"] + MARGINS + [f"echo trim_result {code} $&fs $&unit_margin $&cascode_margin"]
 
 
 def set_trim_lines(code):
@@ -63,19 +80,22 @@ def set_trim_lines(code):
 
 
 def results(log):
-    """Every (code, full scale in mA) that the search echoed, in order."""
+    """Every (code, full scale in mA, unit source margin in mV, source cascode margin in mV) echoed, in order."""
     found = []
     for line in log.splitlines():
+        if not line.strip().startswith("trim_result"):
+            continue
         match = RESULT.match(line.strip())
         if not match:
-            continue
+            raise MeasurementError(f"unreadable trim result line: {line.strip()}")
         try:
-            code, amps = int(float(match.group(1))), float(match.group(2))
+            code = int(float(match.group(1)))
+            amps, unit, cascode = (float(match.group(index)) for index in (2, 3, 4))
         except ValueError:
             raise MeasurementError(f"unreadable trim result line: {line.strip()}") from None
         if not 0 <= code < 2 ** BITS:
             raise MeasurementError(f"trim code {code} is outside 0 to {2 ** BITS - 1}")
-        found.append((code, amps * 1e3))
+        found.append((code, amps * 1e3, unit * 1e3, cascode * 1e3))
     return found
 
 
@@ -84,7 +104,7 @@ def choose(found):
     if not found:
         raise MeasurementError("the search echoed no trim result")
     table = {}
-    for code, full_scale in found:
+    for code, full_scale, *_ in found:
         table.setdefault(code, full_scale)
     if MID not in table:
         raise MeasurementError(f"no full scale at the mid trim code {MID}")
@@ -97,6 +117,20 @@ def choose(found):
     return untrimmed, table[best], best
 
 
+def headroom(found, code):
+    """Smallest margin above V_DSAT of the unit source and the source cascode, in mV, at code and at MID."""
+    margins = {}
+    for measured, _, unit, cascode in found:
+        margins.setdefault(measured, min(unit, cascode))
+    missing = sorted({MID, code} - set(margins))
+    if missing:
+        raise MeasurementError(f"no headroom at trim code {missing[0]}")
+    worst = min(margins[MID], margins[code])
+    if not np.isfinite(worst):
+        raise MeasurementError("the headroom is not a number")
+    return worst
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
@@ -107,13 +141,16 @@ def main():
         print(f"trim: ngspice exited with {done.returncode}; see trim.log", file=sys.stderr)
         return 1
     try:
-        untrimmed, trimmed, code = choose(results(log))
+        found = results(log)
+        untrimmed, trimmed, code = choose(found)
+        margin = headroom(found, code)
     except MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     figure("fs_untrimmed_ma", untrimmed, 5)
     figure("fs_trimmed_ma", trimmed, 5)
     figure("trim_code", code)
+    figure("headroom_mv", margin, 4)
     return 0
 
 

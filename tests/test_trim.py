@@ -4,8 +4,11 @@ from lawn import trim
 from lawn.data import MeasurementError
 
 
-def log_of(pairs):
-    return "\n".join(f"trim_result {code} {amps:.6g}" for code, amps in pairs)
+def log_of(pairs, margins=None):
+    """Echo lines as the search prints them; margins maps a code to (unit, cascode) in volts, 0.1 V by default."""
+    margins = margins or {}
+    return "\n".join(f"trim_result {code} {amps:.6g} {margins.get(code, (0.1, 0.1))[0]:.6g} {margins.get(code, (0.1, 0.1))[1]:.6g}"
+                     for code, amps in pairs)
 
 
 def line_per_code(scale=1.0):
@@ -48,7 +51,9 @@ def test_missing_or_garbled_results_fail():
     with pytest.raises(MeasurementError):
         trim.choose(trim.results(log_of([(17, 2.0e-3)])))
     with pytest.raises(MeasurementError):
-        trim.results("trim_result 16 nonsense")
+        trim.results("trim_result 16 nonsense 0.1 0.1")
+    with pytest.raises(MeasurementError):
+        trim.results("trim_result 16 2e-3")
     with pytest.raises(MeasurementError):
         trim.results("trim_result 40 2e-3")
 
@@ -58,3 +63,37 @@ def test_deck_sets_every_pin_and_searches_from_the_top_bit():
     for bit in range(5):
         assert f"rhigh{bit} trim{bit} vdda" in text and f"alter rlow{bit} 50" in text
     assert "foreach step 16 8 4 2 1" in text
+
+
+def test_headroom_is_the_smaller_device_at_the_chosen_code_and_at_mid():
+    pairs = [(16, 1.9e-3), (17, 2.01e-3)]
+    for margins, expected in (({16: (0.080, 0.120), 17: (0.060, 0.070)}, 60.0),
+                              ({16: (0.060, 0.070), 17: (0.080, 0.120)}, 60.0),
+                              ({16: (0.120, 0.045), 17: (0.080, 0.090)}, 45.0),
+                              ({16: (0.080, 0.090), 17: (0.120, 0.045)}, 45.0)):
+        found = trim.results(log_of(pairs, margins))
+        code = trim.choose(found)[2]
+        assert code == 17
+        assert trim.headroom(found, code) == pytest.approx(expected)
+
+
+def test_headroom_ignores_codes_that_were_not_chosen():
+    found = trim.results(log_of([(16, 1.9e-3), (24, 2.2e-3), (17, 2.01e-3)], {24: (-0.010, 0.1)}))
+    assert trim.headroom(found, 17) == pytest.approx(100.0)
+    assert trim.headroom(found, 24) == pytest.approx(-10.0)
+
+
+def test_headroom_without_its_codes_fails():
+    found = trim.results(log_of([(17, 2.01e-3)]))
+    with pytest.raises(MeasurementError):
+        trim.headroom(found, 17)
+    found = trim.results(log_of([(16, 1.9e-3)]))
+    with pytest.raises(MeasurementError):
+        trim.headroom(found, 17)
+
+
+def test_deck_reads_the_probe_devices():
+    text = trim.deck("header.lib", "netlist.spice")
+    assert "xprobe_unit probe_a vbn 0 0" in text and "xprobe_cascode probe_i vbc probe_a 0" in text
+    assert "eprobe probe_out 0 outp 0 1" in text
+    assert text.count("echo trim_result") == 4
