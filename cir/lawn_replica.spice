@@ -36,8 +36,8 @@ XCO1 o1 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * A follower adds one pole and no loop of its own. A flipped voltage follower in its place had 30 degrees
 * of local margin near 200 MHz at tt.
 * A full-scale step takes about 0.5 pC from the drivers' 15 pF of local supply, and vbh must give it back
-* well within a sample. 24 fingers (180 uA at tt) and a wide follower put vbh's source resistance near
-* 300 ohm; the first cut's 45 uA follower left vbh 25 mV low for 40 ns and the output 0.6 LSB short.
+* well within a sample. The first cut's 45 uA follower left vbh more than 10 mV low for 40 ns and the output
+* 0.6 LSB short, so the follower now runs at 180 uA (tt) on 24 fingers.
 XPO vbh pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=14.5 pd=109.9 ps=114.5
 * high-threshold pfet at low density: holds o1 near 0.4 to 0.65 V, where the amplifier works at every corner
 XF1 vssa g1 vbh vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.4
