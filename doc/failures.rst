@@ -115,3 +115,78 @@ loop, switching and headroom decks.
 Cause: nfet_01v8 bleeds of l 20 in the binary quads.
 Fix: bleeds of l 10 at most, two in series for the quads of cells 0 to 2.
 Bench: replica_loop and switching at ss_cold.
+
+Bias lines slow after a full-scale step
+---------------------------------------
+
+Symptom: after a full-scale step the first four samples sat -0.60, -0.36, -0.20 and -0.08
+LSB from the level of the fifth (0 to 255), and +0.62, +0.36, +0.18 and +0.07 LSB (255 to 0),
+at tt, trim 16. In the first sample's settled window vbh sat 18 mV (rise) and 30 mV (fall)
+below its level in the fifth, and vbc 7 to 8 mV. Both directions pulled the full scale down
+(one-off copy of the settling deck with the bias nodes saved, schematic of commit 7279b38).
+Cause: a full-scale step takes about 0.5 pC from the 19 drivers' local supply capacitors,
+which refill from vbh through their 2 kohm. The replica's 45 uA source follower drives vbh
+with several kohm against those 15 pF, and the vbh loop's amplifier (3 to 4 MHz unity gain)
+restores the rest slowly. The lower switch gates move every common source, and with vbs the
+gate drive of the keep-alive bleeds, so the off side takes more of each cell's current. The
+dips of the common sources at every edge also kick vbc through 510 um of source cascodes,
+and vbn follows vbc by about 4%. At the units' gm/ID of 7.8, 0.3 mV on vbn is 0.6 LSB.
+One-off copies of the same run at tt showed the shares: 10 pF on vbc alone gave 0.33 LSB,
+10 pF on vbh alone 0.43 LSB, ideal 1 nF capacitors on vbh and vbc 0.06 LSB, and on vbs too
+0.04 LSB.
+Fix: 10 pF of gate capacitance on vbc in lawn_bias, and the vbh follower at 180 uA (tt)
+with a wide high-threshold pfet_01v8 follower, so that o1 stays between 0.4 and 0.7 V.
+In one-off runs with the first cut's cascode chain, a follower at 270 uA gave 0.066 LSB
+against 0.110 LSB at 180 uA.
+step_settling_lsb is now 0.105 (tt), 0.112 (ss_cold) and 0.121 LSB (ff_hot), with the rise the
+worse direction (``signoff sim signoff/lawn.toml settling --corner CORNER -j 1``, schematic,
+commit c9d36ed). The vbh loop's margin rose to 86 to 88 degrees. The 10 pF lengthen start-up
+to 1.0 to 1.5 us after the ramp and 1.8 to 2.0 us from the zero-current state.
+Bench: settling (row step_settling), replica_loop, startup.
+
+Unit source short of headroom when fast and hot
+-----------------------------------------------
+
+Symptom: the probe stack of the trim bench left the unit source 38 mV above V_DSAT at ff_hot
+and trim 16 (``signoff sim signoff/lawn.toml trim --corner ff_hot``, schematic, commit
+4da354b). The review of the first cut had found 43 mV at ff, high resistance, 105 C, 1.62 V
+and trim 31.
+Cause: the cascode chain holds the unit drains near 0.38 V at every corner, set by resistor
+ratios, while the unit's V_DSAT grows from 0.26 V at tt to about 0.34 V at ff_hot.
+Fix: 18 fingers in place of 17 on the chain's mirror raise the chain by 24 mV. The smallest
+margin is now the source cascode's at low trim codes. headroom_mv is 87.6 (tt), 102 (ss_cold),
+58.2 (ff_hot) and 55.1 mV (ff_hot at 1.62 V), and 71.4 and 71.0 mV at the two crossings of
+``make crossings`` (schematic, commit c9d36ed). Full scale before and after trim stays in
+its windows at every corner and crossing.
+Bench: trim (rows headroom and headroom_low_supply), crossings.
+
+Bias generator's operating point needs gmin stepping
+----------------------------------------------------
+
+Symptom: with the bias generator in the circuit, every DC operating point falls back to
+gmin stepping, and after it every code of a ``.dc`` sweep does too, so the linearity sweep
+still pins the bias lines.
+Cause, as far as found: Newton needs more than its 100 iterations from 0 V (132 at tt with
+the new vbh follower, 958 once the cascode chain had 18 fingers, and more than 3000 at
+ss_cold), and even from the last point's
+solution it takes 25 to 50 iterations a point of a 2 mV supply sweep, against a limit of 50.
+The reference loop without the replica took 27 a point, and 9 without its trim legs: an
+off trim leg leaves its mirror at a V_DS of 0 with the drain node at vdda. The core alone on
+the load fixture with ideal bias sources also needed gmin stepping at its first point. All
+figures are from one-off operating-point decks of bias and core at code 255, nominal devices.
+Attempts, none adopted:
+
+1. ``.nodeset`` on vbs and vbh at the tt solution: 60 iterations at tt, nominal. 40 to 60 mV
+   away from the solution it fails again, no nodeset on vbs, vbh, the replica's amplifier
+   outputs or the reference loop's gate, ibias and nbias avoided gmin stepping at ss_cold,
+   and the first mismatch sample of the linearity deck at tt still fell back to gmin
+   stepping at its first point and at every code after it.
+2. Iteration limits raised to 3000 (first point) and 300 (each code) in the linearity deck:
+   no gmin stepping, but one nominal run took 9 minutes 19 s against about 15 s a sample
+   pinned (both through ``signoff sim`` at tt).
+3. Trim legs that pass their current to ground while off, so that no mirror sits at V_DS = 0:
+   the reference loop alone took 72 iterations for six points of the supply sweep against 154,
+   but the whole linearity sweep still fell back to gmin stepping at every code.
+
+The linearity deck keeps the pinned sweep and its check against the free solution.
+Bench: linearity.
