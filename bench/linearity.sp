@@ -96,10 +96,11 @@ foreach node n c s h
 end
 
 * code sweep, core alone
-* While the bias generator is in the circuit, Newton fails at every code, even from the last code's
-* solution, so each code needs gmin stepping and a run takes 10 minutes or more. The core draws no DC
-* current from vbn, vbc, vbs or vbh, so for the sweep they are pinned at the free solution and the
-* generator is cut off and switched off. lawn.linearity checks the sweep against free.txt.
+* In HSPICE mode ngspice solves every point of a .dc sweep from scratch, and from scratch the bias
+* generator's loops need gmin stepping, so with the generator in the circuit each code takes about 5 s
+* and a run 20 minutes or more. The core draws no DC current from vbn, vbc, vbs or vbh, so for the
+* sweep they are pinned at the free solution and the generator is cut off and switched off.
+* lawn.linearity checks the sweep against free.txt.
 foreach node n c s h
   alter rlink$node 1e15
   alter rpin$node 1e-3

@@ -341,3 +341,78 @@ Attempts, none adopted:
 
 The linearity deck keeps the pinned sweep and its check against the free solution.
 Bench: linearity.
+
+Every DC point starts from scratch
+----------------------------------
+
+Symptom: the bias generator falls back to gmin stepping at every point of a ``.dc`` sweep,
+even when nothing in the circuit changes from point to point, and at every ``op``. A
+linearity sweep without the pins took 87 s of CPU for 16 codes at tt (2773 Newton iterations
+a code), so 256 codes would take about 23 minutes (one-off copy of the linearity deck with the
+bias lines joined to the extracted core, commit e573a08).
+Cause: with ``ngbehavior=hsa``, ngspice solves each point of a ``.dc`` sweep as a new operating
+point from its junction initial values and never starts from the previous point. An 11-point
+sweep of an unconnected source over lawn_bias with ideal vbs and vbh took 319 iterations at tt,
+11 times the 29 of one ``op``. The question is therefore how many iterations Newton needs from
+scratch, against ``itl1`` of 100. The table gives the counts with ``itl1`` raised to 5000, so that
+no stepping starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lawn_bias
+     - 1493
+     - 331
+     - 1001
+   * - lawn_bias, ideal vbs and vbh in place of the replica
+     - 29
+     - 838
+     - 526
+   * - reference loop alone (op-amp, mirror, resistor, ideal op-amp bias)
+     - 7
+     - no end
+     - 532
+   * - lawn_opamp as a unity-gain buffer, ideal 1.9 uA bias
+     - 7
+     - no end
+     - 6
+
+The replica is therefore not the only cause, and the reference loop converges quickly only
+at tt. At ss_cold the reference loop returns to the same iterate every 1500 iterations, and
+the buffer every 15. With the ss models at 27 C the same buffer converges in 8 iterations.
+Node traces (the same decks run with ``itl1`` of N and all stepping off, which print the node
+voltages after iteration N; an ``itl1`` below 100 acted as 100) show the pattern: while an
+amplifier sits at a rail its loop is open in the linearization, so the next step throws its
+output and the nodes under the cascodes tens to thousands of volts away, and the amplifier
+lands on the other rail. In the replica, ideal amplifiers of gain 3 in place of the two OTAs
+converged in 62 iterations at tt, gain 10 in 222, and gain 30 or 100 not within 5000. Each loop's
+plant also changes sign: with both replica loops open at tt, t - a falls from 0 to -127 mV as
+vbh rises from 0.4 to 1.08 V and then rises to +154 mV at 1.8 V, and i - f rises from 0 to
+144 mV as vbs rises from 0 to 1.1 V and then falls. All counts are from one-off operating-point
+decks of the schematic bias generator without the core, nominal devices, the signoff header of
+each corner, commit e573a08.
+Attempts, none adopted (iterations from scratch at tt, ss_cold and ff_hot):
+
+1. Replica loops on plants of one sign: one PMOS unit from pb feeds the margin resistor into
+   the units' node, so that u sits one margin above a, and both amplifiers compare against u
+   (loop 1 against i, loop 2 against f). XT moves under a, a third unit under XC, and XC widens
+   to three units. 668, 527 and 3176.
+2. Replica loops without a cascode node inside: a reference chain (one PMOS unit over the
+   margin resistor into a source cascode with its drain at vdda) gives the target of i, loop 1
+   holds the source of a separate switch and switch cascode on three units at it, and loop 2
+   holds f at that source. 89, 2517 and 234, with vbh 19 mV above the present replica's at tt
+   before any tuning.
+3. The op-amp's second stage into a PMOS diode, so that the mirror gate is a diode node and
+   not the amplifier's output: 519, 703 and 1394 with the present replica, and 79, 750 and 684
+   with attempt 2. The reference loop alone still did not end at ss_cold.
+
+Source stepping in place of gmin stepping (``noopiter``, ``gminsteps=0``, ``srcsteps=1``)
+brought lawn_bias alone to 352, 468 and 161 iterations, but in the unpinned linearity copy 4
+of 16 codes at tt fell back to a transient operating point. ``.nodeset`` on every node of the
+reference loop at its solution brought it to 5 iterations at ss_cold. The circuit and the
+pinned linearity sweep stay as they were.
+Bench: linearity; one-off operating-point decks.
