@@ -413,6 +413,17 @@ Attempts, none adopted (iterations from scratch at tt, ss_cold and ff_hot):
 Source stepping in place of gmin stepping (``noopiter``, ``gminsteps=0``, ``srcsteps=1``)
 brought lawn_bias alone to 352, 468 and 161 iterations, but in the unpinned linearity copy 4
 of 16 codes at tt fell back to a transient operating point. ``.nodeset`` on every node of the
-reference loop at its solution brought it to 5 iterations at ss_cold. The circuit and the
-pinned linearity sweep stay as they were.
+reference loop at its solution brought it to 5 iterations at ss_cold. Two more tries on the
+unpinned linearity deck at tt, nominal, extracted core, commit faaf857 (one-off copies of the
+run deck of ``signoff sim``):
+
+4. ``.nodeset`` on all 65 nodes of the bias generator at the free solution of code 0: 87 of
+   the first 87 codes still fell back to dynamic and then true gmin stepping, because the
+   core's nodes start from scratch at every code too.
+5. ``optran 0 0 0 100n 10u 0``, an operating point from a transient at every code: no gmin
+   stepping and 150 s a run, but the levels differ from the pinned sweep by 0.26 LSB at
+   code 0 and by a drifting 0.031 to 0.037 LSB at every other code, so the transient does
+   not reach the DC solution.
+
+The circuit and the pinned linearity sweep stay as they were.
 Bench: linearity; one-off operating-point decks.
