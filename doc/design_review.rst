@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. The
-table keeps each finding, and the test or run that covers it now. A case marked open has
-no covering run yet and stands in ``signoff/pending``. Every simulated figure in the table is
-from the schematic; the core is not drawn yet, and the model is not built.
+The plan was reviewed before design work by working concrete cases through it, and the
+first cut was reviewed again from its netlists and waveforms. The tables keep each finding,
+and the test or run that covers it now. A case marked open has no covering run yet and
+stands in ``signoff/pending``. A figure named as from the CI run comes from ``.ci/run`` on a
+clean clone of commit f31542a, with the core extracted from its layout and every other
+block as its schematic. The model is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +20,12 @@ from the schematic; the core is not drawn yet, and the model is not built.
      - high
      - Rows set on the extracted core would run on the schematic, and no DRC, LVS or extraction would be judged.
      - The drawn core gets its layout key and a configuration of kind analog of its own.
-     - Open: the core is not drawn yet (pending ``core_layout``).
+     - ``signoff/lawn_core.toml`` passes drc, lvs and extraction, and its delay_difference row reads 1.31, 1.09 and 1.26 ps on the extracted core (CI run). Every row of ``signoff/lawn.toml`` that uses the core simulates the extraction. The planted fault ``open_unit_gate_strap`` fails lvs of lawn_core in the fault pass of that run.
    * - R2
      - medium
      - Code launched on the rising edge can reach the bin inputs before the therm inputs, so 127 to 128 plays 112 for a sample.
      - Code changes on the falling edge of clk in every bench; the flow will give clk its source latency.
-     - ``lawn/stimulus.py`` launches code on the falling edge for the tone bench, and ``bench/glitch.sp`` does the same. The flow is not built yet.
+     - ``lawn/stimulus.py`` launches code on the falling edge for the tone bench, and ``bench/glitch.sp`` and ``bench/settling.sp`` do the same. The flow is not built yet.
    * - R3
      - medium
      - A glitch area against an ideal step counts a static step error as glitch.
@@ -33,7 +35,7 @@ from the schematic; the core is not drawn yet, and the model is not built.
      - high
      - CI time was undercounted.
      - Faults aim at short rows; the first tone run at ss_cold is timed.
-     - A whole ``.ci/run`` of commit 768f657 on 8 cores took 14.1 minutes (555 s for the spec rows, 256 s for the fault pass), and the tone bench at ss_cold alone (``signoff sim``, commit bc859ff) took 311 s of CPU; both are in the README. Both planted faults aim at short rows (dnl and the start-up window).
+     - The CI run on 8 cores took 27.1 minutes: 912 s for the rows of ``signoff/lawn.toml``, 284 s for its fault pass and about 7 minutes for ``signoff/lawn_core.toml``. The tone at ss_cold took 480 s of wall time there, with seven other runs beside it, and 300 s of CPU alone on the extracted core (``signoff sim``, commit 8b388e4). The circuit faults aim at dnl and the start-up window, the layout fault at lvs.
    * - R5
      - high
      - A dead or inverted DAC fits gain and offset perfectly.
@@ -48,7 +50,7 @@ from the schematic; the core is not drawn yet, and the model is not built.
      - medium
      - A 2.00 mA centre gives 2.43 mA at res low and -40 C.
      - Untrimmed full scale centred at 1.95 mA at tt, trim 16.
-     - The trim bench at every corner, and ``make crossings``: 2.368 mA untrimmed (trim 6 reaches 1.998 mA) with ss transistors, low resistance and -40 C, and 1.723 mA (trim 31 reaches 2.008 mA) with ff transistors, high resistance and 105 C, both at 1.62 V. The second crossing needs the top trim code, so it has no trim left over.
+     - The trim bench at every corner, and ``make crossings`` (see Crossings): 2.373 mA untrimmed (trim 6 reaches 2.002 mA) with ss transistors, low resistance and -40 C, and 1.729 mA (trim 30 reaches 1.997 mA) with ff transistors, high resistance and 105 C, both at 1.62 V.
    * - R8
      - medium
      - The kit's pfet_01v8 drops too much for a PMOS input pair at 0.6 V.
@@ -72,5 +74,46 @@ from the schematic; the core is not drawn yet, and the model is not built.
    * - S2
      - medium
      - A DC linearity sweep on a capacitance-only extraction cannot see IR drop on vssa.
-     - Extract wire resistance of vssa and the unit sources for the linearity bench.
-     - Open: pending ``core_layout_rc``; the core is not drawn yet.
+     - The layout script computes the static drop on the drawn vssa mesh, and the mesh keeps the unit sources within 0.3 mV of each other at full scale. Extraction stays capacitance-only.
+     - ``make layout`` prints vssa_source_spread_mv = 0.0695 (2 mA, the kit's worst sheet and via resistance), and ``tests/test_layout.py`` holds it below 0.3 mV and tests the solver on a rail with a known answer.
+
+Review of the first cut
+-----------------------
+
+A second review read the first cut's netlists and benches at commit 7279b38 and simulated
+the shortest case of each finding. Every figure in the failing cases is from those runs
+(schematic, nominal devices, trim 16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - high
+     - lawn_driver fed gp from qb and gn from q, one inverter later. Steering to outn, both gates fell below the common source node (crossing at 0.26 V against 0.43 V at ff_hot), the node dipped 176 mV against 90 mV the other way, and the differential delay differed by 34 to 44 ps between the directions.
+     - Each output stage has a latch of its own, one on d and one on its inverse, each behind its own inverter, so both gates move at one depth. A skewed inverter keeps the crossing near V_H, above the source plus a threshold, in both directions.
+     - The switching bench prints each direction's differential delay and their difference, held by the project row ``direction_difference`` (at most 10 ps): 2.68, 1.31 and 2.82 ps at tt, ss_cold and ff_hot in the CI run. The common source dips 52.5 and 52.0 mV at tt, alike both ways. The outp current alone still turns on 27 to 88 ps later than it turns off, which both outputs see alike, so the differential output does not.
+   * - T2
+     - high
+     - The glitch bench played 127 to 128 only. 128 to 127 read 3.52 pV·s at tt and 4.95 at ss_cold.
+     - T1, and the bench plays both directions. energy_pvs is the worse one.
+     - The locked glitch row on both directions: 1.13 and 1.15 pV·s at tt, 1.09 and 1.11 at ss_cold, 1.23 and 1.25 at ff_hot (CI run).
+   * - T3
+     - medium
+     - After a full-scale step the next four samples sat -0.55, -0.29, -0.12 and 0.00 LSB from the final level at tt. vbc moved 6.6 mV and vbh 27 mV with the same shape.
+     - The drivers' local supplies refill from vbh, whose follower now runs at 180 uA, and 10 pF of gate capacitance on vbc takes the kicks of the common sources (see the design failures).
+     - The settling bench holds full-scale steps both ways. Project row ``step_settling`` (at most 0.5 LSB): 0.180, 0.187 and 0.190 LSB at tt, ss_cold and ff_hot (CI run), the rise being the worse direction.
+   * - T4
+     - medium
+     - Every DC operating point with the bias generator in the circuit needs gmin stepping, so the linearity sweep pins the bias lines with ideal sources.
+     - Not mended. Under the hsa mode that every bench runs, each point of a sweep starts from scratch, and from scratch the bias generator's high-gain loops need hundreds of Newton iterations. Eight attempts are recorded in the design failures.
+     - Open: pending ``bias_convergence``. The pinned sweep is checked against the free solution at both end codes (pin_error_lsb).
+   * - T5
+     - medium
+     - The unit source sat -1.4 mV above V_DSAT at ff_hot and trim 31, and 43 mV at ff, 105 C, 1.62 V with high resistance.
+     - 18 fingers in place of 17 on the cascode chain's mirror raise the unit drains by 24 mV.
+     - The trim bench's probe stack prints headroom_mv at trim 16 and at the chosen code. Project rows ``headroom`` and ``headroom_low_supply`` (at least 50 mV): 87.6, 102 and 56.4 mV at tt, ss_cold and ff_hot, and 55.1 mV at ff_hot with 1.62 V (CI run). 71.4 and 73.0 mV at the two crossings (see Crossings).

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Every figure here is from the schematic. A figure of a circuit that has since changed comes
-from a one-off run on that circuit, named in its note as such, and cannot be repeated now.
-A figure after a fix comes from the CI run of commit 768f657 unless the note names
-another run.
+Each note names the run behind its figures, and whether the core in it was the schematic or
+the extraction of the drawn core; notes from before the core was drawn are on the schematic.
+A figure of a circuit that has since changed comes from a one-off run on that circuit and
+cannot be repeated now. A figure after a fix in the older notes comes from the CI run of
+commit 768f657 unless the note names another run.
 
 Tone bench wrote no data
 ------------------------
@@ -427,3 +428,30 @@ run deck of ``signoff sim``):
 
 The circuit and the pinned linearity sweep stay as they were.
 Bench: linearity; one-off operating-point decks.
+
+Binary cells switch ahead of the unary cells
+--------------------------------------------
+
+Symptom: in a one-off scratch deck of the drivers with the schematic core at tt and ss_cold
+(commit d5753da), the gates of the binary cells crossed 13 to 27 ps before those of a unary
+cell, against the plan's target of 10 ps between cells.
+Cause: every cell has the same driver, and a binary quad's switches carry one to eight
+fingers where a unary quad's carry sixteen, so the drivers of the binary cells see far less
+gate load.
+Fix: none. The binary cells carry 15 of the 255 units, so their timing error is small: an
+ideal NRZ output of the 45 MHz tone (bin 1843 of 4096) with the binary cells 20 or 27 ps early
+puts the error at -84.6 and -82.0 dBc, at the carrier's own bin (a one-off numpy calculation
+of that code sequence, not a circuit run). Equal gate loads on the binary quads would remove
+it, at the cost of their area.
+Bench: none holds it; the figures come from the scratch deck and the calculation named above.
+
+Magic crashes when HOME is unset
+--------------------------------
+
+Symptom: ``.ci/run`` on a clean clone of commit 050d80f, started with HOME unset, ended every
+row that uses the core with "magic exited with -11" at the extraction of lawn_core.
+Cause: Magic segfaults at start-up, right after its system start-up file, when HOME is not
+set. With HOME set to an empty folder it runs.
+Fix: ``.ci/run`` gives an unset HOME an empty folder of its own.
+Bench: every bench on the extracted core, through signoff's extraction.
+

@@ -14,57 +14,83 @@ switching delay does not depend on the output voltage.
 
 The blocks are hand-written SPICE subcircuits in `cir/`, one a file. The decoder is
 SystemVerilog in `rtl/`, synthesised by Yosys to the kit's standard cells and written as
-SPICE by `lawn/netlist.py`. Benches are in `bench/`, measurements in `lawn/`.
+SPICE by `lawn/netlist.py`. The core (unit array, source cascodes and the 19 switch quads)
+is drawn by `layout/lawn_core.py` with gdstk. Benches are in `bench/`, measurements in
+`lawn/`.
 
 ## Results
 
-Every figure below is from the schematic (first-cut transistors, estimated wire loads),
-nominal devices unless a row says otherwise. The figures were printed by one CI run, `.ci/run`
-on a clean clone of commit 768f657 (`make check`, whose `signoff run signoff/lawn.toml`
-ended SIGNOFF OPEN), and can be read again in `build/signoff/lawn/spec/values.csv` and in
-each bench's log under `build/signoff/lawn/spec/`.
+The figures were printed by one CI run, `.ci/run` on a clean clone of commit f31542a, and
+can be read again in `build/signoff/lawn/spec/values.csv`, `build/signoff/lawn_core/` and
+each bench's log under `build/signoff/lawn/spec/`. Every bench that uses the core simulates
+its extraction (Magic, capacitance only) with every other block as its schematic, so the
+netlist column says "extracted core". Devices are nominal unless a row says otherwise.
 
-| figure | tt | ss_cold | ff_hot | limit | bench |
-|---|---|---|---|---|---|
-| level error, tone at bin 3 of 64 | 0.129 LSB | 0.106 LSB | 0.192 LSB | 1 LSB | tone |
-| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.41 dBc | 55.26 dBc | 55.26 dBc | 50 dBc | tone |
-| power during the tone, load current included | 4.03 mW | 3.26 mW | 5.24 mW | 10 mW at tt | tone |
-| full scale fitted in the tone, trim 16 | 1.944 mA | 1.769 mA | 2.285 mA | 1.6 to 2.4 mA | tone |
-| worst INL, 30 mismatch samples | 0.172 LSB | | | 0.8 LSB | linearity |
-| worst DNL, 30 mismatch samples | 0.149 LSB | | | 0.5 LSB | linearity |
-| full scale at trim 16 | 1.950 mA | 1.775 mA | 2.291 mA | 1.6 to 2.4 mA | trim |
-| full scale after the trim search (code) | 2.010 mA (18) | 1.993 mA (24) | 2.010 mA (5) | 1.95 to 2.05 mA | trim |
-| delay spread of one cell over the swing | 1.25 ps | 0.97 ps | 1.28 ps | 10 ps | switching |
-| the same for a plain pair, no cascodes | 6.8 ps | 8.9 ps | 6.3 ps | | switching |
-| turn-on after a long off less after 10 ns off | 0.07 ps | 1.00 ps | 0.61 ps | | switching |
-| turn-on and turn-off delay of one cell | 442, 274 ps | 580, 375 ps | 378, 224 ps | | switching |
-| glitch area, 127 to 128 | 0.87 pV·s | 2.15 pV·s | 0.67 pV·s | 3 pV·s | glitch |
-| phase margin, reference loop | 101.0 deg | 107.6 deg | 96.2 deg | 60 deg | stability |
-| phase margin, replica vbs and vbh loops | 73.8, 69.3 deg | 84.9, 75.0 deg | 70.4, 67.8 deg | 60 deg | replica_loop |
-| start-up after a 1 us supply ramp | 0.63 us | 0.86 us | 0.48 us | 5 us | startup |
-| start-up from the zero-current state at full supply | 0.98 us | 1.14 us | 1.03 us | 5 us | startup |
+| figure | tt | ss_cold | ff_hot | limit | bench | netlist |
+|---|---|---|---|---|---|---|
+| level error, tone at bin 3 of 64 | 0.035 LSB | 0.041 LSB | 0.033 LSB | 1 LSB | tone | extracted core |
+| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.67 dBc | 55.68 dBc | 55.58 dBc | 50 dBc | tone | extracted core |
+| power during the tone, load current included | 4.31 mW | 3.44 mW | 5.65 mW | 10 mW at tt | tone | extracted core |
+| worst INL, 30 mismatch samples | 0.183 LSB | | | 0.8 LSB | linearity | extracted core |
+| worst DNL, 30 mismatch samples | 0.162 LSB | | | 0.5 LSB | linearity | extracted core |
+| full scale at trim 16 | 1.954 mA | 1.779 mA | 2.302 mA | 1.6 to 2.4 mA | trim | extracted core |
+| full scale after the trim search (code) | 2.015 mA (18) | 1.997 mA (24) | 1.991 mA (4) | 1.95 to 2.05 mA | trim | extracted core |
+| headroom of unit source and source cascode | 87.6 mV | 102 mV | 56.4 mV | 50 mV | trim | probe stack in the deck |
+| the same at 1.62 V | | | 55.1 mV | 50 mV | trim | probe stack in the deck |
+| delay spread of one cell over the swing | 1.31 ps | 1.09 ps | 1.26 ps | 10 ps | switching | extracted core |
+| the same for a plain pair, no cascodes | 16.8 ps | 26.3 ps | 13.6 ps | | switching | bench fixture, schematic |
+| differential delay, steering one way less the other | 2.68 ps | 1.31 ps | 2.82 ps | 10 ps | switching | extracted core |
+| common source dip, each direction | 52.5, 52.0 mV | 37.7, 37.2 mV | 63.4, 63.2 mV | | switching | extracted core |
+| glitch area, 127 to 128 and 128 to 127 | 1.13, 1.15 pV·s | 1.09, 1.11 pV·s | 1.23, 1.25 pV·s | 3 pV·s | glitch | extracted core |
+| first sample after a full-scale step | 0.180 LSB | 0.187 LSB | 0.190 LSB | 0.5 LSB | settling | extracted core |
+| phase margin, reference loop | 101.0 deg | 107.6 deg | 96.2 deg | 60 deg | stability | extracted core |
+| phase margin, replica vbs and vbh loops | 74.8, 85.6 deg | 87.0, 87.7 deg | 71.6, 87.7 deg | 60 deg | replica_loop | extracted core |
+| start-up after a 1 us supply ramp | 1.29 us | 1.55 us | 1.11 us | 5 us | startup | extracted core |
+| start-up from the zero-current state at full supply | 1.89 us | 1.92 us | 2.03 us | 5 us | startup | extracted core |
 
-The rows set on the extracted core (SFDR, glitch, delay spread, INL and DNL) are met on the
-schematic only. The core is not drawn yet, and the model, the logic bench and the decoder's
-flow are not built yet. Every row and part still open is listed, with its reason, in
-`signoff/pending`, which CI prints.
+The rows of the differential delay, the settling, the headroom and the replica loops are
+the project's own; the others are the specification's. The delay spread is judged twice,
+in `signoff/lawn.toml` and on lawn_core alone in `signoff/lawn_core.toml` (same figures),
+which also passes the core's DRC (KLayout and Magic), LVS (netgen) and extraction.
 
-Two circuit faults are planted by signoff's fault pass in that CI run, and both are caught:
-`tests/faults/swapped_binary_weights.patch` fails the dnl row, and
-`tests/faults/no_startup_sink.patch` leaves the bias at zero current after the
-zero-current state and fails the row on its final current (startup_zero_state_final).
+Three faults are planted by signoff's fault pass in that run, and each is caught:
+`tests/faults/swapped_binary_weights.patch` (cells 2 and 3 exchange units in the schematic
+and the layout) fails the dnl row at 7.9 to 8.0 LSB, `tests/faults/no_startup_sink.patch`
+leaves the bias at zero current after the zero-current state and fails
+startup_zero_state_final, and `tests/faults/open_unit_gate_strap.patch` leaves one unit
+row's gate strap open and fails LVS of lawn_core.
 
-The untrimmed full scale at the two crossings of transistors against resistors, from
-`make crossings`, is 2.368 mA (ss, low resistance, -40 C, 1.62 V; trim 6 reaches 1.998 mA)
-and 1.723 mA (ff, high resistance, 105 C, 1.62 V; trim 31 reaches 2.008 mA).
+The linearity sweep still holds the four bias lines with voltage sources at the free
+solution, because the bias generator's operating point needs gmin stepping at every point
+of a sweep (pending `bias_convergence`, and the design failures). The model, the decoder's
+own bench and its flow are not built yet. Every row and part still open is listed, with its
+reason, in `signoff/pending`, which CI prints.
 
-The whole CI run (`.ci/run`, on 8 cores) took 14.1 minutes of wall time: 555 s for the
-spec rows and 256 s for the fault pass, the rest for the build and the tests.
+The whole CI run (`.ci/run`, on 8 cores) took 27.1 minutes of wall time: 912 s for the
+rows of `signoff/lawn.toml`, 284 s for its fault pass, about 7 minutes for
+`signoff/lawn_core.toml`, the rest for the build and the tests. The longest single bench is
+the tone at ss_cold: 480 s of wall time in that run with seven other runs beside it, and
+300 s of CPU run alone on one thread on the extracted core
+(`signoff sim signoff/lawn.toml tone --corner ss_cold`, commit 8b388e4).
 
-The longest single bench is the tone at ss_cold. Run alone on one thread
-(`signoff sim signoff/lawn.toml tone --corner ss_cold`) at commit bc859ff, whose circuit
-differs from the one above only in the length of the reference resistor, it took 311 s of
-CPU.
+## Layout
+
+![lawn_core](doc/lawn_core.png)
+
+The core measures 212.5 by 166.6 um (35,394 um², signoff's lawn_core.area_um2). The units
+sit in a 16 by 16 common-centroid grid inside a ring of dummies, with the binary cells at
+the centre and each unary cell in four mirror-symmetric groups. The quads stand in a row
+above, each cell's source cascode below its own quad, so the long route from the array runs
+on the cascode's source node. `make layout` writes `build/layout/lawn_core.gds` and prints
+the largest difference between unit source potentials on the drawn vssa mesh at 2 mA
+(0.0695 mV). `make layout_png` draws the picture.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at the two crossings of transistors
+against passives (ss with low resistance at -40 C, ff with high resistance at 105 C, both at
+1.62 V), outside CI. The figures, and the command and commit that made them, are in
+`doc/crossings.rst`. Every row of those benches is met at both.
 
 ## Use
 
@@ -77,7 +103,7 @@ error):
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
-make decoder && signoff sim signoff/lawn.toml tone --corner tt
+make && signoff sim signoff/lawn.toml tone --corner tt
 ```
 
 The tests (pytest, then a whole `signoff run` of every configuration in `signoff/`):
