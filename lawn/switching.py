@@ -43,25 +43,26 @@ def edge_delay(time, current, edge, rising, cells=1):
     return crossing(time, current, edge, edge + AFTER[0], (before + after) / 2, rising) - edge, step
 
 
-def record_delays(time, clock, current, sign=1):
-    """Delays of the on and off edges of one record. sign -1 reads an output that loses the current at the on edge."""
-    time, clock, current = (np.asarray(array, float) for array in (time, clock, current))
-    if not time.shape == clock.shape == current.shape or np.any(np.diff(time) <= 0):
+def record_edges(time, clock, *signals):
+    """The record's arrays and its falling clock edges, one for each of EDGES."""
+    time, clock, *signals = (np.asarray(array, float) for array in (time, clock, *signals))
+    if any(array.shape != time.shape for array in (clock, *signals)) or np.any(np.diff(time) <= 0):
         raise MeasurementError("the record needs one time point per value, in order")
     edges = falling_edges(time, clock)
     if len(edges) != len(EDGES):
         raise MeasurementError(f"the record holds {len(edges)} falling clock edges, not {len(EDGES)}")
+    return time, edges, *signals
+
+
+def record_delays(time, clock, current, sign=1):
+    """Delays of the on and off edges of one record. sign -1 reads an output that loses the current at the on edge."""
+    time, edges, current = record_edges(time, clock, current)
     return {name: edge_delay(time, current, edge, name.startswith("on") == (sign > 0))[0] for name, edge in zip(EDGES, edges)}
 
 
 def differential_delays(time, clock, sunk_p, sunk_n):
     """Delays of each edge of one record on the cell's differential current, outp side less outn side."""
-    time, clock, sunk_p, sunk_n = (np.asarray(array, float) for array in (time, clock, sunk_p, sunk_n))
-    if not time.shape == clock.shape == sunk_p.shape == sunk_n.shape or np.any(np.diff(time) <= 0):
-        raise MeasurementError("the record needs one time point per value, in order")
-    edges = falling_edges(time, clock)
-    if len(edges) != len(EDGES):
-        raise MeasurementError(f"the record holds {len(edges)} falling clock edges, not {len(EDGES)}")
+    time, edges, sunk_p, sunk_n = record_edges(time, clock, sunk_p, sunk_n)
     difference = sunk_p - sunk_n
     return {name: edge_delay(time, difference, edge, name.startswith("on"), cells=2)[0] for name, edge in zip(EDGES, edges)}
 
@@ -81,12 +82,7 @@ def source_dips(time, clock, source):
     The level before is the mean over the same window as the currents'; the lowest point is taken
     from the edge to the start of the settled window after it.
     """
-    time, clock, source = (np.asarray(array, float) for array in (time, clock, source))
-    if not time.shape == clock.shape == source.shape or np.any(np.diff(time) <= 0):
-        raise MeasurementError("the record needs one time point per value, in order")
-    edges = falling_edges(time, clock)
-    if len(edges) != len(EDGES):
-        raise MeasurementError(f"the record holds {len(edges)} falling clock edges, not {len(EDGES)}")
+    time, edges, source = record_edges(time, clock, source)
     if not np.all(np.isfinite(source)) or not np.ptp(source) > 0:
         raise MeasurementError("the source node never moves")
     dips = {}
