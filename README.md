@@ -66,7 +66,9 @@ of a sweep (pending `bias_convergence`, and the design failures). The model, the
 own bench and its flow are not built yet. Every row and part still open is listed, with its
 reason, in `signoff/pending`, which CI prints.
 
-The whole CI run (`.ci/run`, on 8 cores) took 27.1 minutes of wall time: 912 s for the
+A second clean-clone run, of commit 2365f6b (whose circuits and benches are those of
+f31542a), printed the same figures and took 26.3 minutes. The first whole CI run (`.ci/run`,
+on 8 cores) took 27.1 minutes of wall time: 912 s for the
 rows of `signoff/lawn.toml`, 284 s for its fault pass, about 7 minutes for
 `signoff/lawn_core.toml`, the rest for the build and the tests. The longest single bench is
 the tone at ss_cold: 480 s of wall time in that run with seven other runs beside it, and
