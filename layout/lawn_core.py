@@ -40,12 +40,17 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
 
 
+def fit(layer, span):
+    """How many cuts of a layer fit in a span, one at least."""
+    size, space = CUT[layer]
+    return max(1, int((span - size) / (size + space) + 1e-9) + 1)
+
+
 def cuts(cell, layer, x0, y0, x1, y1):
     """An array of cuts centred in a box, as many as fit."""
     size, space = CUT[layer]
     pitch = size + space
-    nx = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
-    ny = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+    nx, ny = fit(layer, x1 - x0), fit(layer, y1 - y0)
     left = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
     bottom = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
     for i in range(nx):
@@ -589,9 +594,8 @@ def kit_sheet_resistances(pdk_root):
 
 
 def cut_count(layer, width, height):
-    size, space = CUT[layer]
-    inner = [width - 0.18, height - 0.18]
-    return math.prod(max(1, int((side - size) / (size + space) + 1e-9) + 1) for side in inner)
+    """Cuts in one via of via_stack, inside its 0.09 um margin."""
+    return fit(layer, width - 0.18) * fit(layer, height - 0.18)
 
 
 def main(argv):
