@@ -70,7 +70,7 @@ block as its schematic. The model is not built yet.
      - medium
      - A self-biased loop started by a 1 us ramp may stay off on a 10 ms ramp.
      - A start-up path that works at DC, and a run from a zero-current state.
-     - The startup bench releases the loop from its zero-current state at full supply (project row ``startup_zero_state``). The planted fault ``no_startup_sink`` removes the start-up sink; the loop then stays off at tt in the fault pass of that CI run. A 10 ms ramp started the loop with or without the branch in one-off runs at the three corners, so the forced state is the case the row holds.
+     - The startup bench releases the loop from its zero-current state at full supply (project row ``startup_zero_state``). The planted fault ``no_startup_sink`` removes the start-up sink; in the fault pass of the CI run the loop then stayed off at two of the three corners (2e-7 mA at ss_cold against 1.6 to 2.4 mA). A 10 ms ramp started the loop with or without the branch in one-off runs at the three corners, so the forced state is the case the row holds.
    * - S2
      - medium
      - A DC linearity sweep on a capacitance-only extraction cannot see IR drop on vssa.

@@ -79,7 +79,7 @@ the tone at ss_cold: 480 s of wall time in that run with seven other runs beside
 
 ![lawn_core](doc/lawn_core.png)
 
-The core measures 212.5 by 166.6 um (35,394 um², signoff's lawn_core.area_um2). The units
+The core measures 212.5 by 166.6 um (35,394 um², signoff's lawn_core.area_um2 in the CI run of f31542a). The units
 sit in a 16 by 16 common-centroid grid inside a ring of dummies, with the binary cells at
 the centre and each unary cell in four mirror-symmetric groups. The quads stand in a row
 above, each cell's source cascode below its own quad, so the long route from the array runs
