@@ -43,12 +43,17 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration whole; only SIGNOFF PASS is signed off, OPEN lists what signoff/pending holds.
+# The configurations run side by side, because lawn_core's three switching runs otherwise wait for
+# the whole of lawn and leave five cores idle. The first prints as it goes, the others once it ends.
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	@set -- $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); first=$$1; shift; pids=""; \
+	for config in "$$@"; do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	status=0; signoff run $$first 2>&1 | tee build/$$(basename $$first .toml).signoff.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in "$$@"; do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
