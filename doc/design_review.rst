@@ -110,8 +110,8 @@ the shortest case of each finding. Every figure in the failing cases is from tho
    * - T4
      - medium
      - Every DC operating point with the bias generator in the circuit needs gmin stepping, so the linearity sweep pins the bias lines with ideal sources.
-     - Not mended. Under the hsa mode that every bench runs, each point of a sweep starts from scratch, and from scratch the bias generator's high-gain loops need hundreds of Newton iterations. Eight attempts are recorded in the design failures.
-     - Open: pending ``bias_convergence``. The pinned sweep is checked against the free solution at both end codes (pin_error_lsb).
+     - A DC point in the hsa mode that every bench runs starts from scratch, and from scratch the bias generator's high-gain loops need hundreds of Newton iterations (eight attempts at the DC point are recorded in the design failures). The linearity bench therefore steps the 256 codes in a transient from one operating point, with the bias generator driving the core and no pins between them, and holds each code until it has settled.
+     - The linearity bench unpinned: its post fails a code that moves by more than 0.05 LSB within its reading window (settle_lsb). Its levels lie within 0.0034 LSB of the pinned sweep's for the two samples compared (design failures).
    * - T5
      - medium
      - The unit source sat -1.4 mV above V_DSAT at ff_hot and trim 31, and 43 mV at ff, 105 C, 1.62 V with high resistance.

@@ -455,3 +455,27 @@ set. With HOME set to an empty folder it runs.
 Fix: ``.ci/run`` gives an unset HOME an empty folder of its own.
 Bench: every bench on the extracted core, through signoff's extraction.
 
+
+Linearity sweep run as a staircase
+----------------------------------
+
+Symptom: the linearity sweep pinned the four bias lines with voltage sources at the free
+solution, because every point of the unpinned ``.dc`` sweep fell back to gmin stepping
+(the two notes above, eight attempts).
+Cause: a ``.dc`` point in hsa mode starts from scratch, and from scratch the bias
+generator needs hundreds of Newton iterations. A transient starts from scratch once.
+Fix: the deck steps the codes in a transient, bias generator, core and loads together with
+no pins, each code held 20 ns (60 ns where the 8-unit cell switches, 200 ns where a unary
+cell switches, because those steps kick the bias lines) and read over the last 30% of its
+step. The post fails a run whose level moved by more than 0.05 LSB between the 30% before
+that window and the window itself. On the first tries with 20 ns at every code, the unary
+steps read up to 0.02 LSB from the pinned sweep and were still moving by 0.03 LSB. With the
+longer holds, samples 1 and 2 at tt (extracted core, ``signoff sim signoff/lawn.toml
+linearity --corner tt --samples 2``, commit adf46e8 with the new deck) read INL 0.0781 and
+0.0724 LSB and DNL 0.104 and 0.111 LSB, against 0.0775 and 0.0696, and 0.100 and 0.108 LSB
+from the pinned sweep of the CI run of adf46e8; every level lies within 0.0034 LSB of the
+pinned one, and the worst movement inside a reading window is 0.012 LSB. A run takes about
+60 s of CPU, against 45 to 55 s for the pinned sweep. All 30 samples at tt (same command
+without ``--samples``) read INL 0.059 to 0.186 LSB and DNL 0.053 to 0.165 LSB, against worst
+figures of 0.183 and 0.162 LSB pinned, with at most 0.015 LSB of movement in a window.
+Bench: linearity.

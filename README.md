@@ -60,9 +60,9 @@ leaves the bias at zero current after the zero-current state and fails
 startup_zero_state_final, and `tests/faults/open_unit_gate_strap.patch` leaves one unit
 row's gate strap open and fails LVS of lawn_core.
 
-The linearity sweep still holds the four bias lines with voltage sources at the free
-solution, because the bias generator's operating point needs gmin stepping at every point
-of a sweep (pending `bias_convergence`, and the design failures). The model, the decoder's
+The linearity bench steps the 256 codes in a slow transient with the bias generator driving
+the core, because each point of a `.dc` sweep would start from scratch and fall back to gmin
+stepping (T4 in the design review, and the design failures). The model, the decoder's
 own bench and its flow are not built yet. Every row and part still open is listed, with its
 reason, in `signoff/pending`, which CI prints.
 
