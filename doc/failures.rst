@@ -77,7 +77,8 @@ Fix: keep-alive bleeds from each switch drain to the cell's common source, gated
 about 0.4% of the cell current and the same share in both states. The turn-on delay after
 a long off and after 10 ns off now differ by 0.07 ps at tt (1.0 ps at ss_cold). The turn-on
 is still 169 ps slower than the turn-off at tt, because the driver's edges are not
-symmetric (pending ``rise_fall_skew``).
+symmetric. The driver of T1 later brought it to 27 to 88 ps on one output, which both
+outputs see alike, so the differential output does not (T1 in the design review).
 Bench: switching, which turns the cell on a second time after 10 ns off and prints the
 change as delay_history_ps.
 
