@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables decoder layout layout_png crossings vref_sweep test signoff check clean
+.PHONY: all tables decoder logic flow layout layout_png crossings vref_sweep test signoff check clean
 
 all: decoder layout
 
@@ -20,6 +20,14 @@ vref_sweep: all
 	signoff sim signoff/lawn.toml stability --corner ss_cold --at vref_volts=0.55,0.6,0.65
 
 decoder: build/decoder/lawn_decoder.spice
+
+# decoder RTL and the model in Icarus; prints failures and unknown_bits
+logic:
+	$(PYTHON) -m lawn.logic --out build/logic
+
+# decoder through the stock OpenROAD flow, two threads; prints route violations and slack at both corners
+flow: decoder
+	$(PYTHON) -m lawn.flow --out build/flow
 
 # the drawn core; prints the static drop between unit sources on vssa
 layout: build/layout/lawn_core.gds
