@@ -13,5 +13,6 @@ export SLOW_LIB_FILES = $(LAWN_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LAWN_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Plain buffers at the ports: the default delay cells add 0.45 ns to every output at the slow corner.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+# No port buffers: the default delay cells added 0.45 ns to every output at the slow corner, and
+# the register's own output drives the one driver input at each port.
+export DONT_BUFFER_PORTS = 1

@@ -25,6 +25,13 @@ CORNERS = {
     "fast": ("ff", 1.95, -40, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
 }
 
+# The plan's margins are set at ss_cold and ff_hot, so those are timed too, on the nearest Liberty, and printed apart.
+BUDGETS = {
+    "ss_cold": ("ss", 1.62, -40, "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+    "ff_hot": ("ff", 1.98, 105, "sky130_fd_sc_hd__ff_100C_1v95.lib"),
+}
+TIMED = CORNERS | BUDGETS
+
 # lawn_clock's delays in ns, from the pin's 50% crossing to the named edge
 DELAYS = {
     "clkd_rise": "clkd rising",
@@ -38,7 +45,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def header(corner):
-    process, vdd, temp, _ = CORNERS[corner]
+    process, vdd, temp, _ = TIMED[corner]
     return f".lib {kit.LIBRARY} {process}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
@@ -134,7 +141,7 @@ def worst(values):
 
 def timing_script(results, sdc, corner):
     """OpenSTA on the routed decoder with one corner's Liberty and constraints."""
-    liberty = CELLS / "lib" / CORNERS[corner][3]
+    liberty = CELLS / "lib" / TIMED[corner][3]
     return "\n".join([
         f"read_db {results}/6_final.odb",
         f"read_liberty {liberty}",
@@ -191,9 +198,9 @@ def main():
         template = (ROOT / "flow/lawn_decoder.sdc").read_text()
         netlist = netlist_file(folder)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            found = dict(zip(CORNERS, pool.map(lambda corner: simulate_clock(folder, corner, netlist), CORNERS)))
+            found = dict(zip(TIMED, pool.map(lambda corner: simulate_clock(folder, corner, netlist), TIMED)))
         sdc = {}
-        for corner in CORNERS:
+        for corner in TIMED:
             sdc[corner] = folder / f"lawn_decoder_{corner}.sdc"
             sdc[corner].write_text(constraints(template, found[corner]))
 
@@ -214,7 +221,7 @@ def main():
         violations = route_violations(route.read_text())
 
         timing = {}
-        for corner in CORNERS:
+        for corner in TIMED:
             script = folder / f"timing_{corner}.tcl"
             script.write_text(timing_script(results, sdc[corner], corner))
             log = run_logged(["openroad", "-no_init", "-exit", str(script)], folder, f"timing_{corner}")
@@ -226,7 +233,7 @@ def main():
     figure("route_violations", violations)
     figure("setup_slack_ns", worst(timing[corner][0] for corner in CORNERS), 4)
     figure("hold_slack_ns", worst(timing[corner][1] for corner in CORNERS), 4)
-    for corner in CORNERS:
+    for corner in TIMED:
         figure(f"setup_slack_{corner}_ns", timing[corner][0], 4)
         figure(f"hold_slack_{corner}_ns", timing[corner][1], 4)
         for name in DELAYS:
