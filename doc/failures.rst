@@ -455,3 +455,36 @@ set. With HOME set to an empty folder it runs.
 Fix: ``.ci/run`` gives an unset HOME an empty folder of its own.
 Bench: every bench on the extracted core, through signoff's extraction.
 
+
+Decoder setup margin short of the plan at ss_cold
+-------------------------------------------------
+
+Symptom: the flow bench printed a setup slack of 2.684 ns from the register to the latches at
+ss_cold (ss, 1.62 V, -40 C, Liberty ss_n40C_1v60), against the plan's 3 ns margin there.
+The locked row decoder_setup (at least 0) is met.
+Cause: lawn_clock's clkd rises 1.15 ns after the pin at ss_cold, where the plan counted on
+about 1 ns, and the clock tree (0.46 ns) and the register's clock-to-output (0.90 ns) follow
+it, all within the 5.2 ns to the falling edge of clkl.
+Attempts (`make flow`, the last on commit 1cb1ece through `signoff sim signoff/lawn.toml flow`):
+
+1. The flow's default port buffers, delay cells: 2.369 ns at the slow corner (ss, 1.60 V,
+   100 C); ss_cold was not timed yet.
+2. Plain buffers (buf_4) at the ports: 2.526 ns at the slow corner and 2.414 ns at ss_cold.
+3. No port buffers: 2.741 ns at the slow corner and 2.684 ns at ss_cold. A one-cluster clock
+   tree (CTS_CLUSTER_SIZE 20) left the tree at two levels, and SETUP_SLACK_MARGIN 3.2 left
+   every figure as it was.
+
+Fix: none in the decoder or its flow; attempt 3 is kept. The remaining 0.32 ns sits in
+lawn_clock's delay, and hold at ff_hot has 0.83 ns over its 100 ps to trade for it.
+Bench: flow (setup_slack_ss_cold_ns).
+
+Unknown bits at the instant of reset
+------------------------------------
+
+Symptom: the first run of the logic bench with the unchanged decoder printed
+unknown_bits = 19.
+Cause: the bench's bit count woke in the same time step as the first reset assertion and ran
+before the register's asynchronous reset, while code was still unknown.
+Fix: the count runs on a 0.5 ns grid offset by 0.255 ns, which never meets a stimulus edge
+(all lie on multiples of 10 ps).
+Bench: logic.
