@@ -206,8 +206,9 @@ def main():
 
         # The flow repairs with the slow corner's constraints; each corner is judged below with its own.
         work = folder / "orfs"
-        environment = os.environ | {"LAWN_ROOT": str(ROOT), "LAWN_SDC": str(sdc["slow"]),
-                                    "LAWN_LIB": str(CELLS / "lib")}
+        # An outer make (make check) would pass its flags and variables on to the flow's make.
+        environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+        environment |= {"LAWN_ROOT": str(ROOT), "LAWN_SDC": str(sdc["slow"]), "LAWN_LIB": str(CELLS / "lib")}
         before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
         run_logged(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
                     f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"], folder, "orfs", environment)
