@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables decoder layout layout_png crossings vref_sweep test signoff check clean
+.PHONY: all tables decoder layout layout_png crossings vref_sweep trim_sweep datasheet test signoff check clean
 
 all: decoder layout
 
@@ -18,6 +18,16 @@ crossings: all
 # reference loop at ss_cold with vref 50 mV either side of 0.600 V, outside CI
 vref_sweep: all
 	signoff sim signoff/lawn.toml stability --corner ss_cold --at vref_volts=0.55,0.6,0.65
+
+# datasheet from a whole signoff run's build folder; LABEL names the run (commit, clean clone or not, date)
+SIGNOFF_BUILD ?= build/signoff
+LABEL ?=
+datasheet:
+	$(PYTHON) -m lawn.datasheet $(SIGNOFF_BUILD) --label "$(LABEL)"
+
+# full scale at all 32 trim codes at tt on a signoff run's trim netlist, outside CI; writes doc/trim_sweep.txt
+trim_sweep:
+	$(PYTHON) -m lawn.trim_sweep $(SIGNOFF_BUILD)/lawn/spec/trim/tt --label "$(LABEL)"
 
 decoder: build/decoder/lawn_decoder.spice
 

@@ -1,0 +1,7 @@
+* The cells of bench small
+* lawn_core, extracted by Magic
+.subckt lawn_core gp gn vbn outp outn vssa
+x0 outp gp a vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+x1 outn gn a vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+x2 a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4
+.ends

@@ -1,0 +1,234 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lawn import curves, datasheet, levels, trim_sweep
+from lawn.data import MeasurementError
+from lawn.datasheet import Cell, Row
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def row(minimum=None, maximum=None, **extra):
+    return Row(name="gain", figure="trim.fs_ma", unit="mA", about="", origin="project", corners=["tt", "ss_cold"],
+               minimum=minimum, maximum=maximum, **extra)
+
+
+# netlist rule
+
+def test_extracted_core_placed_by_a_continued_line():
+    assert datasheet.netlist_of("switching.delay_difference_ps", CASES / "extracted") == "extracted core"
+
+
+def test_schematic_core_is_schematic():
+    assert datasheet.netlist_of("switching.delay_difference_ps", CASES / "schematic_core") == "schematic"
+
+
+def test_extraction_in_cells_but_core_not_placed_is_schematic():
+    assert datasheet.netlist_of("stability.phase_margin_deg", CASES / "no_core") == "schematic"
+
+
+def test_core_placed_inside_an_included_top_level():
+    assert datasheet.netlist_of("tone.sfdr_dbc", CASES / "included" / "tone") == "extracted core"
+
+
+def test_model_figures_come_from_the_model_whatever_the_folder():
+    for figure in ("model.sfdr_dbc", "tone.model_sfdr_dbc", "tone.model_error_db", "tone.residual_error_db"):
+        assert datasheet.netlist_of(figure, CASES / "missing_folder") == "model"
+
+
+def test_probe_figure_says_so():
+    assert datasheet.netlist_of("trim.headroom_mv", CASES / "extracted") == "schematic probe stack in the deck"
+
+
+def test_missing_cells_or_include_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cells.spice"):
+        datasheet.netlist_of("switching.delay_difference_ps", CASES / "no_cells")
+    shutil.copytree(CASES / "included" / "tone", tmp_path / "tone")
+    with pytest.raises(MeasurementError, match="dac.spice"):
+        datasheet.netlist_of("tone.sfdr_dbc", tmp_path / "tone")
+
+
+# values.csv
+
+def test_values_read():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert [value.row for value in values][:3] == ["gain", "gain", "offset"]
+    assert values[3].value == -0.4 and values[3].where == "tt sample 2"
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value,unit\ngain,tt,1.5,mA\n", "row,where,value,unit,netlist\ngain,tt,1.5e,mA,schematic\n",
+                                  "row,where,value,unit,netlist\ngain,tt,1.5\n", "row,where,value,unit,netlist\ngain,tt,nan,mA,schematic\n"])
+def test_garbled_values_fail(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(MeasurementError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_places_and_their_folders():
+    assert datasheet.parse_where("tt sample 3") == ("tt", 3, {})
+    assert datasheet.parse_where("ff_hot vdd=1.62") == ("ff_hot", None, {"vdd": "1.62"})
+    assert datasheet.folder_name("tt sample 3") == "tt_sample_3"
+    assert datasheet.folder_name("ff_hot vdd=1.62") == "ff_hot_vdd_1.62"
+    with pytest.raises(MeasurementError):
+        datasheet.parse_where("tt sample")
+
+
+# worst and limits
+
+@pytest.mark.parametrize("values, limits, expected", [
+    ([1.0, 2.0], (None, 10), 2.0), ([2.0, 1.0], (None, 10), 2.0),
+    ([55.0, 52.0], (50, None), 52.0), ([52.0, 55.0], (50, None), 52.0),
+    ([1.99, 2.04], (1.95, 2.05), 2.04), ([2.04, 1.99], (1.95, 2.05), 2.04),
+    ([1.97, 2.01], (1.95, 2.05), 1.97), ([2.01, 1.97], (1.95, 2.05), 1.97),
+    ([2.3, 1.5], (1.6, 2.4), 1.5), ([1.5, 2.3], (1.6, 2.4), 1.5),
+])
+def test_worst_in_either_order(values, limits, expected):
+    assert values[datasheet.worst(values, *limits)] == expected
+
+
+def test_worst_needs_a_limit_and_a_value():
+    with pytest.raises(MeasurementError):
+        datasheet.worst([1.0], None, None)
+    with pytest.raises(MeasurementError):
+        datasheet.worst([], None, 1.0)
+
+
+def test_limit_text():
+    assert datasheet.limit_text(row(maximum=10)) == "at most 10 mA"
+    assert datasheet.limit_text(row(minimum=50)) == "at least 50 mA"
+    assert datasheet.limit_text(row(1.95, 2.05)) == "1.95 to 2.05 mA"
+    phase = row(minimum=60)
+    phase.unit = "deg"
+    assert datasheet.limit_text(phase) == "at least 60°"
+    with pytest.raises(MeasurementError):
+        datasheet.limit_text(row())
+
+
+def test_sampled_row_gives_its_worst_sample_in_either_order(tmp_path):
+    offset = row(maximum=0.8, samples=3)
+    offset.name, offset.figure = "offset", "linearity.inl_lsb"
+    for order in ((0.2, -0.4, 0.3), (0.3, -0.4, 0.2)):
+        lines = ["row,where,value,unit,netlist"] + [f"offset,tt sample {index},{value},LSB,schematic"
+                                                    for index, value in enumerate(order, start=1)]
+        (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
+        for index in range(1, 4):
+            shutil.copytree(CASES / "extracted", tmp_path / "linearity" / f"tt_sample_{index}", dirs_exist_ok=True)
+        cells = datasheet.gather(offset, datasheet.read_values(tmp_path / "values.csv"), tmp_path)
+        assert cells["tt"].value == 0.3 and cells["tt"].sample == order.index(0.3) + 1 and cells["tt"].count == 3
+
+
+def test_status_and_missing_corners():
+    gain = row(1.6, 2.4)
+    assert datasheet.status(gain, {"tt": Cell(2.0, "schematic"), "ss_cold": Cell(2.3, "schematic")}) == "met"
+    assert datasheet.status(gain, {"tt": Cell(2.0, "schematic"), "ss_cold": Cell(2.5, "schematic")}) == "missed"
+    assert datasheet.status(gain, {"ss_cold": Cell(2.0, "schematic")}) == "met, no figure at tt"
+    assert datasheet.status(gain, {}) == "no figure"
+    gain.stretch = True
+    assert datasheet.status(gain, {"tt": Cell(1.0, "model"), "ss_cold": Cell(2.0, "model")}) == "stretch, missed"
+
+
+# configuration and pending
+
+def test_config_rows_origins_and_corners():
+    corners, rows = datasheet.load_config(CASES / "signoff" / "small.toml")
+    assert corners == ["tt", "ss_cold"]
+    found = {row.name: row for row in rows}
+    assert found["gain"].origin == "specification" and found["gain"].corners == ["tt", "ss_cold"]
+    assert found["offset"].corners == ["tt"] and found["offset"].samples == 3
+    assert found["speed"].origin == "project" and found["speed"].stretch
+    assert found["margin"].at == {"vdd": 1.98} and found["margin"].corners == ["ss_cold"]
+
+
+def test_missing_config_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        datasheet.load_config(tmp_path / "none.toml")
+
+
+def test_reason_comes_from_pending_then_from_signoff():
+    pending = datasheet.read_pending(CASES / "pending")
+    report = {"checks": {"spec": {"items": [{"name": "gain", "status": "fail", "text": "ngspice exited with 1"}]}}}
+    speed, gain = row(minimum=42), row(1.6, 2.4)
+    speed.name = "speed"
+    assert datasheet.missing_reason("small", speed, pending, report) == "pending: the speed bench is not built yet"
+    assert datasheet.missing_reason("small", gain, pending, report) == "signoff: ngspice exited with 1"
+    report["checks"]["spec"]["notes"] = ["stretch row reach, not measured: there is no [[bench]] named model yet"]
+    reach = row(minimum=55, stretch=True)
+    reach.name = "reach"
+    assert datasheet.missing_reason("small", reach, pending, report) == "signoff: not measured: there is no [[bench]] named model yet"
+
+
+def test_garbled_report_fails(tmp_path):
+    (tmp_path / "report.json").write_text("{\"checks\": ")
+    with pytest.raises(MeasurementError):
+        datasheet.read_report(tmp_path / "report.json")
+    with pytest.raises(MeasurementError):
+        datasheet.read_report(tmp_path / "none.json")
+
+
+# curves
+
+def test_inl_dnl_curves_find_a_planted_step():
+    codes = np.arange(256)
+    difference = 16e-6 * codes
+    difference[128:] += 8e-6
+    inl, dnl = curves.inl_dnl_curves(codes, difference / 2 + 1e-3, -difference / 2 + 1e-3)
+    step = 16e-6 + 8e-6 / 255
+    assert dnl[127] == pytest.approx(24e-6 / step - 1)
+    assert np.argmax(np.abs(dnl)) == 127
+    assert np.max(np.abs(inl)) == pytest.approx(levels.inl_dnl(codes, difference / 2 + 1e-3, -difference / 2 + 1e-3)[0])
+    assert inl[0] == 0 and inl[-1] == pytest.approx(0)
+
+
+def test_spectrum_of_a_known_harmonic():
+    record = np.repeat(np.sin(2 * np.pi * 3 * np.arange(64) / 64) + 0.01 * np.sin(2 * np.pi * 6 * np.arange(64) / 64), 16)
+    dbc = curves.spectrum_dbc(record, 64, 3)
+    assert dbc[2] == 0 and dbc[5] == pytest.approx(-40, abs=0.1)
+    assert np.argmax(np.delete(dbc, 2)) == 4
+
+
+def test_model_spectrum_missing_is_said(tmp_path):
+    model, missing = curves.model_spectrum(tmp_path)
+    assert model is None and "holds no" in missing
+
+
+# trim sweep
+
+def sweep_log(codes):
+    return "\n".join(f"trim_result {code} {1.95e-3 * (48 + code) / 64:.6g} 0.1 0.09" for code in codes)
+
+
+def test_sweep_table_holds_every_code_once():
+    rows = trim_sweep.table(sweep_log(range(32)))
+    assert rows[16][1] == pytest.approx(1.95) and rows[16][2] == pytest.approx(90)
+    with pytest.raises(MeasurementError):
+        trim_sweep.table(sweep_log(range(31)))
+    with pytest.raises(MeasurementError):
+        trim_sweep.table(sweep_log(list(range(32)) + [5]))
+
+
+def test_sweep_file_round_trip_and_garbled(tmp_path):
+    rows = trim_sweep.table(sweep_log(range(32)))
+    trim_sweep.write(rows, tmp_path / "sweep.txt", [("command", "python3 -m lawn.trim_sweep run"), ("corner", "tt")])
+    notes, back = trim_sweep.read(tmp_path / "sweep.txt")
+    assert notes == {"command": "python3 -m lawn.trim_sweep run", "corner": "tt"}
+    assert back[31][1] == pytest.approx(1.95 * 79 / 64, rel=1e-5)
+    (tmp_path / "sweep.txt").write_text((tmp_path / "sweep.txt").read_text().replace("31 ", "31 x"))
+    with pytest.raises(MeasurementError):
+        trim_sweep.read(tmp_path / "sweep.txt")
+    with pytest.raises(MeasurementError):
+        trim_sweep.read(tmp_path / "none.txt")
+
+
+def test_sweep_corner_from_the_header():
+    header = "* ss_cold\n.param MC_MM_SWITCH=0\n.temp -40\n.param vdd=1.62\n"
+    assert trim_sweep.corner_of(header) == "ss_cold, 1.62 V, -40 C"
+    with pytest.raises(MeasurementError):
+        trim_sweep.corner_of("* tt\n.param vdd=1.8\n")
