@@ -20,38 +20,25 @@ is drawn by `layout/lawn_core.py` with gdstk. Benches are in `bench/`, measureme
 
 ## Results
 
-The figures were printed by one CI run, `.ci/run` on a clean clone of commit f31542a, and
-can be read again in `build/signoff/lawn/spec/values.csv`, `build/signoff/lawn_core/` and
-each bench's log under `build/signoff/lawn/spec/`. Every bench that uses the core simulates
-its extraction (Magic, capacitance only) with every other block as its schematic, so the
-netlist column says "extracted core". Devices are nominal unless a row says otherwise.
+The [datasheet](doc/datasheet.md) holds the full table: every row of the specification and of
+the project at each corner, whether it comes from the schematic, the extracted core or the
+model, the run that made it, the rows that have no figure yet with the reason, and the main
+curves. `make datasheet SIGNOFF_BUILD=build/signoff LABEL="..."` writes it, with its PNGs, from
+the build folder of a whole signoff run. The headline figures below are the worst of tt, ss_cold
+and ff_hot in the CI run (`.ci/run`) of commit adf46e8, on the extracted core:
 
-| figure | tt | ss_cold | ff_hot | limit | bench | netlist |
-|---|---|---|---|---|---|---|
-| level error, tone at bin 3 of 64 | 0.035 LSB | 0.041 LSB | 0.033 LSB | 1 LSB | tone | extracted core |
-| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.67 dBc | 55.68 dBc | 55.58 dBc | 50 dBc | tone | extracted core |
-| power during the tone, load current included | 4.31 mW | 3.44 mW | 5.65 mW | 10 mW at tt | tone | extracted core |
-| worst INL, 30 mismatch samples | 0.183 LSB | | | 0.8 LSB | linearity | extracted core |
-| worst DNL, 30 mismatch samples | 0.162 LSB | | | 0.5 LSB | linearity | extracted core |
-| full scale at trim 16 | 1.954 mA | 1.779 mA | 2.302 mA | 1.6 to 2.4 mA | trim | extracted core |
-| full scale after the trim search (code) | 2.015 mA (18) | 1.997 mA (24) | 1.991 mA (4) | 1.95 to 2.05 mA | trim | extracted core |
-| headroom of unit source and source cascode | 87.6 mV | 102 mV | 56.4 mV | 50 mV | trim | probe stack in the deck |
-| the same at 1.62 V | | | 55.1 mV | 50 mV | trim | probe stack in the deck |
-| delay spread of one cell over the swing | 1.31 ps | 1.09 ps | 1.26 ps | 10 ps | switching | extracted core |
-| the same for a plain pair, no cascodes | 16.8 ps | 26.3 ps | 13.6 ps | | switching | bench fixture, schematic |
-| differential delay, steering one way less the other | 2.68 ps | 1.31 ps | 2.82 ps | 10 ps | switching | extracted core |
-| common source dip, each direction | 52.5, 52.0 mV | 37.7, 37.2 mV | 63.4, 63.2 mV | | switching | extracted core |
-| glitch area, 127 to 128 and 128 to 127 | 1.13, 1.15 pV·s | 1.09, 1.11 pV·s | 1.23, 1.25 pV·s | 3 pV·s | glitch | extracted core |
-| first sample after a full-scale step | 0.180 LSB | 0.187 LSB | 0.190 LSB | 0.5 LSB | settling | extracted core |
-| phase margin, reference loop | 101.0 deg | 107.6 deg | 96.2 deg | 60 deg | stability | extracted core |
-| phase margin, replica vbs and vbh loops | 74.8, 85.6 deg | 87.0, 87.7 deg | 71.6, 87.7 deg | 60 deg | replica_loop | extracted core |
-| start-up after a 1 us supply ramp | 1.29 us | 1.55 us | 1.11 us | 5 us | startup | extracted core |
-| start-up from the zero-current state at full supply | 1.89 us | 1.92 us | 2.03 us | 5 us | startup | extracted core |
+| figure | worst corner | limit |
+|---|---|---|
+| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.58 dBc | 50 dBc |
+| worst INL and DNL of 30 mismatch samples, tt | 0.183, 0.162 LSB | 0.8, 0.5 LSB |
+| full scale after the trim search | 1.991 to 2.015 mA | 1.95 to 2.05 mA |
+| delay spread of one cell over the swing | 1.31 ps | 10 ps |
+| glitch area, 127 to 128 and back | 1.25 pV·s | 3 pV·s |
+| power during the tone, tt | 4.31 mW | 10 mW |
 
-The rows of the differential delay, the settling, the headroom and the replica loops are
-the project's own; the others are the specification's. The delay spread is judged twice,
-in `signoff/lawn.toml` and on lawn_core alone in `signoff/lawn_core.toml` (same figures),
-which also passes the core's DRC (KLayout and Magic), LVS (netgen) and extraction.
+The delay spread is judged twice, in `signoff/lawn.toml` and on lawn_core alone in
+`signoff/lawn_core.toml` (same figures), which also passes the core's DRC (KLayout and Magic),
+LVS (netgen) and extraction.
 
 Three faults are planted by signoff's fault pass in that run, and each is caught:
 `tests/faults/swapped_binary_weights.patch` (cells 2 and 3 exchange units in the schematic
@@ -66,8 +53,8 @@ of a sweep (pending `bias_convergence`, and the design failures). The model, the
 own bench and its flow are not built yet. Every row and part still open is listed, with its
 reason, in `signoff/pending`, which CI prints.
 
-A second clean-clone run, of commit 2365f6b (whose circuits and benches are those of
-f31542a), printed the same figures and took 26.3 minutes. The first whole CI run (`.ci/run`,
+Clean-clone runs of commit f31542a and of commit 2365f6b (whose circuits and benches are
+those of f31542a) printed the same figures, the second in 26.3 minutes. The first whole CI run (`.ci/run`,
 on 8 cores) took 27.1 minutes of wall time: 912 s for the
 rows of `signoff/lawn.toml`, 284 s for its fault pass, about 7 minutes for
 `signoff/lawn_core.toml`, the rest for the build and the tests. The longest single bench is
