@@ -81,12 +81,34 @@ def model_spectrum(folder):
     return None, f"the tone run folder {Path(folder).parent.name}/{Path(folder).name} holds no {' or '.join(MODEL_WAVEFORMS)}."
 
 
+def model_waveform(path):
+    """Time in s and v(outn) - v(outp) of the model's testbench, which writes 'ps value' lines wherever the output changes.
+
+    The output holds each value until the next line, so the staircase is returned as a piecewise-linear
+    waveform with two points at every change.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} is garbled: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} does not hold two finite columns, time in ps and the output")
+    time, value = table[:, 0] * 1e-12, table[:, 1]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path} runs backwards in time")
+    return np.repeat(time, 2)[1:], np.repeat(value, 2)[:-1]
+
+
 def read_model_spectrum(path):
+    """The model's spectrum over the last 64 samples, which end at the falling clock edge half a period before the record ends."""
     from lawn import tone
 
-    time, difference = columns(path, 1)
-    start = stimulus.output_start(tone.WARM_UP)
-    record = spectrum.boxcar(time, difference, start, stimulus.PERIOD, tone.SAMPLES)
+    time, difference = model_waveform(path)
+    end = np.round((time[-1] - stimulus.PERIOD / 2) / stimulus.PERIOD) * stimulus.PERIOD
+    record = spectrum.boxcar(time, difference, end - tone.SAMPLES * stimulus.PERIOD, stimulus.PERIOD, tone.SAMPLES)
     return spectrum_dbc(record, tone.SAMPLES, tone.CARRIER)
 
 

@@ -20,6 +20,9 @@ EXTRACTED_MARK = "lawn_core, extracted by Magic"
 CORE = "lawn_core"
 SCHEMATIC, EXTRACTED, MODEL = "schematic", "extracted core", "model"
 
+# benches that simulate no SPICE netlist
+LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "decoder's OpenROAD flow"}
+
 # Figures that a bench reads off its own probe devices rather than off the netlist that it names
 PROBE_FIGURES = {"trim.headroom_mv": "schematic probe stack in the deck"}
 
@@ -249,6 +252,8 @@ def netlist_of(figure, folder):
     bench, name = figure.split(".", 1)
     if bench == "model" or (bench == "tone" and (name.startswith("model_") or name.startswith("residual"))):
         return MODEL
+    if bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[bench]
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise MeasurementError(f"{cells} is missing")
@@ -433,9 +438,9 @@ The code is split into 4 binary LSBs and a 4-bit MSB nibble, which a synthesised
 which steer 255 unit current sources (4 binary cells of 1 to 8 units and 15 unary cells of 16 units,
 placed in common centroid) between the two outputs. Every switch pair has a cascode pair stacked
 above it, so the switch drains and the common source barely move over the output swing and the
-switching delay stays nearly independent of the output voltage. In a plain pair that delay spread
-grows to several times the cascoded one and limits SFDR as the signal frequency rises (the
-switching curves below show both). A bias generator forces the reference across a res_high_po
+switching delay stays nearly independent of the output voltage. In a plain pair the common source
+follows the output, so the delay spreads over the swing and limits SFDR as the signal frequency
+rises (the switching curves below show both). A bias generator forces the reference across a res_high_po
 resistor with a two-stage Miller op-amp and sets full scale through a 5-bit trim, and a replica of
 the switch stack sets the cascode and gate-drive levels of the switches.
 
@@ -468,7 +473,8 @@ NETLIST_NOTE = """\
 The netlist column is decided from each run folder, because signoff's values.csv says schematic for
 every bench of a models configuration. A figure comes from the extracted core when the run's
 cells.spice carries Magic's extraction of lawn_core and the bench places lawn_core, and every other
-block of that run is its schematic. The model's figures come from the real-number model. The
+block of that run is its schematic. The model's figures come from the real-number model, the
+decoder's logic rows from its RTL in Icarus and its timing rows from its OpenROAD flow. The
 headroom is read on a probe stack of kit devices in the trim deck, beside the extracted core. A
 sampled row gives the worst of its mismatch samples at that corner, with the sample's number."""
 
@@ -703,8 +709,8 @@ def model_sfdr_section(model_sfdr, out):
 
     if model_sfdr is None:
         return ["### Model SFDR against frequency", "",
-                "Missing: the real-number model and its bench are not built yet, so no SFDR against frequency "
-                "could be drawn.", ""]
+                "Missing: the real-number model has no Python entry point on this branch yet, so no SFDR against "
+                "frequency was drawn.", ""]
     frequencies, sfdr, note = model_sfdr
     curves.plot_model_sfdr(frequencies, sfdr, out / "model_sfdr.png", note)
     return ["### Model SFDR against frequency", "", "![model SFDR](model_sfdr.png)", "", note + " (model).", ""]

@@ -95,7 +95,7 @@ def main():
     parser.add_argument("--table", type=Path, default=ROOT / "doc" / "trim_sweep.txt")
     arguments = parser.parse_args()
 
-    run = arguments.run.resolve()
+    run, made_in = arguments.run.resolve(), tree()
     if not arguments.label.strip():
         print("trim_sweep: the run needs a label", file=sys.stderr)
         return 1
@@ -119,7 +119,7 @@ def main():
         print(f"trim_sweep: {error}", file=sys.stderr)
         return 1
     notes = [("command", f"python3 -m lawn.trim_sweep {arguments.run} --label '{arguments.label}'"),
-             ("sweep made in", tree()), ("run", arguments.label), ("corner", corner),
+             ("sweep made in", made_in), ("run", arguments.label), ("corner", corner),
              ("netlist", datasheet.netlist_of("trim.fs_untrimmed_ma", run))]
     write(rows, arguments.table, notes)
     for code, full_scale, margin in rows:

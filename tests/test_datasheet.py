@@ -39,6 +39,11 @@ def test_model_figures_come_from_the_model_whatever_the_folder():
         assert datasheet.netlist_of(figure, CASES / "missing_folder") == "model"
 
 
+def test_logic_and_flow_figures_need_no_netlist():
+    assert datasheet.netlist_of("logic.failures", CASES / "missing_folder") == "RTL in Icarus"
+    assert datasheet.netlist_of("flow.setup_slack_ns", CASES / "missing_folder") == "decoder's OpenROAD flow"
+
+
 def test_probe_figure_says_so():
     assert datasheet.netlist_of("trim.headroom_mv", CASES / "extracted") == "schematic probe stack in the deck"
 
@@ -192,6 +197,35 @@ def test_spectrum_of_a_known_harmonic():
     dbc = curves.spectrum_dbc(record, 64, 3)
     assert dbc[2] == 0 and dbc[5] == pytest.approx(-40, abs=0.1)
     assert np.argmax(np.delete(dbc, 2)) == 4
+
+
+def model_file(path, values, period_ps=10000, lead=7):
+    """A model testbench record: each value held for one period from a falling edge, ending half a period after the last."""
+    times = [0] + [period_ps * (lead + index) for index in range(len(values))] + [period_ps * (lead + len(values)) + period_ps // 2 - 1]
+    levels_ = [0.0] + list(values) + [values[-1]]
+    path.write_text("".join(f"{time} {level:.9e}\n" for time, level in zip(times, levels_)))
+
+
+def test_model_spectrum_of_a_known_harmonic(tmp_path):
+    samples = np.arange(72)
+    tone = np.sin(2 * np.pi * 3 * samples / 64) + 0.01 * np.sin(2 * np.pi * 6 * samples / 64)
+    model_file(tmp_path / "model.txt", list(tone))
+    dbc, missing = curves.model_spectrum(tmp_path)
+    assert missing == "" and dbc[2] == 0
+    assert dbc[5] == pytest.approx(-40, abs=0.1)
+
+
+def test_model_waveform_holds_each_value(tmp_path):
+    (tmp_path / "model.txt").write_text("0 0.0\n1000 0.5\n3000 -0.5\n")
+    time, value = curves.model_waveform(tmp_path / "model.txt")
+    assert list(time * 1e12) == pytest.approx([0, 1000, 1000, 3000, 3000])
+    assert list(value) == [0.0, 0.0, 0.5, 0.5, -0.5]
+    (tmp_path / "model.txt").write_text("0 0.0\n1000 x\n")
+    with pytest.raises(MeasurementError):
+        curves.model_waveform(tmp_path / "model.txt")
+    (tmp_path / "model.txt").write_text("1000 0.0\n0 0.5\n")
+    with pytest.raises(MeasurementError):
+        curves.model_waveform(tmp_path / "model.txt")
 
 
 def test_model_spectrum_missing_is_said(tmp_path):
