@@ -20,14 +20,16 @@ vref_sweep: all
 	signoff sim signoff/lawn.toml stability --corner ss_cold --at vref_volts=0.55,0.6,0.65
 
 # datasheet from a whole signoff run's build folder; LABEL names the run (commit, clean clone or not, date)
+# LABEL reaches the recipes through the environment, so quotes or backticks in it are never run by the shell
 SIGNOFF_BUILD ?= build/signoff
 LABEL ?=
+export LABEL
 datasheet:
-	$(PYTHON) -m lawn.datasheet $(SIGNOFF_BUILD) --label "$(LABEL)"
+	$(PYTHON) -m lawn.datasheet $(SIGNOFF_BUILD) --label "$$LABEL"
 
 # full scale at all 32 trim codes at tt on a signoff run's trim netlist, outside CI; writes doc/trim_sweep.txt
 trim_sweep:
-	$(PYTHON) -m lawn.trim_sweep $(SIGNOFF_BUILD)/lawn/spec/trim/tt --label "$(LABEL)"
+	$(PYTHON) -m lawn.trim_sweep $(SIGNOFF_BUILD)/lawn/spec/trim/tt --label "$$LABEL"
 
 decoder: build/decoder/lawn_decoder.spice
 

@@ -412,11 +412,13 @@ def status(row, cells):
 
 
 def missing_reason(config, row, pending, report):
-    """Why a row has no figure: the pending line, else signoff's own words for the row."""
+    """Why a row has no figure: its pending line as the run read it, else as this tree has it, else signoff's own words."""
+    item = report_items(report, "spec").get(row.name)
+    if item is not None and item.get("pending"):
+        return f"pending: {item['pending']}"
     key = f"{config}:spec:{row.name}"
     if key in pending:
         return f"pending: {pending[key]}"
-    item = report_items(report, "spec").get(row.name)
     if item is not None:
         return f"signoff: {item['text']}"
     for note in report["checks"].get("spec", {}).get("notes", []):
@@ -589,8 +591,9 @@ def write(build, label, out, trim_table=None, model_sfdr=None):
     spec = build / "lawn" / "spec"
 
     text = ["# LAWN datasheet", "",
-            f"This file and its PNGs are written by `lawn/datasheet.py` (`make datasheet`) from the signoff run "
-            f"{label}. Edits by hand are lost when it is written again.", "", DESCRIPTION.strip(), ""]
+            f"This file and its PNGs are written by `lawn/datasheet.py` (`make datasheet`) from the build folder "
+            f"of one whole signoff run, {label}. Edits by hand are lost when it is written again.", "",
+            DESCRIPTION.strip(), ""]
     text += ["## Pins of lawn_dac", "", table(["port", "direction", "description"], PINS), ""]
     text += ["## Operating conditions", "", table(["item", "condition"], CONDITIONS), "",
              "The rows are judged at three corners of process, supply and temperature, with nominal devices "
@@ -622,7 +625,8 @@ def write(build, label, out, trim_table=None, model_sfdr=None):
         text += ["Every row printed a figure at each of its corners."]
     parts = [(key, reason) for key, reason in pending.items() if ":" not in key]
     if parts:
-        text += ["", "These parts of the project are still open (signoff/pending):", ""]
+        text += ["", "signoff/pending, as it stands beside this datasheet, lists these parts of the project as still "
+                 "open:", ""]
         text += [f"- `{key}`: {reason}" for key, reason in parts]
     stretch = [r.row.name for r in found if r.row.stretch]
     text += ["", f"Stretch rows ({', '.join(f'`{name}`' for name in stretch)}) are printed and gate nothing.", ""]
@@ -636,7 +640,7 @@ def write(build, label, out, trim_table=None, model_sfdr=None):
 
     # curves
     text += ["## Curves", ""]
-    text += linearity_section(spec / "linearity", out)
+    text += linearity_section(spec / "linearity", out, "bias_convergence" in pending)
     text += switching_section(spec / "switching" / "tt", out)
     text += spectra_section(spec / "tone" / "tt", out)
     text += model_sfdr_section(model_sfdr, out)
@@ -650,7 +654,7 @@ def write(build, label, out, trim_table=None, model_sfdr=None):
     return path
 
 
-def linearity_section(folder, out):
+def linearity_section(folder, out, pinned):
     from lawn import curves
 
     samples = curves.linearity_samples(folder)
@@ -664,7 +668,9 @@ def linearity_section(folder, out):
             f"The grey band is the envelope of all {len(samples)} fixed-seed mismatch samples at tt, trim 16, and "
             f"the line is the sample with the worst magnitude (sample {worst_inl} for INL at "
             f"{inl[worst_inl]:.4g} LSB, sample {worst_dnl} for DNL at {dnl[worst_dnl]:.4g} LSB). Bench linearity, "
-            f"{netlist}, run A. The sweep holds the four bias lines at the free solution of the bias generator.", ""]
+            f"{netlist}, run A."
+            + (" The sweep holds the four bias lines at the free solution of the bias generator (pending "
+               "`bias_convergence`)." if pinned else ""), ""]
 
 
 def switching_section(folder, out):
@@ -694,8 +700,8 @@ def spectra_section(folder, out):
     sfdr = -np.max(np.delete(transistor, 2))
     text = ["### Spectrum at bin 3 of 64", "", "![spectrum at 4.6875 MHz](spectrum.png)", "",
             f"The differential output of the tone bench at tt (4.6875 MHz at 100 MS/s, 64 samples), boxcar "
-            f"averaged over each sixteenth of a sample and transformed without a window, so the transistor SFDR "
-            f"is {sfdr:.2f} dBc. Bench tone, whole DAC with the {netlist}, run A."]
+            f"averaged over each sixteenth of a sample and transformed without a window. The transistor SFDR read "
+            f"from it is {sfdr:.2f} dBc. Bench tone, whole DAC with the {netlist}, run A."]
     if model is None:
         text += [f"The model's spectrum is missing, because {missing}"]
     else:

@@ -34,6 +34,15 @@ def test_core_placed_inside_an_included_top_level():
     assert datasheet.netlist_of("tone.sfdr_dbc", CASES / "included" / "tone") == "extracted core"
 
 
+def test_include_of_a_clone_that_is_gone_is_read_in_this_tree(tmp_path):
+    shutil.copytree(CASES / "included" / "tone", tmp_path / "tone")
+    gone = Path("/nonexistent/clone")
+    (tmp_path / "tone" / "command.log.cmd").write_text(f"cd {gone} && bash -e -o pipefail -c 'python3 -m lawn.tone'\n")
+    deck = (tmp_path / "tone" / "tone.sp").read_text()
+    (tmp_path / "tone" / "tone.sp").write_text(deck.replace("../dac.spice", str(gone / "tests/cases/datasheet/included/dac.spice")))
+    assert datasheet.netlist_of("tone.sfdr_dbc", tmp_path / "tone") == "extracted core"
+
+
 def test_model_figures_come_from_the_model_whatever_the_folder():
     for figure in ("model.sfdr_dbc", "tone.model_sfdr_dbc", "tone.model_error_db", "tone.residual_error_db"):
         assert datasheet.netlist_of(figure, CASES / "missing_folder") == "model"
@@ -164,6 +173,8 @@ def test_reason_comes_from_pending_then_from_signoff():
     speed.name = "speed"
     assert datasheet.missing_reason("small", speed, pending, report) == "pending: the speed bench is not built yet"
     assert datasheet.missing_reason("small", gain, pending, report) == "signoff: ngspice exited with 1"
+    report["checks"]["spec"]["items"][0]["pending"] = "the gain bench failed in that run"
+    assert datasheet.missing_reason("small", gain, pending, report) == "pending: the gain bench failed in that run"
     report["checks"]["spec"]["notes"] = ["stretch row reach, not measured: there is no [[bench]] named model yet"]
     reach = row(minimum=55, stretch=True)
     reach.name = "reach"
