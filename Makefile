@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables decoder layout layout_png crossings vref_sweep trim_sweep datasheet test signoff check clean
+.PHONY: all tables decoder layout layout_png crossings vref_sweep trim_sweep model_sweep datasheet test signoff check clean
 
 all: decoder layout
 
@@ -30,6 +30,10 @@ datasheet:
 # full scale at all 32 trim codes at tt on a signoff run's trim netlist, outside CI; writes doc/trim_sweep.txt
 trim_sweep:
 	$(PYTHON) -m lawn.trim_sweep $(SIGNOFF_BUILD)/lawn/spec/trim/tt --label "$$LABEL"
+
+# model SFDR at eight tone frequencies with the model bench's parameters at tt, outside CI; writes doc/model_sfdr.txt
+model_sweep:
+	$(PYTHON) -m lawn.model_sweep $(SIGNOFF_BUILD)/lawn/spec/model/tt --label "$$LABEL"
 
 decoder: build/decoder/lawn_decoder.spice
 

@@ -69,7 +69,7 @@ def tone_spectrum(path):
 
 
 # the model's waveform, written beside tone.txt by the tone bench
-MODEL_WAVEFORMS = ("model.txt",)
+MODEL_WAVEFORMS = ("tone_model_wave.txt",)
 
 
 def model_spectrum(folder):
@@ -82,11 +82,7 @@ def model_spectrum(folder):
 
 
 def model_waveform(path):
-    """Time in s and v(outn) - v(outp) of the model's testbench, which writes 'ps value' lines wherever the output changes.
-
-    The output holds each value until the next line, so the staircase is returned as a piecewise-linear
-    waveform with two points at every change.
-    """
+    """Time in s and v(outn) - v(outp) of the model's testbench, which writes 'ps value' lines at every model step."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -96,19 +92,23 @@ def model_waveform(path):
         raise MeasurementError(f"{path} is garbled: {error}") from None
     if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path} does not hold two finite columns, time in ps and the output")
-    time, value = table[:, 0] * 1e-12, table[:, 1]
+    time = table[:, 0] * 1e-12
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path} runs backwards in time")
-    return np.repeat(time, 2)[1:], np.repeat(value, 2)[:-1]
+    return time, table[:, 1]
+
+
+def model_start(index):
+    """The model testbench's clk falls at n T + T/2 with no edge time, and code index plays from the fall of period index + 1."""
+    return stimulus.PERIOD / 2 + (index + 1) * stimulus.PERIOD
 
 
 def read_model_spectrum(path):
-    """The model's spectrum over the last 64 samples, which end at the falling clock edge half a period before the record ends."""
+    """The model's spectrum over the 64 samples after the warm-up, as the tone bench reads the model."""
     from lawn import tone
 
     time, difference = model_waveform(path)
-    end = np.round((time[-1] - stimulus.PERIOD / 2) / stimulus.PERIOD) * stimulus.PERIOD
-    record = spectrum.boxcar(time, difference, end - tone.SAMPLES * stimulus.PERIOD, stimulus.PERIOD, tone.SAMPLES)
+    record = spectrum.boxcar(time, difference, model_start(tone.WARM_UP), stimulus.PERIOD, tone.SAMPLES)
     return spectrum_dbc(record, tone.SAMPLES, tone.CARRIER)
 
 
@@ -204,11 +204,13 @@ def plot_trim(rows, path, note):
     _save(figure, path)
 
 
-def plot_model_sfdr(frequencies, sfdr, path, note):
+def plot_model_sfdr(rows, path, note):
     figure, axes = _axes(note)
-    axes.plot(np.asarray(frequencies) / 1e6, sfdr, marker="o", markersize=3, linewidth=1, color="C1")
-    axes.axhline(42, color="C3", linewidth=0.8, label="42 dBc at 45.0 MHz")
-    axes.set_xlabel("frequency (MHz)", fontsize=8)
+    megahertz = [row[1] for row in rows]
+    axes.plot(megahertz, [row[2] for row in rows], marker="o", markersize=3, linewidth=1, color="C1", label="model")
+    axes.plot(megahertz, [row[3] for row in rows], linestyle="--", linewidth=0.8, color="0.4", label="quantization floor")
+    axes.plot([45.0], [42.0], marker="v", color="C3", linestyle="none", label="row: 42 dBc at 45.0 MHz")
+    axes.set_xlabel("tone frequency (MHz)", fontsize=8)
     axes.set_ylabel("SFDR (dBc)", fontsize=8)
     axes.legend(fontsize=7)
     _save(figure, path)

@@ -247,10 +247,11 @@ def netlist_of(figure, folder):
 
     signoff's values.csv says schematic for every bench of a models configuration, so the run's own
     cells.spice decides: a bench runs on the extracted core when that file carries Magic's extraction
-    of lawn_core and a deck places lawn_core.
+    of lawn_core and a deck places lawn_core. The tone bench's residual_dbc is read from the transistor
+    record alone, while residual_error_db compares it with the model's.
     """
     bench, name = figure.split(".", 1)
-    if bench == "model" or (bench == "tone" and (name.startswith("model_") or name.startswith("residual"))):
+    if bench == "model" or (bench == "tone" and (name.startswith("model_") or name == "residual_error_db")):
         return MODEL
     if bench in LOGIC_BENCHES:
         return LOGIC_BENCHES[bench]
@@ -273,6 +274,9 @@ OTHER_FIGURES = [
     ("glitch.energy_down_pvs", "glitch area, 128 to 127"),
     ("trim.trim_code", "trim code that the search chooses"),
     ("stability.unity_gain_mhz", "unity-gain frequency of the reference loop"),
+    ("tone.model_sfdr_dbc", "model SFDR at bin 3 of 64, parameters from this corner's block simulations"),
+    ("tone.residual_dbc", "carrier over the largest bin of the transistor output less its fitted ideal NRZ through the load RC"),
+    ("tone.model_residual_dbc", "the same for the model's output"),
 ]
 PLAIN_FIGURES = {"switching.delay_difference_plain_ps": "schematic fixture in the bench"}
 SUFFIXES = {"_dbc": "dBc", "_db": "dB", "_ma": "mA", "_ps": "ps", "_ns": "ns", "_mv": "mV", "_pvs": "pV*s", "_mhz": "MHz"}
@@ -574,7 +578,7 @@ def checks_of(report):
     return lines
 
 
-def write(build, label, out, trim_table=None, model_sfdr=None):
+def write(build, label, out, trim_table=None, model_table=None):
     """The datasheet and its PNGs; returns the path of the datasheet."""
     from lawn import curves
 
@@ -607,6 +611,10 @@ def write(build, label, out, trim_table=None, model_sfdr=None):
     if sweep is not None:
         runs.append(("C", f"`{sweep[0]['command']}` (`make trim_sweep`), outside CI, on the netlist of "
                           f"{sweep[0].get('run', 'a run not recorded')}", "no verdict, a sweep"))
+    model_sweep = read_model_sweep(model_table)
+    if model_sweep is not None:
+        runs.append(("D", f"`{model_sweep[0]['command']}` (`make model_sweep`), outside CI, with the model parameters "
+                          f"of {model_sweep[0].get('run', 'a run not recorded')}", "no verdict, a sweep"))
     header = ["row", "figure", "limit"] + corners + ["worst", "status", "netlist", "run"]
     groups = [("Rows of the specification", [r for r in found if r.config == "lawn" and r.row.origin == "specification"]),
               ("Rows of the project", [r for r in found if r.config == "lawn" and r.row.origin == "project"]),
@@ -643,7 +651,7 @@ def write(build, label, out, trim_table=None, model_sfdr=None):
     text += linearity_section(spec / "linearity", out, "bias_convergence" in pending)
     text += switching_section(spec / "switching" / "tt", out)
     text += spectra_section(spec / "tone" / "tt", out)
-    text += model_sfdr_section(model_sfdr, out)
+    text += model_sfdr_section(model_sweep, model_table, out)
     text += trim_section(sweep, trim_table, out)
     text += ["### Layout", "", "![lawn_core](lawn_core.png)", "",
              "The drawn core: the 16 by 16 unit array in its ring of dummies, the source cascodes and the row of "
@@ -710,16 +718,21 @@ def spectra_section(folder, out):
     return text + [""]
 
 
-def model_sfdr_section(model_sfdr, out):
+def model_sfdr_section(sweep, table_path, out):
     from lawn import curves
 
-    if model_sfdr is None:
+    if sweep is None:
         return ["### Model SFDR against frequency", "",
-                "Missing: the real-number model has no Python entry point on this branch yet, so no SFDR against "
-                "frequency was drawn.", ""]
-    frequencies, sfdr, note = model_sfdr
-    curves.plot_model_sfdr(frequencies, sfdr, out / "model_sfdr.png", note)
-    return ["### Model SFDR against frequency", "", "![model SFDR](model_sfdr.png)", "", note + " (model).", ""]
+                f"Missing: there is no model sweep table ({shown(table_path)}), which `make model_sweep` writes from "
+                f"the model bench's parameters.", ""]
+    notes, rows = sweep
+    curves.plot_model_sfdr(rows, out / "model_sfdr.png", f"model SFDR, 4096 samples, parameters at {notes.get('corner', '')}")
+    at = {carrier: sfdr for carrier, _, sfdr, _ in rows}
+    row_text = f" At 45.0 MHz (bin 1843) it gives {at[1843]:.2f} dBc." if 1843 in at else ""
+    return ["### Model SFDR against frequency", "", "![model SFDR against frequency](model_sfdr.png)", "",
+            f"SFDR of the real-number model in Icarus over 4096 samples at {len(rows)} tone frequencies, with the "
+            f"parameters that the model bench fitted at {notes.get('corner', 'a corner not recorded')}, beside the "
+            f"quantization floor of the same codes.{row_text} The sweep runs outside CI (model), run D.", ""]
 
 
 def trim_section(sweep, trim_table, out):
@@ -738,6 +751,12 @@ def trim_section(sweep, trim_table, out):
             f"folder ({notes.get('netlist', 'netlist not recorded')}), run C.", ""]
 
 
+def read_model_sweep(path):
+    from lawn import model_sweep
+
+    return model_sweep.read(path) if path is not None and Path(path).is_file() else None
+
+
 def shown(path):
     """A path as the datasheet prints it, inside this tree when it can be."""
     path = Path(path).resolve()
@@ -750,12 +769,13 @@ def main():
     parser.add_argument("--label", required=True, help="the signoff run: commit, clean clone or not, date")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--trim-sweep", type=Path, default=ROOT / "doc" / "trim_sweep.txt")
+    parser.add_argument("--model-sweep", type=Path, default=ROOT / "doc" / "model_sfdr.txt")
     arguments = parser.parse_args()
     if not arguments.label.strip():
         print("datasheet: the run needs a label", file=sys.stderr)
         return 1
     try:
-        path = write(arguments.build, arguments.label, arguments.out, arguments.trim_sweep)
+        path = write(arguments.build, arguments.label, arguments.out, arguments.trim_sweep, arguments.model_sweep)
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -46,6 +46,7 @@ def test_include_of_a_clone_that_is_gone_is_read_in_this_tree(tmp_path):
 def test_model_figures_come_from_the_model_whatever_the_folder():
     for figure in ("model.sfdr_dbc", "tone.model_sfdr_dbc", "tone.model_error_db", "tone.residual_error_db"):
         assert datasheet.netlist_of(figure, CASES / "missing_folder") == "model"
+    assert datasheet.netlist_of("tone.residual_dbc", CASES / "included" / "tone") == "extracted core"
 
 
 def test_logic_and_flow_figures_need_no_netlist():
@@ -206,31 +207,45 @@ def test_inl_dnl_curves_find_a_planted_step():
 def test_spectrum_of_a_known_harmonic():
     record = np.repeat(np.sin(2 * np.pi * 3 * np.arange(64) / 64) + 0.01 * np.sin(2 * np.pi * 6 * np.arange(64) / 64), 16)
     dbc = curves.spectrum_dbc(record, 64, 3)
-    assert dbc[2] == 0 and dbc[5] == pytest.approx(-40, abs=0.1)
+    assert dbc[2] == 0 and dbc[5] == pytest.approx(-40 + 20 * np.log10(np.sinc(6 / 64) / np.sinc(3 / 64)), abs=0.005)
     assert np.argmax(np.delete(dbc, 2)) == 4
 
 
-def model_file(path, values, period_ps=10000, lead=7):
-    """A model testbench record: each value held for one period from a falling edge, ending half a period after the last."""
-    times = [0] + [period_ps * (lead + index) for index in range(len(values))] + [period_ps * (lead + len(values)) + period_ps // 2 - 1]
-    levels_ = [0.0] + list(values) + [values[-1]]
-    path.write_text("".join(f"{time} {level:.9e}\n" for time, level in zip(times, levels_)))
+def model_file(path, values, period_ps=10000):
+    """A model testbench record: value m held from the clock's fall at (m + 1.5) periods, each change written twice."""
+    lines = ["0 0.0"]
+    for index, value in enumerate(values):
+        at = period_ps * (index + 1) + period_ps // 2
+        lines += [f"{at} {values[index - 1] if index else 0.0:.9e}", f"{at} {value:.9e}"]
+    lines.append(f"{period_ps * (len(values) + 2)} {values[-1]:.9e}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def test_model_spectrum_of_a_known_harmonic(tmp_path):
     samples = np.arange(72)
     tone = np.sin(2 * np.pi * 3 * samples / 64) + 0.01 * np.sin(2 * np.pi * 6 * samples / 64)
-    model_file(tmp_path / "model.txt", list(tone))
+    model_file(tmp_path / "tone_model_wave.txt", list(tone))
     dbc, missing = curves.model_spectrum(tmp_path)
     assert missing == "" and dbc[2] == 0
-    assert dbc[5] == pytest.approx(-40, abs=0.1)
+    # the hold between samples lowers bin 6 against bin 3 by the ratio of their sinc factors
+    assert dbc[5] == pytest.approx(-40 + 20 * np.log10(np.sinc(6 / 64) / np.sinc(3 / 64)), abs=0.005)
 
 
-def test_model_waveform_holds_each_value(tmp_path):
+def test_model_spectrum_is_read_after_the_warm_up(tmp_path):
+    samples = np.arange(72)
+    tone = np.sin(2 * np.pi * 3 * samples / 64)
+    tone[3] += 0.5
+    model_file(tmp_path / "tone_model_wave.txt", list(tone))
+    assert np.max(np.delete(curves.model_spectrum(tmp_path)[0], 2)) < -200
+    tone[10] += 0.5
+    model_file(tmp_path / "tone_model_wave.txt", list(tone))
+    assert np.max(np.delete(curves.model_spectrum(tmp_path)[0], 2)) > -40
+
+
+def test_model_waveform_read_and_garbled(tmp_path):
     (tmp_path / "model.txt").write_text("0 0.0\n1000 0.5\n3000 -0.5\n")
     time, value = curves.model_waveform(tmp_path / "model.txt")
-    assert list(time * 1e12) == pytest.approx([0, 1000, 1000, 3000, 3000])
-    assert list(value) == [0.0, 0.0, 0.5, 0.5, -0.5]
+    assert list(time * 1e12) == pytest.approx([0, 1000, 3000]) and list(value) == [0.0, 0.5, -0.5]
     (tmp_path / "model.txt").write_text("0 0.0\n1000 x\n")
     with pytest.raises(MeasurementError):
         curves.model_waveform(tmp_path / "model.txt")
@@ -277,3 +292,29 @@ def test_sweep_corner_from_the_header():
     assert trim_sweep.corner_of(header) == "ss_cold, 1.62 V, -40 C"
     with pytest.raises(MeasurementError):
         trim_sweep.corner_of("* tt\n.param vdd=1.8\n")
+
+
+# model sweep
+
+def test_model_sweep_round_trip_and_frequencies(tmp_path):
+    from lawn import model_sweep
+
+    assert model_sweep.frequency_mhz(1843) == pytest.approx(45.0, abs=0.01)
+    assert model_sweep.frequency_mhz(41) == pytest.approx(1.0, abs=0.01)
+    assert len(model_sweep.played(1843)) == 4096 + 8 and list(model_sweep.played(3)[:8]) == list(model_sweep.played(3)[-8:])
+    model_sweep.write([(205, 60.5, 65.1), (1843, 48.25, 65.5)], tmp_path / "sfdr.txt", [("command", "make model_sweep")])
+    notes, rows = model_sweep.read(tmp_path / "sfdr.txt")
+    assert notes["command"] == "make model_sweep"
+    assert rows[1][0] == 1843 and rows[1][1] == pytest.approx(45.0, abs=0.01) and rows[1][2] == 48.25 and rows[1][3] == 65.5
+
+
+@pytest.mark.parametrize("body", ["205 5 60.5 65.1\n", "1843 45 48 65\n205 5 60.5 65.1\n", "205 5 60.5\n1843 45 48 65\n",
+                                  "205 5 nan 65.1\n1843 45 48 65\n"])
+def test_model_sweep_garbled_fails(tmp_path, body):
+    from lawn import model_sweep
+
+    (tmp_path / "sfdr.txt").write_text("# command: make model_sweep\n" + body)
+    with pytest.raises(MeasurementError):
+        model_sweep.read(tmp_path / "sfdr.txt")
+    with pytest.raises(MeasurementError):
+        model_sweep.read(tmp_path / "none.txt")

@@ -1,0 +1,101 @@
+"""Model SFDR at several tone frequencies, with the parameters that a signoff run's model bench fitted at one corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lawn import spectrum, stimulus
+from lawn.data import MeasurementError
+from lawn.trim_sweep import ROOT, tree
+
+SAMPLES, WARM_UP = 4096, 8
+
+# odd bins, so every code of a record is a different phase of the tone; 1843 is the 45.0 MHz row
+BINS = (41, 205, 411, 821, 1229, 1637, 1843, 2039)
+
+
+def frequency_mhz(carrier):
+    return carrier / SAMPLES / stimulus.PERIOD / 1e6
+
+
+def played(carrier):
+    """The warm-up, the tail of the tone, then one whole record of 4096 samples."""
+    codes = spectrum.tone_codes(SAMPLES, carrier)
+    return np.concatenate([codes[-WARM_UP:], codes])
+
+
+def write(rows, path, notes):
+    lines = ["# Model SFDR against tone frequency, written by lawn/model_sweep.py (make model_sweep)"]
+    lines += [f"# {name}: {text}" for name, text in notes]
+    lines += ["# bin frequency_mhz sfdr_dbc floor_dbc"]
+    lines += [f"{carrier} {frequency_mhz(carrier):.5g} {sfdr:.4f} {floor:.4f}" for carrier, sfdr, floor in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    """The sweep file back: its header notes as a dict, and (bin, MHz, SFDR, quantization floor) rows in bin order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    notes, rows = {}, []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            name, colon, text = line[1:].strip().partition(": ")
+            if colon:
+                notes[name] = text
+            continue
+        if not line.strip():
+            continue
+        try:
+            carrier, mhz, sfdr, floor = line.split()
+            rows.append((int(carrier), float(mhz), float(sfdr), float(floor)))
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable line: {line}") from None
+    if len(rows) < 2 or [row[0] for row in rows] != sorted({row[0] for row in rows}):
+        raise MeasurementError(f"{path} does not hold two or more bins, each once and in order")
+    if not all(np.isfinite(value) for row in rows for value in row[1:]):
+        raise MeasurementError(f"{path} holds a figure that is not a number")
+    if "command" not in notes:
+        raise MeasurementError(f"{path} does not say which command made it")
+    return notes, rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="a model run folder of signoff, holding model_parameters.txt")
+    parser.add_argument("--label", required=True, help="the signoff run that the folder belongs to: commit, clean clone or not, date")
+    parser.add_argument("--out", type=Path, default=Path("build/model_sweep"), help="folder of the model runs")
+    parser.add_argument("--table", type=Path, default=ROOT / "doc" / "model_sfdr.txt")
+    arguments = parser.parse_args()
+
+    run, made_in = arguments.run.resolve(), tree()
+    parameters = run / "model_parameters.txt"
+    if not arguments.label.strip() or not parameters.is_file():
+        print(f"model_sweep: needs a label and {parameters}", file=sys.stderr)
+        return 1
+
+    # the model and its Python entry point, from the model bench
+    from lawn import model
+
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    rows = []
+    try:
+        for carrier in BINS:
+            codes = played(carrier)
+            time, difference, _ = model.run_model(arguments.out, codes, parameters, f"bin_{carrier}")
+            sfdr, floor = model.model_sfdr(time, difference, codes, WARM_UP, SAMPLES, carrier)
+            rows.append((carrier, sfdr, floor))
+            print(f"bin {carrier} ({frequency_mhz(carrier):.2f} MHz): {sfdr:.2f} dBc, quantization floor {floor:.2f} dBc")
+    except MeasurementError as error:
+        print(f"model_sweep: {error}", file=sys.stderr)
+        return 1
+    notes = [("command", f"python3 -m lawn.model_sweep {arguments.run} --label '{arguments.label}'"),
+             ("sweep made in", made_in), ("run", arguments.label), ("corner", run.name)]
+    write(rows, arguments.table, notes)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
