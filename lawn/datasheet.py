@@ -203,11 +203,11 @@ def run_root(folder):
     return None
 
 
-def resolve_include(name, folder):
-    """An included file, or its copy in this tree when the run was made in another clone."""
+def resolve_include(name, including, folder):
+    """A file that the file including names, or its copy in this tree when the run in folder was made in another clone."""
     path = Path(name.strip("'\""))
     if not path.is_absolute():
-        path = Path(folder) / path
+        path = Path(including).parent / path
     if path.is_file():
         return path
     root = run_root(folder)
@@ -234,7 +234,7 @@ def instantiates(folder, cell):
             words = card.split()
             if words[0].lower() == ".include" and len(words) > 1:
                 if "/libs.tech/" not in words[1] and "/libs.ref/" not in words[1]:
-                    queue.append(resolve_include(words[1], folder))
+                    queue.append(resolve_include(words[1], path, folder))
             elif words[0][0] in "xX":
                 names = [word for word in words[1:] if "=" not in word]
                 if names and names[-1].lower() == cell:

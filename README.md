@@ -24,10 +24,13 @@ The [datasheet](doc/datasheet.md) holds the full table: every row of the specifi
 the project at each corner, whether it comes from the schematic, the extracted core or the
 model, the run that made it, the rows that have no figure yet with the reason, and the main
 curves. `make datasheet SIGNOFF_BUILD=build/signoff LABEL="..."` writes it, with its PNGs, from
-the build folder of a whole signoff run. The headline figures below are the worst of tt, ss_cold
-and ff_hot in the CI run (`.ci/run`) of commit adf46e8, on the extracted core:
+the build folder of a whole signoff run. Two of its curves come from sweeps outside CI on that
+run's files, `make trim_sweep` (full scale at all 32 trim codes at tt) and `make model_sweep`
+(model SFDR at eight tone frequencies), which take the same two variables. The headline
+figures below come from the CI run (`.ci/run`) of commit adf46e8 on the extracted core, each
+the worst over tt, ss_cold and ff_hot unless it names a corner or gives the range:
 
-| figure | worst corner | limit |
+| figure | CI run of adf46e8 | limit |
 |---|---|---|
 | SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.58 dBc | 50 dBc |
 | worst INL and DNL of 30 mismatch samples, tt | 0.183, 0.162 LSB | 0.8, 0.5 LSB |
