@@ -713,8 +713,9 @@ def spectra_section(folder, out):
     if model is None:
         text += [f"The model's spectrum is missing, because {missing}"]
     else:
-        text += ["The model's spectrum is the real-number model's waveform that the tone bench wrote in the same "
-                 "run folder (model)."]
+        text += [f"The model's spectrum is that of the real-number model's waveform, which the tone bench wrote in "
+                 f"the same run folder with parameters from block simulations at tt, read over the same 64 samples "
+                 f"(model SFDR {-np.max(np.delete(model, 2)):.2f} dBc)."]
     return text + [""]
 
 

@@ -72,8 +72,9 @@ def tree():
         return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True).stdout.strip()
 
     commit = git("rev-parse", "--short", "HEAD")
-    if not commit:
-        return "not a git checkout"
+    top = git("rev-parse", "--show-toplevel")
+    if not commit or not top or Path(top).resolve() != ROOT:
+        return "not a git checkout of its own"
     return commit + (" with local changes" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 

@@ -157,6 +157,9 @@ The benches print these beside the figures that rows judge. No row holds them.
 | `glitch.energy_down_pvs` | glitch area, 128 to 127 | 1.153 pV·s | 1.109 pV·s | 1.251 pV·s | extracted core | A |
 | `trim.trim_code` | trim code that the search chooses | 18 | 24 | 4 | extracted core | A |
 | `stability.unity_gain_mhz` | unity-gain frequency of the reference loop | 3.261 MHz | 3.714 MHz | 2.911 MHz | extracted core | A |
+| `tone.model_sfdr_dbc` | model SFDR at bin 3 of 64, parameters from this corner's block simulations | no figure | no figure | no figure | model | A |
+| `tone.residual_dbc` | carrier over the largest bin of the transistor output less its fitted ideal NRZ through the load RC | no figure | no figure | no figure | extracted core | A |
+| `tone.model_residual_dbc` | the same for the model's output | no figure | no figure | no figure | model | A |
 
 ### Checks of the drawn core and planted faults
 
@@ -190,11 +193,11 @@ The delay from the latch clock's falling edge to the 50% point of one unary cell
 ![spectrum at 4.6875 MHz](spectrum.png)
 
 The differential output of the tone bench at tt (4.6875 MHz at 100 MS/s, 64 samples), boxcar averaged over each sixteenth of a sample and transformed without a window. The transistor SFDR read from it is 55.67 dBc. Bench tone, whole DAC with the extracted core, run A.
-The model's spectrum is missing, because the tone run folder tone/tt holds no model.txt.
+The model's spectrum is missing, because the tone run folder tone/tt holds no tone_model_wave.txt.
 
 ### Model SFDR against frequency
 
-Missing: the real-number model has no Python entry point on this branch yet, so no SFDR against frequency was drawn.
+Missing: there is no model sweep table (doc/model_sfdr.txt), which `make model_sweep` writes from the model bench's parameters.
 
 ### Full scale against trim code
 
