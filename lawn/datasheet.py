@@ -529,7 +529,7 @@ class Result:
     reason: str = ""
 
 
-def results(build, corners_of, rows_of, pending):
+def results(build, rows_of, pending):
     """Every row of every configuration with its figures, status and, where it has none, the reason."""
     found = []
     for config, run in zip(CONFIGS, "AB"):
@@ -588,7 +588,7 @@ def write(build, label, out, trim_table=None, model_table=None):
         corners_of[config], rows_of[config] = load_config(ROOT / "signoff" / f"{config}.toml")
     corner_tables = read_config(ROOT / "signoff" / "lawn.toml")[0]
     pending = read_pending(ROOT / "signoff" / "pending")
-    found = results(build, corners_of, rows_of, pending)
+    found = results(build, rows_of, pending)
     corners = corners_of["lawn"]
     reports = {config: read_report(build / config / "report.json") for config in CONFIGS}
     out.mkdir(parents=True, exist_ok=True)

@@ -318,3 +318,36 @@ def test_model_sweep_garbled_fails(tmp_path, body):
         model_sweep.read(tmp_path / "sfdr.txt")
     with pytest.raises(MeasurementError):
         model_sweep.read(tmp_path / "none.txt")
+
+
+# a whole run
+
+def small_build(tmp_path, values_text):
+    for config in datasheet.CONFIGS:
+        spec = tmp_path / config / "spec"
+        spec.mkdir(parents=True)
+        (spec / "values.csv").write_text(values_text)
+        (tmp_path / config / "report.json").write_text('{"checks": {"spec": {"items": [], "notes": []}}}')
+        for bench, folder in (("trim", "tt"), ("trim", "ss_cold"), ("trim", "ss_cold_vdd_1.98"),
+                              ("linearity", "tt_sample_1"), ("linearity", "tt_sample_2"), ("linearity", "tt_sample_3")):
+            shutil.copytree(CASES / "extracted", spec / bench / folder)
+    return tmp_path
+
+
+def test_whole_run_rows_and_reasons(tmp_path):
+    build = small_build(tmp_path, (CASES / "values.csv").read_text())
+    corners, rows = datasheet.load_config(CASES / "signoff" / "small.toml")
+    rows_of = {config: rows for config in datasheet.CONFIGS}
+    pending = {"lawn:spec:speed": "the speed bench is not built yet"}
+    found = {r.row.name: r for r in datasheet.results(build, rows_of, pending) if r.config == "lawn"}
+    assert found["gain"].status == "missed" and found["gain"].cells["ss_cold"].value == 1.25
+    assert found["offset"].cells["tt"].sample == 3 and found["offset"].status == "met"
+    assert found["margin"].cells["ss_cold"].netlist == "schematic probe stack in the deck"
+    assert found["speed"].status == "no figure" and found["speed"].reason == "pending: the speed bench is not built yet"
+
+
+def test_whole_run_with_a_row_that_no_configuration_holds_fails(tmp_path):
+    build = small_build(tmp_path, (CASES / "values.csv").read_text() + "stray,tt,1.0,mA,schematic\n")
+    corners, rows = datasheet.load_config(CASES / "signoff" / "small.toml")
+    with pytest.raises(MeasurementError, match="stray"):
+        datasheet.results(build, {config: rows for config in datasheet.CONFIGS}, {})
