@@ -495,7 +495,7 @@ def corner_text(corners_table):
 
 def table(header, lines):
     out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    out += ["| " + " | ".join(str(item) for item in line) + " |" for line in lines]
+    out += ["| " + " | ".join(str(item).replace("|", "\\|") for item in line) + " |" for line in lines]
     return "\n".join(out)
 
 

@@ -351,3 +351,7 @@ def test_whole_run_with_a_row_that_no_configuration_holds_fails(tmp_path):
     corners, rows = datasheet.load_config(CASES / "signoff" / "small.toml")
     with pytest.raises(MeasurementError, match="stray"):
         datasheet.results(build, {config: rows for config in datasheet.CONFIGS}, {})
+
+
+def test_table_escapes_bars():
+    assert datasheet.table(["a", "b"], [["x|y", 1]]).splitlines()[2] == "| x\\|y | 1 |"
