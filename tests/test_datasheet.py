@@ -355,3 +355,61 @@ def test_whole_run_with_a_row_that_no_configuration_holds_fails(tmp_path):
 
 def test_table_escapes_bars():
     assert datasheet.table(["a", "b"], [["x|y", 1]]).splitlines()[2] == "| x\\|y | 1 |"
+
+
+# readers of the run folders
+
+def test_switching_delays_of_cascoded_cell_and_plain_pair(tmp_path):
+    from test_switching import write_records
+
+    write_records(tmp_path, plain_step=3e-12)
+    drops, cascoded, plain = curves.switching_delays(tmp_path)
+    assert list(drops) == [0.0, 0.05, 0.10, 0.15, 0.20, 0.25]
+    assert cascoded["on"] == pytest.approx([400 + 0.5 * index for index in range(6)], abs=0.1)
+    assert plain["on"] == pytest.approx([300 + 3 * index for index in range(6)], abs=0.1)
+    assert plain["off"] == pytest.approx([250] * 6, abs=0.1)
+    (tmp_path / "switching3.txt").unlink()
+    with pytest.raises(MeasurementError):
+        curves.switching_delays(tmp_path)
+
+
+def sweep_file(path, step_error=0.0, at=100):
+    codes = np.arange(256)
+    difference = 16e-6 * codes
+    difference[at:] += step_error * 16e-6
+    np.savetxt(path, np.column_stack([codes, 1e-3 + difference / 2, 1e-3 - difference / 2]))
+
+
+def test_linearity_samples_by_number(tmp_path):
+    for sample, error in ((2, 0.25), (10, 0.0)):
+        (tmp_path / f"tt_sample_{sample}").mkdir()
+        sweep_file(tmp_path / f"tt_sample_{sample}" / "linearity.txt", error)
+    samples = curves.linearity_samples(tmp_path)
+    assert list(samples) == [2, 10]
+    assert np.argmax(np.abs(samples[2][1])) == 99 and samples[2][1][99] == pytest.approx(0.25 * 255 / 255.25 + 255 / 255.25 - 1)
+    assert np.max(np.abs(samples[10][0])) < 1e-9
+
+
+def test_linearity_samples_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        curves.linearity_samples(tmp_path)
+    (tmp_path / "tt_sample_1").mkdir()
+    (tmp_path / "tt_sample_1" / "linearity.txt").write_text("0 1e-3\n")
+    with pytest.raises(MeasurementError):
+        curves.linearity_samples(tmp_path)
+
+
+def test_tone_spectrum_reads_the_record_after_the_warm_up(tmp_path):
+    from lawn import stimulus, tone
+
+    samples = np.arange(72)
+    values = np.sin(2 * np.pi * 3 * (samples - 8) / 64) + 0.01 * np.sin(2 * np.pi * 6 * (samples - 8) / 64)
+    values[2] += 1.0
+    starts = np.array([stimulus.output_start(index) for index in samples])
+    time = np.concatenate([[0.0], np.repeat(starts, 2), [starts[-1] + stimulus.PERIOD]])
+    difference = np.concatenate([[0.0, 0.0], np.repeat(values, 2)])[:len(time)]
+    columns = np.column_stack([time, difference, time, difference * 1e-2, time, np.full_like(time, 4e-3)])
+    np.savetxt(tmp_path / "tone.txt", columns)
+    dbc = curves.tone_spectrum(tmp_path / "tone.txt")
+    assert len(dbc) == tone.SAMPLES // 2 and dbc[2] == 0
+    assert dbc[5] == pytest.approx(-40 + 20 * np.log10(np.sinc(6 / 64) / np.sinc(3 / 64)), abs=0.005)
