@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables decoder layout layout_png crossings vref_sweep trim_sweep model_sweep datasheet test signoff check clean
+.PHONY: all tables decoder layout layout_png crossings vref_sweep test signoff check clean
 
 all: decoder layout
 
@@ -18,22 +18,6 @@ crossings: all
 # reference loop at ss_cold with vref 50 mV either side of 0.600 V, outside CI
 vref_sweep: all
 	signoff sim signoff/lawn.toml stability --corner ss_cold --at vref_volts=0.55,0.6,0.65
-
-# datasheet from a whole signoff run's build folder; LABEL names the run (commit, clean clone or not, date)
-# LABEL reaches the recipes through the environment, so quotes or backticks in it are never run by the shell
-SIGNOFF_BUILD ?= build/signoff
-LABEL ?=
-export LABEL
-datasheet:
-	$(PYTHON) -m lawn.datasheet $(SIGNOFF_BUILD) --label "$$LABEL"
-
-# full scale at all 32 trim codes at tt on a signoff run's trim netlist, outside CI; writes doc/trim_sweep.txt
-trim_sweep:
-	$(PYTHON) -m lawn.trim_sweep $(SIGNOFF_BUILD)/lawn/spec/trim/tt --label "$$LABEL"
-
-# model SFDR at eight tone frequencies with the model bench's parameters at tt, outside CI; writes doc/model_sfdr.txt
-model_sweep:
-	$(PYTHON) -m lawn.model_sweep $(SIGNOFF_BUILD)/lawn/spec/model/tt --label "$$LABEL"
 
 decoder: build/decoder/lawn_decoder.spice
 
@@ -71,3 +55,21 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+.PHONY: datasheet trim_sweep model_sweep
+
+# datasheet from a whole signoff run's build folder; LABEL names the run (commit, clean clone or not, date)
+# LABEL reaches the recipes through the environment, so quotes or backticks in it are never run by the shell
+SIGNOFF_BUILD ?= build/signoff
+LABEL ?=
+export LABEL
+datasheet:
+	$(PYTHON) -m lawn.datasheet $(SIGNOFF_BUILD) --label "$$LABEL"
+
+# full scale at all 32 trim codes at tt on a signoff run's trim netlist, outside CI; writes doc/trim_sweep.txt
+trim_sweep:
+	$(PYTHON) -m lawn.trim_sweep $(SIGNOFF_BUILD)/lawn/spec/trim/tt --label "$$LABEL"
+
+# model SFDR at eight tone frequencies with the model bench's parameters at tt, outside CI; writes doc/model_sfdr.txt
+model_sweep:
+	$(PYTHON) -m lawn.model_sweep $(SIGNOFF_BUILD)/lawn/spec/model/tt --label "$$LABEL"
