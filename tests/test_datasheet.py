@@ -399,6 +399,27 @@ def test_linearity_samples_missing_or_garbled_fail(tmp_path):
         curves.linearity_samples(tmp_path)
 
 
+def test_linearity_transient_record_goes_through_the_bench_reader(tmp_path, monkeypatch):
+    from lawn import linearity
+
+    codes = np.arange(256)
+    time = np.linspace(0, 1e-6, 300)
+    np.savetxt(tmp_path / "linearity.txt", np.column_stack([time, np.full(300, 1e-3), time, np.full(300, 2e-3)]))
+    seen = {}
+
+    def settled_levels(time, outp, outn):
+        seen["outp"], seen["outn"] = outp[0], outn[0]
+        return 1e-3 + 8e-6 * codes, 1e-3 - 8e-6 * codes, 0.0
+
+    monkeypatch.setattr(linearity, "settled_levels", settled_levels, raising=False)
+    found, outp, outn = curves.linearity_levels(tmp_path / "linearity.txt")
+    assert seen == {"outp": 1e-3, "outn": 2e-3}
+    assert list(found) == list(codes) and outp[255] - outn[255] == pytest.approx(255 * 16e-6)
+    np.savetxt(tmp_path / "linearity.txt", np.column_stack([time, time, time, time, time]))
+    with pytest.raises(MeasurementError):
+        curves.linearity_levels(tmp_path / "linearity.txt")
+
+
 def test_tone_spectrum_reads_the_record_after_the_warm_up(tmp_path):
     from lawn import stimulus, tone
 
