@@ -138,6 +138,7 @@ signoff/pending, as it stands beside this datasheet, lists these parts of the pr
 - `flow_bench`: the OpenROAD flow of the decoder is not built yet
 - `fault_circuit_model`: the planted circuit fault that must move a model figure is not built yet
 - `fault_logic`: the planted logic fault is not built yet
+- `datasheet`: the datasheet, every row with its figure at each corner, its netlist and its run, is not built yet
 - `bias_convergence`: every DC point of a sweep starts from scratch under the hsa mode that the benches run, and from scratch the bias generator needs 331 to 1493 Newton iterations, so every code of an unpinned linearity sweep falls back to gmin stepping; eight attempts are recorded in the design failures, and the sweep pins the bias lines at the free solution meanwhile
 
 Stretch rows (`inl_stretch`, `sfdr_45mhz_stretch`) are printed and gate nothing.
