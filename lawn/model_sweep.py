@@ -1,6 +1,7 @@
 """Model SFDR at several tone frequencies, with the parameters that a signoff run's model bench fitted at one corner."""
 
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
@@ -91,7 +92,7 @@ def main():
     except MeasurementError as error:
         print(f"model_sweep: {error}", file=sys.stderr)
         return 1
-    notes = [("command", f"python3 -m lawn.model_sweep {arguments.run} --label '{arguments.label}'"),
+    notes = [("command", shlex.join(["python3", "-m", "lawn.model_sweep", str(arguments.run), "--label", arguments.label])),
              ("sweep made in", made_in), ("run", arguments.label), ("corner", run.name)]
     write(rows, arguments.table, notes)
     return 0

@@ -1,6 +1,7 @@
 """Full scale at every trim code at one corner, on a signoff run's own netlist of the trim bench."""
 
 import argparse
+import shlex
 import re
 import subprocess
 import sys
@@ -119,7 +120,7 @@ def main():
     except MeasurementError as error:
         print(f"trim_sweep: {error}", file=sys.stderr)
         return 1
-    notes = [("command", f"python3 -m lawn.trim_sweep {arguments.run} --label '{arguments.label}'"),
+    notes = [("command", shlex.join(["python3", "-m", "lawn.trim_sweep", str(arguments.run), "--label", arguments.label])),
              ("sweep made in", made_in), ("run", arguments.label), ("corner", corner),
              ("netlist", datasheet.netlist_of("trim.fs_untrimmed_ma", run))]
     write(rows, arguments.table, notes)
