@@ -68,3 +68,21 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+.PHONY: datasheet trim_sweep model_sweep
+
+# datasheet from a whole signoff run's build folder; LABEL names the run (commit, clean clone or not, date)
+# LABEL reaches the recipes through the environment, so quotes or backticks in it are never run by the shell
+SIGNOFF_BUILD ?= build/signoff
+LABEL ?=
+export LABEL
+datasheet:
+	$(PYTHON) -m lawn.datasheet $(SIGNOFF_BUILD) --label "$$LABEL"
+
+# full scale at all 32 trim codes at tt on a signoff run's trim netlist, outside CI; writes doc/trim_sweep.txt
+trim_sweep:
+	$(PYTHON) -m lawn.trim_sweep $(SIGNOFF_BUILD)/lawn/spec/trim/tt --label "$$LABEL"
+
+# model SFDR at eight tone frequencies with the model bench's parameters at tt, outside CI; writes doc/model_sfdr.txt
+model_sweep:
+	$(PYTHON) -m lawn.model_sweep $(SIGNOFF_BUILD)/lawn/spec/model/tt --label "$$LABEL"
