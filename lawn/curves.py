@@ -13,45 +13,21 @@ DPI = 80
 
 # linearity
 
-def inl_dnl_curves(codes, outp, outn):
-    """Endpoint INL at every code and DNL at every step, in LSB, as levels.inl_dnl defines them."""
-    levels.inl_dnl(codes, outp, outn)
-    codes, difference = np.asarray(codes, float), np.asarray(outp, float) - np.asarray(outn, float)
-    step = (difference[-1] - difference[0]) / levels.CODES
-    inl = (difference - (difference[0] + step * codes)) / step
-    dnl = np.diff(difference) / step - 1
-    return inl, dnl
-
-
 def linearity_levels(path):
-    """Codes 0 to 255 and the currents sunk from outp and outn, from a linearity run's linearity.txt.
+    """Codes 0 to 255 and the currents sunk from outp and outn, read from a linearity run's staircase
+    by the bench's own reader."""
+    from lawn import linearity
 
-    A DC sweep writes code, I(outp) and I(outn) a row. A transient staircase writes time and each current
-    as wrdata pairs, and the linearity bench's own settled_levels reads the level of every code from it.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} is garbled: {error}") from None
-    if table.shape[1] == 3 and np.all(np.isfinite(table)):
-        return table[:, 0], table[:, 1], table[:, 2]
-    if table.shape[1] == 4:
-        from lawn import linearity
-
-        time, outp, outn = columns(path, 2)
-        settled_p, settled_n, _ = linearity.settled_levels(time, outp, outn)
-        return np.arange(levels.CODES + 1), settled_p, settled_n
-    raise MeasurementError(f"{path} holds neither a DC sweep of three columns nor a transient of two vectors")
+    time, outp, outn = columns(path, 2)
+    settled_p, settled_n, _ = linearity.settled_levels(time, outp, outn)
+    return np.arange(levels.CODES + 1), settled_p, settled_n
 
 
 def linearity_samples(folder):
     """{sample: (inl, dnl)} from every tt_sample_N folder of a linearity bench; none found fails."""
     found = {}
     for run in Path(folder).glob("*_sample_*"):
-        found[int(run.name.rsplit("_", 1)[1])] = inl_dnl_curves(*linearity_levels(run / "linearity.txt"))
+        found[int(run.name.rsplit("_", 1)[1])] = levels.inl_dnl_curves(*linearity_levels(run / "linearity.txt"))[:2]
     if not found:
         raise MeasurementError(f"{folder} holds no sample folder")
     return dict(sorted(found.items()))

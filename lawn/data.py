@@ -33,3 +33,39 @@ def figure(name, value, digits=6):
     if not np.isfinite(value):
         raise MeasurementError(f"{name} is not a number")
     print(f"{name} = {value:.{digits}g}")
+
+
+def write_table(path, title, heading, rows, notes):
+    """A small table of figures: title, (name, text) notes and column heading as '#' lines, then a row a line."""
+    lines = [f"# {title}"] + [f"# {name}: {text}" for name, text in notes] + [f"# {heading}"]
+    lines += [" ".join(row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path, width):
+    """The notes of a table that write_table made, as a dict, and its rows as lists of width finite numbers.
+
+    A table must say which command made it.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    notes, rows = {}, []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            name, colon, text = line[1:].strip().partition(": ")
+            if colon:
+                notes[name] = text
+            continue
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable line: {line}") from None
+        if len(row) != width or not np.all(np.isfinite(row)):
+            raise MeasurementError(f"{path}: a line of {width} numbers was expected: {line}")
+        rows.append(row)
+    if "command" not in notes:
+        raise MeasurementError(f"{path} does not say which command made it")
+    return notes, rows

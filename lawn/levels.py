@@ -43,10 +43,11 @@ def level_error(levels, codes):
     return error, full_scale_ma
 
 
-def inl_dnl(codes, outp, outn):
-    """Endpoint INL and step DNL against the mean step, in LSB, over a sweep of every code in order.
+def inl_dnl_curves(codes, outp, outn):
+    """Endpoint INL at every code and step DNL at every step against the mean step, in LSB, over a sweep of every
+    code in order, and the full scale in mA.
 
-    outp and outn are the currents sunk from each output in A. Returns (worst |INL|, worst |DNL|, full scale in mA).
+    outp and outn are the currents sunk from each output in A.
     """
     codes, outp, outn = (np.asarray(array, float) for array in (codes, outp, outn))
     if not (codes.shape == outp.shape == outn.shape) or len(codes) != CODES + 1:
@@ -59,4 +60,10 @@ def inl_dnl(codes, outp, outn):
     check_full_scale(full_scale_ma)
     inl = (difference - (difference[0] + step * codes)) / step
     dnl = np.diff(difference) / step - 1
+    return inl, dnl, full_scale_ma
+
+
+def inl_dnl(codes, outp, outn):
+    """Worst |INL|, worst |DNL| and the full scale in mA, as inl_dnl_curves defines them."""
+    inl, dnl, full_scale_ma = inl_dnl_curves(codes, outp, outn)
     return np.max(np.abs(inl)), np.max(np.abs(dnl)), full_scale_ma

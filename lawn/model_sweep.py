@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lawn import spectrum, stimulus
+from lawn import data, spectrum, stimulus
 from lawn.data import MeasurementError
 from lawn.trim_sweep import ROOT, tree
 
@@ -28,38 +28,17 @@ def played(carrier):
 
 
 def write(rows, path, notes):
-    lines = ["# Model SFDR against tone frequency, written by lawn/model_sweep.py (make model_sweep)"]
-    lines += [f"# {name}: {text}" for name, text in notes]
-    lines += ["# bin frequency_mhz sfdr_dbc floor_dbc"]
-    lines += [f"{carrier} {frequency_mhz(carrier):.5g} {sfdr:.4f} {floor:.4f}" for carrier, sfdr, floor in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
+    data.write_table(path, "Model SFDR against tone frequency, written by lawn/model_sweep.py (make model_sweep)",
+                     "bin frequency_mhz sfdr_dbc floor_dbc",
+                     [(str(carrier), f"{frequency_mhz(carrier):.5g}", f"{sfdr:.4f}", f"{floor:.4f}") for carrier, sfdr, floor in rows], notes)
 
 
 def read(path):
     """The sweep file back: its header notes as a dict, and (bin, MHz, SFDR, quantization floor) rows in bin order."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    notes, rows = {}, []
-    for line in path.read_text().splitlines():
-        if line.startswith("#"):
-            name, colon, text = line[1:].strip().partition(": ")
-            if colon:
-                notes[name] = text
-            continue
-        if not line.strip():
-            continue
-        try:
-            carrier, mhz, sfdr, floor = line.split()
-            rows.append((int(carrier), float(mhz), float(sfdr), float(floor)))
-        except ValueError:
-            raise MeasurementError(f"{path}: unreadable line: {line}") from None
+    notes, rows = data.read_table(path, 4)
+    rows = [(int(carrier), mhz, sfdr, floor) for carrier, mhz, sfdr, floor in rows]
     if len(rows) < 2 or [row[0] for row in rows] != sorted({row[0] for row in rows}):
         raise MeasurementError(f"{path} does not hold two or more bins, each once and in order")
-    if not all(np.isfinite(value) for row in rows for value in row[1:]):
-        raise MeasurementError(f"{path} holds a figure that is not a number")
-    if "command" not in notes:
-        raise MeasurementError(f"{path} does not say which command made it")
     return notes, rows
 
 

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lawn import datasheet, kit
+from lawn import data, datasheet, kit
 from lawn.data import MeasurementError
 from lawn.trim import BITS, ROOT, deck, measure_lines, results, set_trim_lines
 
@@ -34,36 +34,17 @@ def table(log):
 
 def write(rows, path, notes):
     """The sweep as a small table; notes are (name, text) lines of its header, command first."""
-    lines = ["# Full scale at every trim code, written by lawn/trim_sweep.py (make trim_sweep)"]
-    lines += [f"# {name}: {text}" for name, text in notes]
-    lines += ["# code full_scale_ma headroom_mv"]
-    lines += [f"{code} {full_scale:.6g} {margin:.4g}" for code, full_scale, margin in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
+    data.write_table(path, "Full scale at every trim code, written by lawn/trim_sweep.py (make trim_sweep)",
+                     "code full_scale_ma headroom_mv",
+                     [(str(code), f"{full_scale:.6g}", f"{margin:.4g}") for code, full_scale, margin in rows], notes)
 
 
 def read(path):
     """The sweep file back: its header notes as a dict, and (code, full scale, headroom) rows."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    notes, rows = {}, []
-    for line in path.read_text().splitlines():
-        if line.startswith("#"):
-            name, colon, text = line[1:].strip().partition(": ")
-            if colon:
-                notes[name] = text
-            continue
-        if not line.strip():
-            continue
-        try:
-            code, full_scale, margin = line.split()
-            rows.append((int(code), float(full_scale), float(margin)))
-        except ValueError:
-            raise MeasurementError(f"{path}: unreadable line: {line}") from None
+    notes, rows = data.read_table(path, 3)
+    rows = [(int(code), full_scale, margin) for code, full_scale, margin in rows]
     if [code for code, *_ in rows] != list(CODES):
         raise MeasurementError(f"{path} does not hold every trim code once, in order")
-    if "command" not in notes:
-        raise MeasurementError(f"{path} does not say which command made it")
     return notes, rows
 
 

@@ -196,7 +196,7 @@ def test_inl_dnl_curves_find_a_planted_step():
     codes = np.arange(256)
     difference = 16e-6 * codes
     difference[128:] += 8e-6
-    inl, dnl = curves.inl_dnl_curves(codes, difference / 2 + 1e-3, -difference / 2 + 1e-3)
+    inl, dnl, _ = levels.inl_dnl_curves(codes, difference / 2 + 1e-3, -difference / 2 + 1e-3)
     step = 16e-6 + 8e-6 / 255
     assert dnl[127] == pytest.approx(24e-6 / step - 1)
     assert np.argmax(np.abs(dnl)) == 127
@@ -377,7 +377,14 @@ def sweep_file(path, step_error=0.0, at=100):
     codes = np.arange(256)
     difference = 16e-6 * codes
     difference[at:] += step_error * 16e-6
-    np.savetxt(path, np.column_stack([codes, 1e-3 + difference / 2, 1e-3 - difference / 2]))
+    # the linearity bench's staircase: each code held flat over its own step
+    from lawn import linearity
+
+    starts = linearity.code_starts()
+    time = np.concatenate([np.linspace(start, stop, 5) for start, stop in zip(starts[:-1], starts[1:])])
+    time += np.arange(len(time)) * 1e-15
+    level = np.repeat(difference, 5)
+    np.savetxt(path, np.column_stack([time, 1e-3 + level / 2, time, 1e-3 - level / 2]))
 
 
 def test_linearity_samples_by_number(tmp_path):
