@@ -648,7 +648,7 @@ def write(build, label, out, trim_table=None, model_table=None):
 
     # curves
     text += ["## Curves", ""]
-    text += linearity_section(spec / "linearity", out, "bias_convergence" in pending)
+    text += linearity_section(spec / "linearity", out)
     text += switching_section(spec / "switching" / "tt", out)
     text += spectra_section(spec / "tone" / "tt", out)
     text += model_sfdr_section(model_sweep, model_table, out)
@@ -662,7 +662,7 @@ def write(build, label, out, trim_table=None, model_table=None):
     return path
 
 
-def linearity_section(folder, out, pinned):
+def linearity_section(folder, out):
     from lawn import curves
 
     samples = curves.linearity_samples(folder)
@@ -676,9 +676,8 @@ def linearity_section(folder, out, pinned):
             f"The grey band is the envelope of all {len(samples)} fixed-seed mismatch samples at tt, trim 16, and "
             f"the line is the sample with the worst magnitude (sample {worst_inl} for INL at "
             f"{inl[worst_inl]:.4g} LSB, sample {worst_dnl} for DNL at {dnl[worst_dnl]:.4g} LSB). Bench linearity, "
-            f"{netlist}, run A."
-            + (" The sweep holds the four bias lines at the free solution of the bias generator (pending "
-               "`bias_convergence`)." if pinned else ""), ""]
+            f"{netlist}, run A. The bench steps the codes in a slow transient with the bias generator "
+            "driving the core, and reads each code once it has settled.", ""]
 
 
 def switching_section(folder, out):
