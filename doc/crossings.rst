@@ -44,10 +44,10 @@ at both cases.
      - headroom of unit source and source cascode
      - 71.4 mV
      - 73.0 mV
-   * - linearity (core, nominal devices)
+   * - linearity (bias and core, nominal devices)
      - INL, DNL
-     - 0.048, 0.051 LSB
-     - 0.033, 0.035 LSB
+     - 0.052, 0.055 LSB
+     - 0.037, 0.040 LSB
    * - switching (driver and one unary cell)
      - delay spread over the swing, plain pair
      - 0.93 ps, 26.0 ps
@@ -65,3 +65,8 @@ The fast, hot case with high resistance gives the largest direction difference (
 against at most 2.8 ps at the three corners) and needs trim code 30 to reach 2 mA, one code
 short of the top. The settling bench and the tone are not run at the crossings, since the
 glitch bench is the shortest run of the whole DAC.
+
+The linearity figures are from ``python3 -m lawn.crossings --jobs 2 linearity`` at commit
+5994649, after the bench became a staircase in a transient with the bias generator in the
+circuit. The pinned sweep of faaf857 had read 0.048 and 0.051 LSB, and 0.033 and 0.035 LSB.
+The staircase settled within 0.017 and 0.010 LSB in its reading windows.
