@@ -1,0 +1,231 @@
+// Real-number model of LAWN's analog part: 19 current cells steered between outp and outn
+// into the 100 ohm and 1 pF loads. Each cell moves its current I_k along a shifted tanh of
+// width tau, with a damped-sinusoid glitch of area e_glitch and time t_glitch, after the model
+// of Vandebussche et al. ("Systematic Design of High-Accuracy Current-Steering D/A Converter
+// Macrocells for Integrated VLSI Systems"). It switches at the latch clock's falling edge plus
+// t_delay(V_out), the output-dependent delay of Chen and Gielen (part II), plus half the
+// direction difference either way and, for the binary cells, their own offset.
+// Without +params=FILE it is the ideal DAC; a given file must hold every parameter once.
+
+`timescale 1ps / 1fs
+
+module lawn_model (
+    input  logic        clk,     // the DAC's clk pin; latches transparent while low, so cells switch on its falling edge
+    input  logic [14:0] therm,   // from lawn_decoder
+    input  logic [3:0]  bin,
+    output real         iout_p,  // A into outp: code x I_LSB when settled
+    output real         iout_n,  // A into outn: (255 - code) x I_LSB
+    output real         vout_p,  // V at outp through the load
+    output real         vout_n
+);
+
+    // bench fixture and model step
+    parameter real R_LOAD = 100.0;
+    parameter real C_LOAD = 1.0e-12;
+    parameter real STEP = 10.0e-12;
+    localparam int CELLS = 19;
+    localparam int MAX_LEVELS = 8;
+    localparam real PI = 3.14159265358979;
+
+    // parameters, ideal unless a file sets them
+    real vdd = 1.8;
+    real i_cell [0:CELLS-1];
+    real tau = 1.0e-12;
+    real e_glitch = 0.0;
+    real t_glitch = 50.0e-12;
+    real t_direction = 0.0;
+    real t_binary = 0.0;
+    int  delay_count = 1;
+    real delay_drop [0:MAX_LEVELS-1];
+    real delay_time [0:MAX_LEVELS-1];
+
+    // glitch shape g(x) = sin(2 pi x / t_gl) exp(-2 pi |x| / t_gl); its area of |g| is t_gl coth(pi/2) / (2 pi)
+    function automatic real glitch_shape(input real x);
+        real phase;
+        phase = 2.0 * PI * x / t_glitch;
+        return $sin(phase) * $exp(-(phase < 0.0 ? -phase : phase));
+    endfunction
+
+    function automatic real glitch_shape_area();
+        return t_glitch * (1.0 + $exp(-PI)) / (1.0 - $exp(-PI)) / (2.0 * PI);
+    endfunction
+
+    // t_delay over the drop of outp below vdd, linear between the table's points and held beyond them
+    function automatic real t_delay(input real drop);
+        if (delay_count == 1 || drop <= delay_drop[0]) return delay_time[0];
+        for (int j = 1; j < delay_count; j++)
+            if (drop <= delay_drop[j])
+                return delay_time[j-1] + (delay_time[j] - delay_time[j-1]) * (drop - delay_drop[j-1]) / (delay_drop[j] - delay_drop[j-1]);
+        return delay_time[delay_count-1];
+    endfunction
+
+    // parameter file
+    string path;
+    string name;
+    int    file, found, line;
+    real   value;
+    string seen [0:63];
+    int    seen_count = 0;
+
+    function automatic bit was_seen(input string key);
+        for (int k = 0; k < seen_count; k++) if (seen[k] == key) return 1;
+        return 0;
+    endfunction
+
+    // the names that a file must set, the delay table's after the seven scalars and the cells
+    function automatic string required_name(input int index);
+        case (index)
+            0: return "vdd";
+            1: return "tau";
+            2: return "e_glitch";
+            3: return "t_glitch";
+            4: return "t_direction";
+            5: return "t_binary";
+            6: return "delay_count";
+        endcase
+        if (index < 7 + CELLS) return $sformatf("i_cell_%0d", index - 7);
+        index -= 7 + CELLS;
+        if (index % 2) return $sformatf("delay_time_%0d", index / 2);
+        return $sformatf("delay_drop_%0d", index / 2);
+    endfunction
+
+    function automatic bit set_parameter(input string key, input real number);
+        int index;
+        if (key == "vdd") vdd = number;
+        else if (key == "tau") tau = number;
+        else if (key == "e_glitch") e_glitch = number;
+        else if (key == "t_glitch") t_glitch = number;
+        else if (key == "t_direction") t_direction = number;
+        else if (key == "t_binary") t_binary = number;
+        else if (key == "delay_count") delay_count = int'(number);
+        else if ($sscanf(key, "i_cell_%d", index) == 1 && key == $sformatf("i_cell_%0d", index) && index >= 0 && index < CELLS)
+            i_cell[index] = number;
+        else if ($sscanf(key, "delay_drop_%d", index) == 1 && key == $sformatf("delay_drop_%0d", index) && index >= 0 && index < MAX_LEVELS)
+            delay_drop[index] = number;
+        else if ($sscanf(key, "delay_time_%d", index) == 1 && key == $sformatf("delay_time_%0d", index) && index >= 0 && index < MAX_LEVELS)
+            delay_time[index] = number;
+        else return 0;
+        return 1;
+    endfunction
+
+    task automatic read_parameters(input string file_name);
+        file = $fopen(file_name, "r");
+        if (file == 0) $fatal(1, "lawn_model: cannot open the parameter file %s", file_name);
+        line = 0;
+        while (!$feof(file)) begin
+            found = $fscanf(file, "%s %f\n", name, value);
+            line++;
+            if (found == -1) break;
+            if (found != 2) $fatal(1, "lawn_model: %s line %0d is not a name and a number", file_name, line);
+            if (was_seen(name)) $fatal(1, "lawn_model: %s sets %s twice", file_name, name);
+            if (!set_parameter(name, value)) $fatal(1, "lawn_model: %s line %0d names no parameter (%s)", file_name, line, name);
+            if (seen_count == 64) $fatal(1, "lawn_model: %s holds too many lines", file_name);
+            seen[seen_count] = name;
+            seen_count++;
+        end
+        $fclose(file);
+
+        for (int k = 0; k < 7 + CELLS; k++)
+            if (!was_seen(required_name(k))) $fatal(1, "lawn_model: %s lacks %s", file_name, required_name(k));
+        for (int k = 7 + CELLS; k < 7 + CELLS + 2 * delay_count; k++)
+            if (!was_seen(required_name(k))) $fatal(1, "lawn_model: %s lacks %s", file_name, required_name(k));
+        if (seen_count != 7 + CELLS + 2 * delay_count) $fatal(1, "lawn_model: %s holds table points beyond delay_count", file_name);
+
+        if (!(vdd > 0.0 && tau > 0.0 && t_glitch > 0.0 && e_glitch >= 0.0))
+            $fatal(1, "lawn_model: %s gives a non-positive vdd, tau or t_glitch, or a negative e_glitch", file_name);
+        if (delay_count < 1 || delay_count > MAX_LEVELS) $fatal(1, "lawn_model: delay_count %0d lies outside 1 to %0d", delay_count, MAX_LEVELS);
+        for (int j = 1; j < delay_count; j++)
+            if (!(delay_drop[j] > delay_drop[j-1])) $fatal(1, "lawn_model: the t_delay table's drops do not rise");
+        for (int k = 0; k < CELLS; k++)
+            if (!(i_cell[k] > 0.0)) $fatal(1, "lawn_model: cell %0d carries no current", k);
+    endtask
+
+    initial begin
+        for (int k = 0; k < CELLS; k++) i_cell[k] = (k < 4 ? real'(1 << k) : 16.0) * 2.0e-3 / 255.0;
+        delay_drop[0] = 0.0;
+        delay_time[0] = 0.0;
+        if ($value$plusargs("params=%s", path)) read_parameters(path);
+    end
+
+    // cell states and transitions
+    // Cells that switch on one edge in one direction share one switching instant, so each of the
+    // four groups (binary and unary, on and off) is one tanh and one glitch over its summed current.
+    logic [CELLS-1:0] state = '0;
+    real settled_p, settled_n;
+    real group_current [0:3];
+    real group_time [0:3];
+    real group_sign [0:3];
+    real active_until = -1.0;
+    event kick;
+
+    initial begin
+        for (int g = 0; g < 4; g++) begin
+            group_current[g] = 0.0;
+            group_time[g] = 0.0;
+            group_sign[g] = (g % 2 == 0) ? 1.0 : -1.0;
+        end
+        #0;
+        settled_p = 0.0;
+        settled_n = 0.0;
+        for (int k = 0; k < CELLS; k++) settled_n += i_cell[k];
+        iout_p = settled_p;
+        iout_n = settled_n;
+        vout_p = vdd - R_LOAD * iout_p;
+        vout_n = vdd - R_LOAD * iout_n;
+    end
+
+    always @(negedge clk) begin : switch_cells
+        logic [CELLS-1:0] next;
+        real now, base;
+        int g;
+        now = $realtime * 1.0e-12;
+        next = {therm, bin};
+
+        // groups still moving are folded into the settled currents first
+        for (g = 0; g < 4; g++) group_current[g] = 0.0;
+        base = now + t_delay(vdd - vout_p);
+        for (int k = 0; k < CELLS; k++)
+            if (next[k] != state[k]) begin
+                g = (k < 4 ? 0 : 2) + (next[k] ? 0 : 1);
+                group_current[g] += i_cell[k];
+                group_time[g] = base + (next[k] ? 0.5 : -0.5) * t_direction + (k < 4 ? t_binary : 0.0);
+                if (next[k]) settled_p += i_cell[k]; else settled_p -= i_cell[k];
+                if (next[k]) settled_n -= i_cell[k]; else settled_n += i_cell[k];
+            end
+        state = next;
+        // moving until the latest group has settled and the loads have followed it to 1e-6
+        active_until = now;
+        for (g = 0; g < 4; g++)
+            if (group_current[g] > 0.0 && group_time[g] > active_until) active_until = group_time[g];
+        active_until += 10.0 * (tau > t_glitch ? tau : t_glitch) + 14.0 * R_LOAD * C_LOAD;
+        -> kick;
+    end
+
+    // output currents and the RC loads, one STEP at a time while anything moves
+    real unit_glitch;
+    real shift, decay, moving;
+    always begin
+        @(kick);
+        decay = $exp(-STEP / (R_LOAD * C_LOAD));
+        while ($realtime * 1.0e-12 < active_until) begin
+            #(STEP * 1.0e12);
+            // glitch amplitude of a unary cell, so that R_LOAD times its area of |g| is e_glitch
+            unit_glitch = e_glitch / (R_LOAD * glitch_shape_area() * 16.0 * 2.0e-3 / 255.0);
+            iout_p = settled_p;
+            iout_n = settled_n;
+            for (int g = 0; g < 4; g++)
+                if (group_current[g] > 0.0) begin
+                    // s = (1 + tanh) / 2 has reached the settled state only at +inf, so its remainder is taken back
+                    shift = $realtime * 1.0e-12 - group_time[g];
+                    moving = (1.0 - $tanh(shift / tau)) / 2.0;
+                    if (e_glitch > 0.0) moving -= unit_glitch * glitch_shape(shift) / 2.0;
+                    moving *= group_sign[g] * group_current[g];
+                    iout_p -= moving;
+                    iout_n += moving;
+                end
+            vout_p = vdd - R_LOAD * iout_p + (vout_p - vdd + R_LOAD * iout_p) * decay;
+            vout_n = vdd - R_LOAD * iout_n + (vout_n - vdd + R_LOAD * iout_n) * decay;
+        end
+    end
+
+endmodule
