@@ -4,7 +4,9 @@
 // of Vandebussche et al. ("Systematic Design of High-Accuracy Current-Steering D/A Converter
 // Macrocells for Integrated VLSI Systems"). It switches at the latch clock's falling edge plus
 // t_delay(V_out), the output-dependent delay of Chen and Gielen (part II), plus half the
-// direction difference either way and, for the binary cells, their own offset.
+// direction difference either way and, for the binary cells, their own offset. The glitch of a
+// cell scales with its current, e_glitch being a unary cell's area on one load; its sign says
+// whether the lobe after the switching instant goes along the step.
 // Without +params=FILE it is the ideal DAC; a given file must hold every parameter once.
 
 `timescale 1ps / 1fs
@@ -19,16 +21,17 @@ module lawn_model (
     output real         vout_n
 );
 
-    // bench fixture and model step
-    parameter real R_LOAD = 100.0;
-    parameter real C_LOAD = 1.0e-12;
-    parameter real STEP = 10.0e-12;
+    // model step
+    parameter real STEP = 20.0e-12;
     localparam int CELLS = 19;
     localparam int MAX_LEVELS = 8;
+    localparam int SCALARS = 9;
     localparam real PI = 3.14159265358979;
 
     // parameters, ideal unless a file sets them
     real vdd = 1.8;
+    real r_load = 100.0;
+    real c_load = 1.0e-12;
     real i_cell [0:CELLS-1];
     real tau = 1.0e-12;
     real e_glitch = 0.0;
@@ -76,15 +79,17 @@ module lawn_model (
     function automatic string required_name(input int index);
         case (index)
             0: return "vdd";
-            1: return "tau";
-            2: return "e_glitch";
-            3: return "t_glitch";
-            4: return "t_direction";
-            5: return "t_binary";
-            6: return "delay_count";
+            1: return "r_load";
+            2: return "c_load";
+            3: return "tau";
+            4: return "e_glitch";
+            5: return "t_glitch";
+            6: return "t_direction";
+            7: return "t_binary";
+            8: return "delay_count";
         endcase
-        if (index < 7 + CELLS) return $sformatf("i_cell_%0d", index - 7);
-        index -= 7 + CELLS;
+        if (index < SCALARS + CELLS) return $sformatf("i_cell_%0d", index - SCALARS);
+        index -= SCALARS + CELLS;
         if (index % 2) return $sformatf("delay_time_%0d", index / 2);
         return $sformatf("delay_drop_%0d", index / 2);
     endfunction
@@ -92,6 +97,8 @@ module lawn_model (
     function automatic bit set_parameter(input string key, input real number);
         int index;
         if (key == "vdd") vdd = number;
+        else if (key == "r_load") r_load = number;
+        else if (key == "c_load") c_load = number;
         else if (key == "tau") tau = number;
         else if (key == "e_glitch") e_glitch = number;
         else if (key == "t_glitch") t_glitch = number;
@@ -125,14 +132,14 @@ module lawn_model (
         end
         $fclose(file);
 
-        for (int k = 0; k < 7 + CELLS; k++)
+        for (int k = 0; k < SCALARS + CELLS; k++)
             if (!was_seen(required_name(k))) $fatal(1, "lawn_model: %s lacks %s", file_name, required_name(k));
-        for (int k = 7 + CELLS; k < 7 + CELLS + 2 * delay_count; k++)
+        for (int k = SCALARS + CELLS; k < SCALARS + CELLS + 2 * delay_count; k++)
             if (!was_seen(required_name(k))) $fatal(1, "lawn_model: %s lacks %s", file_name, required_name(k));
-        if (seen_count != 7 + CELLS + 2 * delay_count) $fatal(1, "lawn_model: %s holds table points beyond delay_count", file_name);
+        if (seen_count != SCALARS + CELLS + 2 * delay_count) $fatal(1, "lawn_model: %s holds table points beyond delay_count", file_name);
 
-        if (!(vdd > 0.0 && tau > 0.0 && t_glitch > 0.0 && e_glitch >= 0.0))
-            $fatal(1, "lawn_model: %s gives a non-positive vdd, tau or t_glitch, or a negative e_glitch", file_name);
+        if (!(vdd > 0.0 && r_load > 0.0 && c_load > 0.0 && tau > 0.0 && t_glitch > 0.0))
+            $fatal(1, "lawn_model: %s gives a non-positive vdd, r_load, c_load, tau or t_glitch", file_name);
         if (delay_count < 1 || delay_count > MAX_LEVELS) $fatal(1, "lawn_model: delay_count %0d lies outside 1 to %0d", delay_count, MAX_LEVELS);
         for (int j = 1; j < delay_count; j++)
             if (!(delay_drop[j] > delay_drop[j-1])) $fatal(1, "lawn_model: the t_delay table's drops do not rise");
@@ -156,7 +163,7 @@ module lawn_model (
     real group_time [0:3];
     real group_sign [0:3];
     real active_until = -1.0;
-    event kick;
+    event kick, stepped;
 
     initial begin
         for (int g = 0; g < 4; g++) begin
@@ -170,8 +177,8 @@ module lawn_model (
         for (int k = 0; k < CELLS; k++) settled_n += i_cell[k];
         iout_p = settled_p;
         iout_n = settled_n;
-        vout_p = vdd - R_LOAD * iout_p;
-        vout_n = vdd - R_LOAD * iout_n;
+        vout_p = vdd - r_load * iout_p;
+        vout_n = vdd - r_load * iout_n;
     end
 
     always @(negedge clk) begin : switch_cells
@@ -197,7 +204,8 @@ module lawn_model (
         active_until = now;
         for (g = 0; g < 4; g++)
             if (group_current[g] > 0.0 && group_time[g] > active_until) active_until = group_time[g];
-        active_until += 10.0 * (tau > t_glitch ? tau : t_glitch) + 14.0 * R_LOAD * C_LOAD;
+        // 1 - tanh falls under 1e-6 of the step after 7 tau, the glitch's envelope after 2.2 t_glitch
+        active_until += (7.0 * tau > 2.2 * t_glitch ? 7.0 * tau : 2.2 * t_glitch) + 14.0 * r_load * c_load;
         -> kick;
     end
 
@@ -206,11 +214,11 @@ module lawn_model (
     real shift, decay, moving;
     always begin
         @(kick);
-        decay = $exp(-STEP / (R_LOAD * C_LOAD));
+        decay = $exp(-STEP / (r_load * c_load));
         while ($realtime * 1.0e-12 < active_until) begin
             #(STEP * 1.0e12);
-            // glitch amplitude of a unary cell, so that R_LOAD times its area of |g| is e_glitch
-            unit_glitch = e_glitch / (R_LOAD * glitch_shape_area() * 16.0 * 2.0e-3 / 255.0);
+            // glitch amplitude of a unary cell, so that r_load times its area of |g| is e_glitch
+            unit_glitch = e_glitch / (r_load * glitch_shape_area() * 16.0 * 2.0e-3 / 255.0);
             iout_p = settled_p;
             iout_n = settled_n;
             for (int g = 0; g < 4; g++)
@@ -223,8 +231,9 @@ module lawn_model (
                     iout_p -= moving;
                     iout_n += moving;
                 end
-            vout_p = vdd - R_LOAD * iout_p + (vout_p - vdd + R_LOAD * iout_p) * decay;
-            vout_n = vdd - R_LOAD * iout_n + (vout_n - vdd + R_LOAD * iout_n) * decay;
+            vout_p = vdd - r_load * iout_p + (vout_p - vdd + r_load * iout_p) * decay;
+            vout_n = vdd - r_load * iout_n + (vout_n - vdd + r_load * iout_n) * decay;
+            -> stepped;
         end
     end
 

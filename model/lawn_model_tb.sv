@@ -9,7 +9,7 @@ module lawn_model_tb;
     localparam int DECODER_LAG = 1000;
     localparam int MAX_CODES = 65536;
 
-    logic clk = 1'b0;
+    logic clk = 1'b1;
     logic decoder_clk;
     logic rst_n = 1'b0;
     logic [7:0] code = '0;
@@ -21,15 +21,15 @@ module lawn_model_tb;
     string codes_path, out_path;
     int count, out, found, value, file;
 
-    // clk rises at n PERIOD; the decoder's register clock follows it, as lawn_clock's delayed clock does
+    // clk falls at n PERIOD + PERIOD / 2 and rises at n PERIOD; the decoder's register clock follows it, as lawn_clock's delayed clock does
     always #(PERIOD / 2) clk = ~clk;
     assign #(DECODER_LAG) decoder_clk = clk;
 
     lawn_decoder decoder (.clk(decoder_clk), .rst_n(rst_n), .code(code), .therm(therm), .bin(bin));
     lawn_model model (.clk(clk), .therm(therm), .bin(bin), .iout_p(iout_p), .iout_n(iout_n), .vout_p(vout_p), .vout_n(vout_n));
 
-    // record
-    always @(vout_p or vout_n)
+    // record every model step, and each falling edge, so that the held level ends where the model starts to step
+    always @(model.stepped or negedge clk)
         if (out != 0) $fwrite(out, "%0d %.9e\n", $realtime, vout_n - vout_p);
 
     initial begin
