@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lawn import spectrum, stimulus, tone
+from lawn import model, spectrum, stimulus, tone
 from lawn.data import MeasurementError
 
 LSB, LOAD, TAU = 2e-3 / 255, 100.0, 100e-12
@@ -64,3 +64,36 @@ def test_missing_or_garbled_record_fails(tmp_path):
     with pytest.raises(MeasurementError):
         tone.measure(tmp_path / "tone.txt", codes)
 
+
+
+# model figures beside the transient
+def played(time, difference):
+    return {"time": time, "difference": difference, "time_constant": TAU}
+
+
+def test_model_equal_to_the_transistors_reads_no_error(tmp_path):
+    codes = tone.played_codes()
+    time, current = settle(codes)
+    write(tmp_path / "tone.txt", time, current * LOAD, current, np.zeros_like(time))
+    sfdr = tone.measure(tmp_path / "tone.txt", codes)["sfdr_dbc"]
+    # the model switches 50 ps before the bench's edge middles; the residual fit takes that delay out
+    shift = stimulus.output_start(0) - model.model_start(0)
+    figures = tone.compare(tmp_path / "tone.txt", codes, played(time - shift, current * LOAD), sfdr)
+    assert figures["model_error_db"] < 0.05
+    assert figures["residual_error_db"] < 0.5
+    assert figures["residual_dbc"] > 90
+
+
+def test_a_spur_in_the_model_alone_reads_in_the_residual_error(tmp_path):
+    codes = tone.played_codes()
+    time, current = settle(codes)
+    write(tmp_path / "tone.txt", time, current * LOAD, current, np.zeros_like(time))
+    sfdr = tone.measure(tmp_path / "tone.txt", codes)["sfdr_dbc"]
+    shift = stimulus.output_start(0) - model.model_start(0)
+    spur = 1e-3 * 127.5 * 2 * LSB * LOAD * np.cos(2 * np.pi * 20 * time / (64 * stimulus.PERIOD))
+    transistor_spur = 10 ** (-80 / 20) * 127.5 * 2 * LSB * LOAD * np.cos(2 * np.pi * 20 * time / (64 * stimulus.PERIOD))
+    write(tmp_path / "tone.txt", time, current * LOAD + transistor_spur, current, np.zeros_like(time))
+    figures = tone.compare(tmp_path / "tone.txt", codes, played(time - shift, current * LOAD + spur), sfdr)
+    assert figures["model_residual_dbc"] == pytest.approx(60, abs=0.5)
+    assert figures["residual_dbc"] == pytest.approx(80, abs=0.5)
+    assert figures["residual_error_db"] == pytest.approx(20, abs=1)
