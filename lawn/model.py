@@ -245,7 +245,8 @@ def fit_edge(time, current, edge, rising):
 
     start = [(before + after) / 2 / abs(height), np.sign(height), (middle - edge) * 1e12 + edge * 1e12, tau * 1e12, 0.0, 4 * tau * 1e12]
     lower = [-np.inf, -np.inf, (edge + FIT_WINDOW[0]) * 1e12, 0.5, -np.inf, 2.0]
-    upper = [np.inf, np.inf, (edge + FIT_WINDOW[1]) * 1e12, 500.0, np.inf, 1000.0]
+    upper = [np.inf, np.inf, (edge + FIT_WINDOW[1]) * 1e12, 2000.0, np.inf, 2000.0]
+    start = np.clip(start, np.add(lower, 1e-6), np.subtract(upper, 1e-6))
     found = least_squares(residual, start, bounds=(lower, upper), x_scale=[1, 1, 10, 10, 0.1, 10])
     if not found.success:
         raise MeasurementError(f"the fit of the edge at {edge:.4g} s did not converge: {found.message}")
