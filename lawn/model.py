@@ -374,22 +374,25 @@ def ideal_boxcar(codes, starts, time_constant, edges):
 def residual_dbc(time, output, codes, starts, time_constant, first, samples, carrier):
     """Carrier of the output over the largest bin of the output less the fitted ideal, in dB.
 
-    The ideal is the quantized NRZ of codes through the load's RC; its gain and offset are fitted by least
-    squares and its delay by a search, so the carrier does not leak into the residual. The record holds
-    samples samples from starts[first].
+    The ideal is the quantized NRZ of codes through the load's RC. Its gain and offset are fitted by least
+    squares and its delay by a search, on the bins from DC to fs/2 alone: the edges' own shapes lie above
+    fs/2, and fitted there they would pull the gain and delay off the carrier and leak it into the residual.
+    The record holds samples samples from starts[first].
     """
     period = starts[1] - starts[0]
     record = spectrum.boxcar(time, output, starts[first], period, samples)
     edges = starts[first] + period / spectrum.SUBSAMPLES * np.arange(samples * spectrum.SUBSAMPLES + 1)
+    band = np.fft.rfft(record)[:samples // 2 + 1]
+    constant = np.fft.rfft(np.ones_like(record))[:samples // 2 + 1]
 
     def fitted(delay):
-        ideal = ideal_boxcar(codes, np.asarray(starts) + delay, time_constant, edges)
-        design = np.column_stack([ideal, np.ones_like(ideal)])
-        solution, *_ = np.linalg.lstsq(design, record, rcond=None)
+        ideal = np.fft.rfft(ideal_boxcar(codes, np.asarray(starts) + delay, time_constant, edges))[:samples // 2 + 1]
+        design = np.column_stack([ideal, constant])
+        solution, *_ = np.linalg.lstsq(np.vstack([design.real, design.imag]), np.concatenate([band.real, band.imag]), rcond=None)
         return design @ solution, solution[0]
 
     def cost(delay):
-        return np.sum((record - fitted(delay)[0]) ** 2)
+        return np.sum(np.abs(band - fitted(delay)[0]) ** 2)
 
     trials = np.arange(-period / 4, period / 2, period / 200)
     best = trials[np.argmin([cost(delay) for delay in trials])]
@@ -398,9 +401,8 @@ def residual_dbc(time, output, codes, starts, time_constant, first, samples, car
     ideal, gain = fitted(found.x)
     if not gain > 0:
         raise MeasurementError("the output does not follow its codes with a positive gain")
-    residual = record - ideal
-    power = np.abs(np.fft.rfft(record)[1:samples // 2 + 1]) ** 2
-    spurs = np.abs(np.fft.rfft(residual)[1:samples // 2 + 1]) ** 2
+    power = np.abs(band[1:]) ** 2
+    spurs = np.abs(band[1:] - ideal[1:]) ** 2
     if not power[carrier - 1] > 0:
         raise MeasurementError("the output carries no carrier")
     return 10 * np.log10(power[carrier - 1] / max(spurs.max(), 1e-300))
