@@ -279,13 +279,18 @@ def switch_parameters(fits, unit_amps=UNIT_AMPS, load_ohms=100.0):
 
     t_delay at a level is the mean of the unary cell's on and off delays; t_direction the mean of on less off;
     t_binary the binary cell's mean delay less the unary cell's, at BINARY_LEVEL; tau and t_glitch the means of
-    the unary edges; e_glitch the unary glitch, signed along the step, as an area on one load in V s.
+    the unary edges; e_glitch the unary glitch, signed along the step, as an area on one load in V s. The binary
+    cell's edges give tau_binary, t_glitch_binary and e_glitch_binary the same way, its glitch scaled to a
+    unary cell's current.
     """
     unary = [fit[("unary", sign)] for fit in fits for sign in (1, -1)]
-    parameters = {"tau": np.mean([edge["tau"] for edge in unary]),
-                  "t_glitch": np.mean([edge["t_glitch"] for edge in unary])}
-    glitch = np.mean([edge["glitch"] for edge in unary])
-    parameters["e_glitch"] = glitch * load_ohms * glitch_shape_area(parameters["t_glitch"]) * unit_amps
+    binary = [fits[BINARY_LEVEL][("binary", sign)] for sign in (1, -1)]
+    parameters = {}
+    for suffix, edges in (("", unary), ("_binary", binary)):
+        parameters["tau" + suffix] = np.mean([edge["tau"] for edge in edges])
+        parameters["t_glitch" + suffix] = t_glitch = np.mean([edge["t_glitch"] for edge in edges])
+        glitch = np.mean([edge["glitch"] for edge in edges])
+        parameters["e_glitch" + suffix] = glitch * load_ohms * glitch_shape_area(t_glitch) * unit_amps
     parameters["t_direction"] = np.mean([fit[("unary", 1)]["delay"] - fit[("unary", -1)]["delay"] for fit in fits])
     unary_delays = [(fit[("unary", 1)]["delay"] + fit[("unary", -1)]["delay"]) / 2 for fit in fits]
     middle = fits[BINARY_LEVEL]

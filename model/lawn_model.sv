@@ -6,7 +6,8 @@
 // t_delay(V_out), the output-dependent delay of Chen and Gielen (part II), plus half the
 // direction difference either way and, for the binary cells, their own offset. The glitch of a
 // cell scales with its current, e_glitch being a unary cell's area on one load; its sign says
-// whether the lobe after the switching instant goes along the step.
+// whether the lobe after the switching instant goes along the step. The binary cells have a
+// shape of their own (tau_binary, e_glitch_binary, t_glitch_binary).
 // Without +params=FILE it is the ideal DAC; a given file must hold every parameter once.
 
 `timescale 1ps / 1fs
@@ -25,7 +26,7 @@ module lawn_model (
     parameter real STEP = 20.0e-12;
     localparam int CELLS = 19;
     localparam int MAX_LEVELS = 8;
-    localparam int SCALARS = 9;
+    localparam int SCALARS = 12;
     localparam real PI = 3.14159265358979;
 
     // parameters, ideal unless a file sets them
@@ -33,9 +34,10 @@ module lawn_model (
     real r_load = 100.0;
     real c_load = 1.0e-12;
     real i_cell [0:CELLS-1];
-    real tau = 1.0e-12;
-    real e_glitch = 0.0;
-    real t_glitch = 50.0e-12;
+    // switching shape of the unary cells, and of the binary cells (suffix _binary), whose drivers see less gate load
+    real tau [0:1] = '{1.0e-12, 1.0e-12};
+    real e_glitch [0:1] = '{0.0, 0.0};
+    real t_glitch [0:1] = '{50.0e-12, 50.0e-12};
     real t_direction = 0.0;
     real t_binary = 0.0;
     int  delay_count = 1;
@@ -43,14 +45,15 @@ module lawn_model (
     real delay_time [0:MAX_LEVELS-1];
 
     // glitch shape g(x) = sin(2 pi x / t_gl) exp(-2 pi |x| / t_gl); its area of |g| is t_gl coth(pi/2) / (2 pi)
-    function automatic real glitch_shape(input real x);
+    // kind 0 is a unary cell, 1 a binary cell
+    function automatic real glitch_shape(input real x, input int kind);
         real phase;
-        phase = 2.0 * PI * x / t_glitch;
+        phase = 2.0 * PI * x / t_glitch[kind];
         return $sin(phase) * $exp(-(phase < 0.0 ? -phase : phase));
     endfunction
 
-    function automatic real glitch_shape_area();
-        return t_glitch * (1.0 + $exp(-PI)) / (1.0 - $exp(-PI)) / (2.0 * PI);
+    function automatic real glitch_shape_area(input int kind);
+        return t_glitch[kind] * (1.0 + $exp(-PI)) / (1.0 - $exp(-PI)) / (2.0 * PI);
     endfunction
 
     // t_delay over the drop of outp below vdd, linear between the table's points and held beyond them
@@ -84,9 +87,12 @@ module lawn_model (
             3: return "tau";
             4: return "e_glitch";
             5: return "t_glitch";
-            6: return "t_direction";
-            7: return "t_binary";
-            8: return "delay_count";
+            6: return "tau_binary";
+            7: return "e_glitch_binary";
+            8: return "t_glitch_binary";
+            9: return "t_direction";
+            10: return "t_binary";
+            11: return "delay_count";
         endcase
         if (index < SCALARS + CELLS) return $sformatf("i_cell_%0d", index - SCALARS);
         index -= SCALARS + CELLS;
@@ -99,9 +105,12 @@ module lawn_model (
         if (key == "vdd") vdd = number;
         else if (key == "r_load") r_load = number;
         else if (key == "c_load") c_load = number;
-        else if (key == "tau") tau = number;
-        else if (key == "e_glitch") e_glitch = number;
-        else if (key == "t_glitch") t_glitch = number;
+        else if (key == "tau") tau[0] = number;
+        else if (key == "e_glitch") e_glitch[0] = number;
+        else if (key == "t_glitch") t_glitch[0] = number;
+        else if (key == "tau_binary") tau[1] = number;
+        else if (key == "e_glitch_binary") e_glitch[1] = number;
+        else if (key == "t_glitch_binary") t_glitch[1] = number;
         else if (key == "t_direction") t_direction = number;
         else if (key == "t_binary") t_binary = number;
         else if (key == "delay_count") delay_count = int'(number);
@@ -138,7 +147,7 @@ module lawn_model (
             if (!was_seen(required_name(k))) $fatal(1, "lawn_model: %s lacks %s", file_name, required_name(k));
         if (seen_count != SCALARS + CELLS + 2 * delay_count) $fatal(1, "lawn_model: %s holds table points beyond delay_count", file_name);
 
-        if (!(vdd > 0.0 && r_load > 0.0 && c_load > 0.0 && tau > 0.0 && t_glitch > 0.0))
+        if (!(vdd > 0.0 && r_load > 0.0 && c_load > 0.0 && tau[0] > 0.0 && t_glitch[0] > 0.0 && tau[1] > 0.0 && t_glitch[1] > 0.0))
             $fatal(1, "lawn_model: %s gives a non-positive vdd, r_load, c_load, tau or t_glitch", file_name);
         if (delay_count < 1 || delay_count > MAX_LEVELS) $fatal(1, "lawn_model: delay_count %0d lies outside 1 to %0d", delay_count, MAX_LEVELS);
         for (int j = 1; j < delay_count; j++)
@@ -156,7 +165,7 @@ module lawn_model (
 
     // cell states and transitions
     // Cells that switch on one edge in one direction share one switching instant, so each of the
-    // four groups (binary and unary, on and off) is one tanh and one glitch over its summed current.
+    // four groups (unary on and off, binary on and off) is one tanh and one glitch over its summed current.
     logic [CELLS-1:0] state = '0;
     real settled_p, settled_n;
     real group_current [0:3];
@@ -183,7 +192,7 @@ module lawn_model (
 
     always @(negedge clk) begin : switch_cells
         logic [CELLS-1:0] next;
-        real now, base;
+        real now, base, settling;
         int g;
         now = $realtime * 1.0e-12;
         next = {therm, bin};
@@ -193,7 +202,7 @@ module lawn_model (
         base = now + t_delay(vdd - vout_p);
         for (int k = 0; k < CELLS; k++)
             if (next[k] != state[k]) begin
-                g = (k < 4 ? 0 : 2) + (next[k] ? 0 : 1);
+                g = (k < 4 ? 2 : 0) + (next[k] ? 0 : 1);
                 group_current[g] += i_cell[k];
                 group_time[g] = base + (next[k] ? 0.5 : -0.5) * t_direction + (k < 4 ? t_binary : 0.0);
                 if (next[k]) settled_p += i_cell[k]; else settled_p -= i_cell[k];
@@ -205,28 +214,37 @@ module lawn_model (
         for (g = 0; g < 4; g++)
             if (group_current[g] > 0.0 && group_time[g] > active_until) active_until = group_time[g];
         // 1 - tanh falls under 1e-6 of the step after 7 tau, the glitch's envelope after 2.2 t_glitch
-        active_until += (7.0 * tau > 2.2 * t_glitch ? 7.0 * tau : 2.2 * t_glitch) + 14.0 * r_load * c_load;
+        settling = 0.0;
+        for (int kind = 0; kind < 2; kind++) begin
+            if (7.0 * tau[kind] > settling) settling = 7.0 * tau[kind];
+            if (2.2 * t_glitch[kind] > settling) settling = 2.2 * t_glitch[kind];
+        end
+        active_until += settling + 14.0 * r_load * c_load;
         -> kick;
     end
 
     // output currents and the RC loads, one STEP at a time while anything moves
     real unit_glitch;
     real shift, decay, moving;
+    int kind;
     always begin
         @(kick);
         decay = $exp(-STEP / (r_load * c_load));
         while ($realtime * 1.0e-12 < active_until) begin
             #(STEP * 1.0e12);
-            // glitch amplitude of a unary cell, so that r_load times its area of |g| is e_glitch
-            unit_glitch = e_glitch / (r_load * glitch_shape_area() * 16.0 * 2.0e-3 / 255.0);
             iout_p = settled_p;
             iout_n = settled_n;
             for (int g = 0; g < 4; g++)
                 if (group_current[g] > 0.0) begin
                     // s = (1 + tanh) / 2 has reached the settled state only at +inf, so its remainder is taken back
+                    kind = g / 2;
                     shift = $realtime * 1.0e-12 - group_time[g];
-                    moving = (1.0 - $tanh(shift / tau)) / 2.0;
-                    if (e_glitch > 0.0) moving -= unit_glitch * glitch_shape(shift) / 2.0;
+                    moving = (1.0 - $tanh(shift / tau[kind])) / 2.0;
+                    if (e_glitch[kind] != 0.0) begin
+                        // glitch amplitude per unit of current, so that a unary cell's area of |g| on r_load is e_glitch
+                        unit_glitch = e_glitch[kind] / (r_load * glitch_shape_area(kind) * 16.0 * 2.0e-3 / 255.0);
+                        moving -= unit_glitch * glitch_shape(shift, kind) / 2.0;
+                    end
                     moving *= group_sign[g] * group_current[g];
                     iout_p -= moving;
                     iout_n += moving;

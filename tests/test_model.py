@@ -9,7 +9,7 @@ UNIT = model.UNIT_AMPS
 
 def ideal_parameters(**changes):
     parameters = {"vdd": 1.8, "r_load": 100.0, "c_load": 1e-12, "tau": 1e-12, "e_glitch": 0.0, "t_glitch": 50e-12,
-                  "t_direction": 0.0, "t_binary": 0.0, "delay_count": 1, "delay_drop_0": 0.0, "delay_time_0": 0.0}
+                  "tau_binary": 1e-12, "e_glitch_binary": 0.0, "t_glitch_binary": 50e-12, "t_direction": 0.0, "t_binary": 0.0, "delay_count": 1, "delay_drop_0": 0.0, "delay_time_0": 0.0}
     parameters.update({f"i_cell_{cell}": (2 ** cell if cell < 4 else 16) * 2e-3 / 255 for cell in range(19)})
     parameters.update(changes)
     return parameters
@@ -56,12 +56,13 @@ def test_edge_fit_of_a_flat_record_fails():
 
 # switching parameters
 def fits(on, off, binary_on, binary_off, glitch=0.2):
-    def one(delay):
-        return {"delay": delay, "tau": 20e-12, "glitch": glitch, "t_glitch": 100e-12, "half_step": UNIT, "rms": 0.0}
+    def one(delay, scale=1.0):
+        return {"delay": delay, "tau": 20e-12 * scale, "glitch": glitch * scale, "t_glitch": 100e-12 * scale,
+                "half_step": UNIT, "rms": 0.0}
     levels = []
     for shift in (0.0, 1e-12, 3e-12):
         levels.append({("unary", 1): one(on + shift), ("unary", -1): one(off + shift),
-                       ("binary", 1): one(binary_on + shift), ("binary", -1): one(binary_off + shift)})
+                       ("binary", 1): one(binary_on + shift, 0.5), ("binary", -1): one(binary_off + shift, 0.5)})
     return levels
 
 
@@ -74,6 +75,8 @@ def test_switching_parameters_keep_their_signs_in_both_orders():
     assert second["t_binary"] == pytest.approx(30e-12)
     assert [first[f"delay_time_{index}"] for index in range(3)] == pytest.approx([595e-12, 596e-12, 598e-12])
     assert first["e_glitch"] == pytest.approx(0.2 * 100 * model.glitch_shape_area(100e-12) * UNIT)
+    assert first["tau_binary"] == pytest.approx(10e-12)
+    assert first["e_glitch_binary"] == pytest.approx(0.1 * 100 * model.glitch_shape_area(50e-12) * UNIT)
 
 
 # cell currents
