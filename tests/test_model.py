@@ -172,17 +172,26 @@ def test_ideal_model_plays_the_quantization_floor(tmp_path):
     assert difference[-1] == pytest.approx((2 * codes[-1] - 255) * 2e-3 / 255 * 100, rel=1e-4)
 
 
-def test_model_glitch_area_is_e_glitch(tmp_path):
-    codes = [0, 0, 16, 16, 16]
-    areas = []
-    for energy in (0.0, 2e-12):
-        parameters = ideal_parameters(c_load=1e-15, e_glitch=energy, t_glitch=400e-12, delay_time_0=1e-9)
-        model.write_parameters(tmp_path / "glitch.txt", parameters)
-        time, difference, _ = model.run_model(tmp_path, codes, tmp_path / "glitch.txt", f"glitch{energy:g}")
-        areas.append((time, difference))
+def glitch_area(tmp_path, codes, **changes):
+    """Area of the model's differential output with the given glitch, less the same run without it."""
+    runs = []
+    for name, glitch in (("plain", {}), ("glitch", changes)):
+        parameters = ideal_parameters(c_load=1e-15, t_glitch=400e-12, t_glitch_binary=400e-12, delay_time_0=1e-9, **glitch)
+        model.write_parameters(tmp_path / f"{name}.txt", parameters)
+        time, difference, _ = model.run_model(tmp_path, codes, tmp_path / f"{name}.txt", name)
+        runs.append((time, difference))
     grid = np.arange(10e-9, 40e-9, 1e-12)
-    change = np.interp(grid, *areas[1]) - np.interp(grid, *areas[0])
-    assert np.trapezoid(np.abs(change), grid) == pytest.approx(2e-12, rel=0.03)
+    return np.trapezoid(np.abs(np.interp(grid, *runs[1]) - np.interp(grid, *runs[0])), grid)
+
+
+@pytest.mark.parametrize("energy", [2e-12, -2e-12])
+def test_model_glitch_area_is_e_glitch(tmp_path, energy):
+    assert glitch_area(tmp_path, [0, 0, 16, 16, 16], e_glitch=energy) == pytest.approx(2e-12, rel=0.03)
+
+
+def test_binary_cells_take_their_own_glitch_scaled_by_their_current(tmp_path):
+    assert glitch_area(tmp_path, [0, 0, 8, 8, 8], e_glitch_binary=2e-12) == pytest.approx(1e-12, rel=0.03)
+    assert glitch_area(tmp_path, [0, 0, 8, 8, 8], e_glitch=2e-12) == pytest.approx(0, abs=1e-16)
 
 
 @pytest.mark.parametrize("text", ["", "vdd 1.8\n", "vdd one\n", None])
