@@ -455,3 +455,79 @@ set. With HOME set to an empty folder it runs.
 Fix: ``.ci/run`` gives an unset HOME an empty folder of its own.
 Bench: every bench on the extracted core, through signoff's extraction.
 
+
+Model output ramped across its held stretches
+---------------------------------------------
+
+Symptom: the ideal model played the tone at bin 3 of 64 at 54.1 dBc, 1.3 dB under the
+quantization floor of 55.36 dBc (a pytest run of tests/test_model.py against the uncommitted
+testbench that followed commit acd7db2).
+Cause: the model's testbench wrote the output only where it changed, so a level held from
+the end of one edge's stepping to the start of the next was read by the boxcar as a straight
+ramp between the two.
+Fix: the testbench writes a point at every model step and at every falling clk edge.
+Bench: model, and the ideal-model test in tests/test_model.py.
+
+Model fit started outside its bounds at ss_cold
+-----------------------------------------------
+
+Symptom: the model bench at ss_cold stopped with "Initial guess is outside of provided bounds"
+(``signoff sim signoff/lawn.toml model --corner ss_cold``, commit e850c04, extracted core).
+Cause: the starting tau comes from the 20% to 80% time of the edge, and at ss_cold the first
+stage of the cell's two-stage transition (below) puts that at 700 ps, a tau of 505 ps over the
+500 ps bound.
+Fix: the starting point is clipped into the bounds, and tau and t_glitch may reach 2 ns.
+Bench: model.
+
+A tanh fits the cell's two-stage transition loosely
+---------------------------------------------------
+
+Symptom: the least-squares fit of the model's shape to one cell's differential current leaves
+an rms error of 6% of the half step at tt and ff_hot and 11% at ss_cold, with a tanh width
+of 254 ps (tt) to 433 ps (ss_cold) where the main edge itself takes some tens of ps (model
+bench at each corner, commit e850c04 at tt and ff_hot and 122d4c5 at ss_cold, extracted core).
+Cause: the driver's rising gate turns its switch on first, and with both switches on the
+cell's current splits, so the differential current moves by about a sixth of its step some
+400 ps before the falling gate completes the steer (the high crossing of the note "Gates of
+equal depth crossed low" above). One tanh and one odd glitch centred on one instant
+cannot draw both stages.
+Fix: none in the circuit. The fit keeps the area of each edge, which is what the spectrum
+reads, so the model's SFDR at 45.0 MHz sits within 0.1 dB of its quantization floor at every
+corner.
+Bench: model.
+
+Model residual misses the transistors' by 5 to 7.5 dB
+------------------------------------------------------
+
+Symptom: the project's model_residual row (at most 3 dB) is missed at tt (5.07 dB) and ff_hot
+(7.49 dB), and met at ss_cold (1.89 dB), in ``signoff sim signoff/lawn.toml tone --corner C``
+at commit fef8308 (tt) and e784db7 (ss_cold, ff_hot), extracted core.
+Cause: the transistors' residual at bin 3 of 64 holds spurs in bins 17, 21 and 29 at 76 to
+78 dBc under the carrier, where the model's lie at 88 to 93 dBc, and late-sample errors of up
+to 0.037 LSB that follow the size of the step before. The model's largest residual spurs
+(bins 7 and 9, 81 to 85 dBc) come from its static cell currents, and the one-cell block
+simulations show no effect that would put transition-dependent spurs at 76 dBc: the cell's
+two directions differ by under 1 ps, its delay over the swing by under 0.7 ps, and the
+binary cell switches within 4 ps of the unary cell.
+Attempts at tt, on the extracted core:
+
+1. Gain, offset and delay of the ideal fitted over the whole boxcar record
+   (``signoff sim signoff/lawn.toml tone --corner tt``, commit 122d4c5): residual_error_db
+   14.33 dB (transistors 75.74 dBc, model 61.41 dBc, the model's largest residual bin being
+   the carrier).
+2. The fit on the bins from DC to fs/2 alone, because the edge shapes above fs/2 pulled the
+   fitted gain and delay off the carrier and leaked it into the model's residual. The
+   measurement of commit 100a68a, run on the waveforms of attempt 1, read 5.07 dB
+   (transistors 75.99 dBc, model 81.07 dBc).
+3. The binary cells with a tanh and glitch of their own from the binary edges of the same
+   block simulation. The model of commit fef8308 rerun in Icarus on the parameters of
+   attempt 1 read model 81.05 dBc, and the tone run at that commit printed 5.07 dB
+   (transistors 75.99 dBc, model 81.05 dBc): unchanged. The binary cell's tanh width and
+   glitch time lie within 5% of the unary cell's and its glitch, scaled to a unary cell's
+   current, is 22% smaller, but the binary cells carry 15 of the 255 units.
+
+The row stays pending with its best figures, 5.07 dB at tt and 7.49 dB at ff_hot. A model of
+the shared lines (the latch clock and the bias lines that all cells switch against at once)
+would need a block simulation of several cells switching together, beyond the one-cell runs
+that the model bench can afford.
+Bench: tone.
