@@ -3,13 +3,12 @@
 import os
 import subprocess
 import sys
-import time as clock_time
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
-from lawn import levels, spectrum, stimulus, switching
+from lawn import levels, linearity, spectrum, stimulus, switching
 from lawn.data import MeasurementError, columns, figure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +36,7 @@ CELL_CODES = [0, 1, 2, 4, 8] + [16 * count for count in range(1, 16)]
 # the tone of the model bench
 SAMPLES, CARRIER, WARM_UP = 4096, 1843, 8
 
-# fitted edge: from 0.3 ns before the clock edge to 2.5 ns after it
+# fitted edge window, from the clock edge
 FIT_WINDOW = (-0.3e-9, 2.5e-9)
 
 
@@ -194,13 +193,6 @@ def cell_currents(points):
     if not np.all(currents > 0) or abs(currents.sum() - full) > 1e-3 * full:
         raise MeasurementError(f"the cells sum to {currents.sum():.5g} A against a full scale of {full:.5g} A")
     return currents
-
-
-def block_simulations(folder, header, netlist):
-    """Both decks, one after the other. Returns the CPU seconds of each."""
-    cpu = {"cells": run_deck(folder, "model_cells", cells_deck(header, netlist))}
-    cpu["switch"] = run_deck(folder, "model_switch", switch_deck(header, netlist))
-    return cpu
 
 
 def glitch_shape(x, t_glitch):
@@ -417,8 +409,14 @@ def extract(folder, header, netlist):
     """Block simulations and every model parameter from them. Returns the parameters and the CPU seconds."""
     folder = Path(folder)
     cpu = {"cells": run_deck(folder, "model_cells", cells_deck(header, netlist))}
+    linearity.check_log(folder / "model_cells.log")
     log = (folder / "model_cells.log").read_text(errors="replace")
-    currents = cell_currents(echoed(log, "cell_code", 3))
+    points = echoed(log, "cell_code", 3)
+    currents = cell_currents(points)
+    pinned = np.array([point for point in points if point[0] in (0, 255)]).T
+    error = linearity.pin_error(pinned, columns(folder / "cells_free.txt", 2))
+    if not error <= linearity.PIN_TOLERANCE_LSB:
+        raise MeasurementError(f"the pinned codes depart from the free circuit by {error:.3g} LSB")
     (load_ohms,), = echoed(log, "load_ohms", 1)
     (load_farads,), = echoed(log, "load_farads", 1)
     cpu["switch"] = run_deck(folder, "model_switch", switch_deck(header, netlist))
