@@ -1,14 +1,10 @@
-// Real-number model of LAWN's analog part: 19 current cells steered between outp and outn
-// into the 100 ohm and 1 pF loads. Each cell moves its current I_k along a shifted tanh of
-// width tau, with a damped-sinusoid glitch of area e_glitch and time t_glitch, after the model
-// of Vandebussche et al. ("Systematic Design of High-Accuracy Current-Steering D/A Converter
-// Macrocells for Integrated VLSI Systems"). It switches at the latch clock's falling edge plus
-// t_delay(V_out), the output-dependent delay of Chen and Gielen (part II), plus half the
-// direction difference either way and, for the binary cells, their own offset. The glitch of a
-// cell scales with its current, e_glitch being a unary cell's area on one load; its sign says
-// whether the lobe after the switching instant goes along the step. The binary cells have a
-// shape of their own (tau_binary, e_glitch_binary, t_glitch_binary).
-// Without +params=FILE it is the ideal DAC; a given file must hold every parameter once.
+// Real-number model of LAWN's analog part: 19 cells steer their currents between outp and outn,
+// each along a shifted tanh with a damped-sinusoid glitch (Vandebussche et al., "Systematic Design
+// of High-Accuracy Current-Steering D/A Converter Macrocells for Integrated VLSI Systems"), into
+// the 100 ohm and 1 pF loads. A cell switches at clk's falling edge plus t_delay(V_out) (Chen and
+// Gielen, "The analysis and improvement of a current-steering DAC's dynamic range-II: The
+// output-dependent delay differences"), plus half the direction difference either way and, for a
+// binary cell, its own offset. Without +params=FILE it is the ideal DAC.
 
 `timescale 1ps / 1fs
 
@@ -197,7 +193,7 @@ module lawn_model (
         now = $realtime * 1.0e-12;
         next = {therm, bin};
 
-        // groups still moving are folded into the settled currents first
+        // the last edge's groups have settled by now, and the settled currents already hold them
         for (g = 0; g < 4; g++) group_current[g] = 0.0;
         base = now + t_delay(vdd - vout_p);
         for (int k = 0; k < CELLS; k++)
