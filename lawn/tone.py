@@ -95,6 +95,8 @@ def main():
             figure(name, value)
         if "error" in played:
             raise MeasurementError(f"model: {played['error']}")
+        if "time" not in played:
+            raise MeasurementError("model: the model's part stopped without a waveform")
         for name, value in compare(folder / "tone.txt", codes, played, figures["sfdr_dbc"]).items():
             figure(name, value)
     except MeasurementError as error:
