@@ -195,9 +195,10 @@ in a thread beside its transient, so its wall time is still that of the transien
 
 The planted fault `tests/faults/driver_unequal_depth.patch` feeds a driver's gn output stage
 from the gp latch's feedback inverter, one inverter after gp, as in the first cut (T1 of the
-design review). On a patched copy, `signoff sim signoff/lawn.toml model --corner tt -j 1` at
-commit e784db7 printed t_direction = -353 ps and a model SFDR of 33.67 dBc, so sfdr_45mhz
-fails; its [[fault]] entry names that row.
+design review). On a patched copy, `signoff sim signoff/lawn.toml model --corner C -j 1`
+printed a direction difference of 353, 625 and 246 ps and a model SFDR of 33.67, 28.68 and
+36.58 dBc at tt, ss_cold and ff_hot (commit e784db7 at tt, 84727b0 at the others, whose model
+code is the same), so sfdr_45mhz fails; its [[fault]] entry names that row.
 
 ## Use
 
