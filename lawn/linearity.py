@@ -37,19 +37,20 @@ def code_starts():
     return np.concatenate([[0.0], np.cumsum([step_length(code) for code in CODES])])
 
 
-def select_levels(cell):
+def select_levels(cell, codes=CODES):
     """0 or 1 for every code: cells 0 to 3 are the binary bits, 4 to 18 the thermometer lines."""
     if cell < 4:
-        return [int(code) >> cell & 1 for code in CODES]
-    return [int(int(code) >> 4 > cell - 4) for code in CODES]
+        return [int(code) >> cell & 1 for code in codes]
+    return [int(int(code) >> 4 > cell - 4) for code in codes]
 
 
-def select_source(cell, starts):
-    states = select_levels(cell)
+def select_source(cell, starts, codes=CODES):
+    """A 0/1 PWL source sel<cell> that follows the codes, each from its own start, with 100 ps edges."""
+    states = select_levels(cell, codes)
     points, last = [(0.0, states[0])], states[0]
-    for code, level in enumerate(states[1:], start=1):
+    for index, level in enumerate(states[1:], start=1):
         if level != last:
-            points += [(starts[code], last), (starts[code] + EDGE, level)]
+            points += [(starts[index], last), (starts[index] + EDGE, level)]
             last = level
     pairs = [f"{time:.6e} {level}" for time, level in points]
     lines = [f"vsel{cell} sel{cell} 0 pwl("]
@@ -69,10 +70,17 @@ def stimulus_text():
     return "\n".join(lines) + "\n"
 
 
-def settled_levels(time, outp, outn):
-    """Each code's mean output currents over READ of its step, and the worst change from CHECK to READ in LSB."""
+def settled_levels(time, outp, outn, starts=None, codes=CODES):
+    """Each step's mean output currents over READ of it, and the worst change from CHECK to READ in LSB.
+
+    starts holds the start of each step and the end of the last (the staircase of code_starts by default),
+    and codes the code of each step, in rising order, which sets the LSB.
+    """
     time, outp, outn = (np.asarray(array, float) for array in (time, outp, outn))
-    starts = code_starts()
+    starts = code_starts() if starts is None else np.asarray(starts, float)
+    codes = np.asarray(codes, float)
+    if len(starts) != len(codes) + 1 or np.any(np.diff(codes) <= 0):
+        raise MeasurementError("each code needs one step, in rising order")
     if time.shape != outp.shape or time.shape != outn.shape or np.any(np.diff(time) <= 0):
         raise MeasurementError("the record needs one time point per value, in order")
     if time[-1] < starts[-1] * (1 - 1e-9):
@@ -84,9 +92,9 @@ def settled_levels(time, outp, outn):
 
     read_p, read_n = means(outp, READ), means(outn, READ)
     difference = read_p - read_n
-    step = (difference[-1] - difference[0]) / (len(CODES) - 1)
+    step = (difference[-1] - difference[0]) / (codes[-1] - codes[0])
     if not step > 0:
-        raise MeasurementError("the differential current does not rise from code 0 to code 255")
+        raise MeasurementError("the differential current does not rise from the first code to the last")
     drift = np.max(np.abs(difference - means(outp - outn, CHECK))) / step
     return read_p, read_n, drift
 
