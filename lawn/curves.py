@@ -80,34 +80,12 @@ def model_spectrum(folder):
     return None, f"the tone run folder {Path(folder).parent.name}/{Path(folder).name} holds no {' or '.join(MODEL_WAVEFORMS)}."
 
 
-def model_waveform(path):
-    """Time in s and v(outn) - v(outp) of the model's testbench, which writes 'ps value' lines at every model step."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path} does not hold two finite columns, time in ps and the output")
-    time = table[:, 0] * 1e-12
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path} runs backwards in time")
-    return time, table[:, 1]
-
-
-def model_start(index):
-    """The model testbench's clk falls at n T + T/2 with no edge time, and code index plays from the fall of period index + 1."""
-    return stimulus.PERIOD / 2 + (index + 1) * stimulus.PERIOD
-
-
 def read_model_spectrum(path):
     """The model's spectrum over the 64 samples after the warm-up, as the tone bench reads the model."""
-    from lawn import tone
+    from lawn import model, tone
 
-    time, difference = model_waveform(path)
-    record = spectrum.boxcar(time, difference, model_start(tone.WARM_UP), stimulus.PERIOD, tone.SAMPLES)
+    time, difference = model.read_wave(path)
+    record = spectrum.boxcar(time, difference, model.model_start(tone.WARM_UP), stimulus.PERIOD, tone.SAMPLES)
     return spectrum_dbc(record, tone.SAMPLES, tone.CARRIER)
 
 

@@ -243,15 +243,16 @@ def test_model_spectrum_is_read_after_the_warm_up(tmp_path):
 
 
 def test_model_waveform_read_and_garbled(tmp_path):
+    from lawn import model
+
     (tmp_path / "model.txt").write_text("0 0.0\n1000 0.5\n3000 -0.5\n")
-    time, value = curves.model_waveform(tmp_path / "model.txt")
+    time, value = model.read_wave(tmp_path / "model.txt")
     assert list(time * 1e12) == pytest.approx([0, 1000, 3000]) and list(value) == [0.0, 0.5, -0.5]
     (tmp_path / "model.txt").write_text("0 0.0\n1000 x\n")
     with pytest.raises(MeasurementError):
-        curves.model_waveform(tmp_path / "model.txt")
-    (tmp_path / "model.txt").write_text("1000 0.0\n0 0.5\n")
+        model.read_wave(tmp_path / "model.txt")
     with pytest.raises(MeasurementError):
-        curves.model_waveform(tmp_path / "model.txt")
+        model.read_wave(tmp_path / "none.txt")
 
 
 def test_model_spectrum_missing_is_said(tmp_path):
