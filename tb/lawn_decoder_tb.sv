@@ -4,9 +4,9 @@
 module lawn_decoder_tb;
 
     localparam real PERIOD = 10.0;
-    // The register runs on lawn_clock's clkd, which rises 0.75 ns after the pin clock at tt
+    // The register runs on lawn_clock's clkd, which rises 0.52 ns after the pin clock at tt
     // (the clock deck of the flow bench), so the decoder sees the pin clock that much later.
-    localparam real CLOCK_DELAY = 0.75;
+    localparam real CLOCK_DELAY = 0.52;
     localparam real CHECK_BEFORE_EDGE = 0.5;
     localparam real I_LSB = 2.0e-3 / 255.0;
     localparam real TOLERANCE = 0.05 * I_LSB;
