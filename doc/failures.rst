@@ -499,8 +499,11 @@ Attempts (`make flow`, the last on commit 1cb1ece through `signoff sim signoff/l
    tree (CTS_CLUSTER_SIZE 20) left the tree at two levels, and SETUP_SLACK_MARGIN 3.2 left
    every figure as it was.
 
-Fix: none in the decoder or its flow; attempt 3 is kept. The remaining 0.32 ns sits in
-lawn_clock's delay, and hold at ff_hot has 0.83 ns over its 100 ps to trade for it.
+Fix: attempt 3 is kept, and lawn_clock's first two delay stages are shortened from l=0.5 to
+l=0.25. clkd now rises 0.795 ns after the pin at ss_cold (0.52 ns at tt), setup at ss_cold
+reads 3.040 ns and hold at ff_hot 0.648 ns, against the plan's 3 ns and 100 ps
+(``signoff sim signoff/lawn.toml flow``, commit f3c1745). The logic bench's decoder clock
+follows the new tt delay.
 Bench: flow (setup_slack_ss_cold_ns).
 
 Unknown bits at the instant of reset

@@ -75,7 +75,7 @@ signoff, into `build/logic` and `build/flow`.
 `lawn/logic.py` compiles `tb/lawn_decoder_tb.sv`, the decoder RTL and the real-number model
 (`model/lawn_model.sv`, ideal without a parameter file) with Icarus (`iverilog -g2012`), runs
 it, and reads the bench's own counts. The bench drives the pin clock at 100 MHz and launches
-code on its falling edge. The decoder's clock is the pin clock delayed by 0.75 ns, which is
+code on its falling edge. The decoder's clock is the pin clock delayed by 0.52 ns, which is
 clkd's rising edge at tt in the flow bench's clock deck, and the model runs on the pin clock,
 so code m reaches the register on the next rising edge and plays from the falling edge after
 that. The register is checked 0.5 ns before that falling edge, and the output 0.5 ns before
@@ -105,10 +105,10 @@ is counted on a 0.5 ns grid.
 | windows checked against their code | 5,876 | |
 | windows checked for code 0 during reset | 92 | |
 
-These come from `signoff sim signoff/lawn.toml logic` on commit 1cb1ece with the model of
-commit acd7db2 (branch model) copied into `model/`, in 21 s. The planted fault
-`tests/faults/decoder_off_by_one.patch` (>= in place of > in the thermometer compare) gives
-failures = 16628 in the same set-up. One-off copies of the decoder with bin[3] left undriven
+These come from `signoff sim signoff/lawn.toml logic` on commit f3c1745 (the same counts on
+commit 1cb1ece with the first model, in 21 s). The planted fault
+`tests/faults/decoder_off_by_one.patch` (>= in place of > in the thermometer compare) gave
+failures = 16628 on commit 1cb1ece. One-off copies of the decoder with bin[3] left undriven
 gave 11827 failures and 120367 unknown bits, and with the reset removed 3030 failures and
 33421 unknown bits.
 
@@ -143,20 +143,20 @@ buffers, whose delay cells added 0.45 ns to every output at the slow corner.
 
 | corner | Liberty | clkd rise | latch open | latch closed | setup slack | hold slack |
 |---|---|---|---|---|---|---|
-| slow (ss, 1.60 V, 100 C) | ss_100C_1v60 | 1.121 ns | 0.200 ns | 0.290 ns | 2.741 ns | 1.946 ns |
-| fast (ff, 1.95 V, -40 C) | ff_n40C_1v95 | 0.540 ns | 0.125 ns | 0.150 ns | 4.136 ns | 0.777 ns |
-| ss_cold (ss, 1.62 V, -40 C) | ss_n40C_1v60 | 1.152 ns | 0.200 ns | 0.291 ns | 2.684 ns | 2.031 ns |
-| ff_hot (ff, 1.98 V, 105 C) | ff_100C_1v95 | 0.584 ns | 0.131 ns | 0.160 ns | 4.070 ns | 0.833 ns |
+| slow (ss, 1.60 V, 100 C) | ss_100C_1v60 | 0.752 ns | 0.199 ns | 0.289 ns | 3.109 ns | 1.578 ns |
+| fast (ff, 1.95 V, -40 C) | ff_n40C_1v95 | 0.385 ns | 0.125 ns | 0.149 ns | 4.291 ns | 0.623 ns |
+| ss_cold (ss, 1.62 V, -40 C) | ss_n40C_1v60 | 0.795 ns | 0.199 ns | 0.289 ns | 3.040 ns | 1.676 ns |
+| ff_hot (ff, 1.98 V, 105 C) | ff_100C_1v95 | 0.398 ns | 0.130 ns | 0.159 ns | 4.255 ns | 0.648 ns |
 
 The rows take the worse of slow and fast: 0 route violations (decoder_route), setup slack
-2.741 ns (decoder_setup) and hold slack 0.777 ns (decoder_hold). The last two lines time the
-plan's margins at ss_cold and ff_hot on the nearest Liberty and gate nothing. Hold at ff_hot
-(0.833 ns) keeps the plan's 100 ps, but setup at ss_cold (2.684 ns) falls short of its 3 ns
-(see the design failures). The figures come from `signoff sim signoff/lawn.toml flow` on
-commit 1cb1ece. The slacks are timed on the routed decoder with the flow's own SPEF, and the
-clock delays come from the schematics of lawn_clock and lawn_driver and the decoder's gates.
-The OpenROAD flow took 65 s of wall time and 75 s of CPU in that run, and the whole bench
-131 s of wall time.
+3.109 ns (decoder_setup) and hold slack 0.623 ns (decoder_hold). The last two lines time the
+plan's margins at ss_cold and ff_hot on the nearest Liberty and gate nothing: setup at
+ss_cold keeps its 3 ns (3.040 ns) and hold at ff_hot its 100 ps (0.648 ns), since lawn_clock's
+first two delay stages were shortened (see the design failures). The figures come from
+`signoff sim signoff/lawn.toml flow` on commit f3c1745, in 4.9 minutes of wall time beside a
+whole CI run (the OpenROAD flow alone 121 s of wall time and 66 s of CPU). The slacks are
+timed on the routed decoder with the flow's own SPEF, and the clock delays come from the
+schematics of lawn_clock and lawn_driver and the decoder's gates.
 
 ## Layout
 
