@@ -43,6 +43,10 @@ SAMPLES, CARRIER, WARM_UP = 4096, 1843, 8
 # fitted edge window, from the clock edge
 FIT_WINDOW = (-0.3e-9, 2.5e-9)
 
+# Fitted tail windows, from the clock edge. The gap skips the rising clock edge 5 ns after the edge and the data
+# inputs that move 1 ns later.
+TAIL_WINDOWS = ((2.5e-9, 4.8e-9), (7.5e-9, 9.8e-9))
+
 
 def bias_lines():
     """Bias generator at trim 16, reference 0.600 V through 1 kohm."""
@@ -264,6 +268,66 @@ def switch_fits(time, clock, sunk_p, sunk_n):
     return fits
 
 
+def fit_tail(time, current, edge, middle, scale):
+    """Least-squares fit of current = settled + amplitude exp(-(t - middle) / time constant) over TAIL_WINDOWS after
+    the clock edge. Returns the amplitude over scale and the time constant in s.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = np.zeros(time.shape, bool)
+    for begin, end in TAIL_WINDOWS:
+        window = (time >= edge + begin) & (time <= edge + end)
+        if np.count_nonzero(window) < 20:
+            raise MeasurementError(f"too few points in the tail window {begin:.3g} to {end:.3g} s after the edge at {edge:.4g} s")
+        inside |= window
+    x, y = (time[inside] - middle) * 1e9, current[inside] / scale
+
+    # a slow tail leaves the settled level far from the last point, so the search starts from several time constants
+    best = None
+    for guess in (0.5, 2.0, 8.0):
+        found = least_squares(lambda p: p[0] + p[1] * np.exp(-x / p[2]) - y, [y[-1], (y[0] - y[-1]) * np.exp(x[0] / guess), guess],
+                              bounds=([-np.inf, -np.inf, 0.05], [np.inf, np.inf, 200.0]))
+        if found.success and (best is None or found.cost < best.cost):
+            best = found
+    if best is None:
+        raise MeasurementError(f"the tail fit after the edge at {edge:.4g} s did not converge")
+    settled, amplitude, time_constant = best.x
+    if not 0.05 < time_constant < 200.0 or not np.isfinite(amplitude):
+        raise MeasurementError(f"the tail after the edge at {edge:.4g} s has no time constant in reach ({time_constant:.3g} ns)")
+    return amplitude, time_constant * 1e-9
+
+
+def clean_tail_edges():
+    """Indices of the unary edges of EDGES that another edge at the same level follows, so that their tail
+    windows see no level ramp and lie inside the record."""
+    return [index for index, (level, kind, _) in enumerate(EDGES)
+            if kind == "unary" and index + 1 < len(EDGES) and EDGES[index + 1][0] == level]
+
+
+def tail_parameters(time, clock, sunk_p, sunk_n, fits):
+    """The slow tails of the unary edges that clean_tail_edges keeps, from the record and its edge fits.
+
+    a_lag and t_lag fit I(outp) - I(outn), a_lag being the part of the step still missing at the switching
+    instant (positive when the current lags). a_kick and t_kick fit I(outp) + I(outn), a_kick being the excess of
+    every cell's current together over the cell current that switched. Each is the mean over the edges.
+    """
+    time, clock, sunk_p, sunk_n = (np.asarray(array, float) for array in (time, clock, sunk_p, sunk_n))
+    edges = switching.falling_edges(time, clock)
+    if len(edges) != len(EDGES):
+        raise MeasurementError(f"the switching record holds {len(edges)} falling clock edges, not {len(EDGES)}")
+    lags, kicks = [], []
+    for index in clean_tail_edges():
+        level, kind, sign = EDGES[index]
+        fit = fits[level][(kind, sign)]
+        middle = edges[index] + fit["delay"]
+        amplitude, time_constant = fit_tail(time, sunk_p - sunk_n, edges[index], middle, 2 * fit["half_step"])
+        lags.append((-amplitude, time_constant))
+        kicks.append(fit_tail(time, sunk_p + sunk_n, edges[index], middle, abs(fit["half_step"])))
+    if not lags:
+        raise MeasurementError("the switching record holds no edge with a clean tail")
+    (a_lag, t_lag), (a_kick, t_kick) = np.mean(lags, axis=0), np.mean(kicks, axis=0)
+    return {"a_lag": a_lag, "t_lag": t_lag, "a_kick": a_kick, "t_kick": t_kick}
+
+
 def switch_parameters(fits, unit_amps=UNIT_AMPS, load_ohms=100.0):
     """The model's switching parameters from the edge fits, one dictionary of fits a level of DROPS.
 
@@ -421,7 +485,9 @@ def extract(folder, header, netlist):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     parameters = {"vdd": vdd, "r_load": load_ohms, "c_load": load_farads}
     parameters.update({f"i_cell_{cell}": current for cell, current in enumerate(currents)})
-    parameters.update(switch_parameters(switch_fits(*record), load_ohms=load_ohms))
+    fits = switch_fits(*record)
+    parameters.update(switch_parameters(fits, load_ohms=load_ohms))
+    parameters.update(tail_parameters(*record, fits))
     return parameters, cpu
 
 

@@ -9,7 +9,7 @@ UNIT = model.UNIT_AMPS
 
 def ideal_parameters(**changes):
     parameters = {"vdd": 1.8, "r_load": 100.0, "c_load": 1e-12, "tau": 1e-12, "e_glitch": 0.0, "t_glitch": 50e-12,
-                  "tau_binary": 1e-12, "e_glitch_binary": 0.0, "t_glitch_binary": 50e-12, "t_direction": 0.0, "t_binary": 0.0, "delay_count": 1, "delay_drop_0": 0.0, "delay_time_0": 0.0}
+                  "tau_binary": 1e-12, "e_glitch_binary": 0.0, "t_glitch_binary": 50e-12, "t_direction": 0.0, "t_binary": 0.0, "a_lag": 0.0, "t_lag": 1e-9, "a_kick": 0.0, "t_kick": 1e-9, "delay_count": 1, "delay_drop_0": 0.0, "delay_time_0": 0.0}
     parameters.update({f"i_cell_{cell}": (2 ** cell if cell < 4 else 16) * 2e-3 / 255 for cell in range(19)})
     parameters.update(changes)
     return parameters
