@@ -269,7 +269,7 @@ module lawn_model (
 
     // output currents and the RC loads, one STEP at a time while anything moves
     real unit_glitch;
-    real shift, decay, moving, now, excess;
+    real shift, decay, moving, now, excess, lag;
     int kind;
     always begin
         @(kick);
@@ -279,8 +279,9 @@ module lawn_model (
             now = $realtime * 1.0e-12;
             // the kick's excess current divides as the settled currents do
             excess = kick_now(now) / (settled_p + settled_n);
-            iout_p = settled_p * (1.0 + excess) - lag_now(now);
-            iout_n = settled_n * (1.0 + excess) + lag_now(now);
+            lag = lag_now(now);
+            iout_p = settled_p * (1.0 + excess) - lag;
+            iout_n = settled_n * (1.0 + excess) + lag;
             for (int g = 0; g < 4; g++)
                 if (group_current[g] > 0.0) begin
                     // s = (1 + tanh) / 2 has reached the settled state only at +inf, so its remainder is taken back
