@@ -584,8 +584,36 @@ Attempts at tt, on the extracted core:
    glitch time lie within 5% of the unary cell's and its glitch, scaled to a unary cell's
    current, is 22% smaller, but the binary cells carry 15 of the 255 units.
 
-The row stays pending with its best figures, 5.07 dB at tt and 7.49 dB at ff_hot. A model of
-the shared lines (the latch clock and the bias lines that all cells switch against at once)
-would need a block simulation of several cells switching together, beyond the one-cell runs
-that the model bench can afford.
-Bench: tone.
+4. Two slow tails after every switching instant, fitted in Python from the late part of the
+   model bench's own switching record (2.5 to 4.8 ns and 7.5 to 9.8 ns after each of the four
+   unary edges that no level ramp follows, around the rising clock edge and the data inputs'
+   move). I(outp) - I(outn) lags each step by a_lag of the step, decaying with t_lag, and
+   I(outp) + I(outn), all cells together, rises after either direction by a_kick of the
+   switched cell's current, decaying with t_kick: 0.83%, 1.45 ns, 0.79% and 4.05 ns at tt,
+   1.42%, 1.12 ns, 1.32% and 2.05 ns at ss_cold, 0.66%, 1.72 ns, 0.64% and 5.18 ns at ff_hot.
+   Each fit holds the tails of the edges before it. At the record's code the kick lands on
+   both outputs about equally whichever way the cell switches, so the model treats it as the
+   bias lines' kick (T3 of the design review) and divides it among all cells as their settled
+   currents. The lag is linear, and in Icarus on the tt parameters with a_kick at zero it moved
+   the five largest residual bins by under 0.4 dB. The kick multiplies the output by the size
+   of the step before, which makes harmonics.
+   ``signoff sim signoff/lawn.toml tone --corner C -j 1`` at commit 876aef1 (tt, ss_cold) and
+   c95ac5c (ff_hot, the same model output), extracted core: residual_error_db 2.66 dB at tt
+   (transistors 75.99 dBc, model 73.33 dBc), 3.69 dB at ss_cold (76.40, 72.71 dBc) and 1.74 dB
+   at ff_hot (75.65, 73.91 dBc). Read bin by bin (the same fit, each bin's residual taken
+   from those runs' waveforms by a one-off script), the model's largest residual spur is now the third harmonic
+   (bin 9), 4 to 5.5 dB above the transistors' bin 9 and 60 to 90 degrees from it in phase,
+   and the model still lacks the transistors' spurs in bins 17, 21 and 29 by 6 to 16 dB. So
+   the figures at tt and ff_hot agree in the level of the largest spur, not bin by bin.
+   model_agreement reads 0.26, 0.20 and 0.19 dB, and the model's SFDR at 45.0 MHz moves from
+   65.46, 65.43 and 65.47 dBc to 63.50, 64.96 and 63.19 dBc at tt, ss_cold and ff_hot
+   (``signoff sim signoff/lawn.toml model --corner C -j 1``, commit c95ac5c at tt, 876aef1 at
+   the others).
+
+The row stays pending with its best figures, 3.69 dB at ss_cold, 2.66 dB at tt and 1.74 dB at
+ff_hot (attempt 4). One exponential fitted to one cell's edge at mid-scale is the most that the
+80 ns record gives. The transistors' tail has at least two time constants (near 1.2 ns and
+above 4 ns in the sum of the currents), and the tone switches two or three unary cells at once
+at other codes, so a kick model that fits the tone's bins would need a longer hold and edges of
+several cells at several codes in the block simulation.
+Bench: tone, model.
