@@ -601,9 +601,10 @@ Attempts at tt, on the extracted core:
    c95ac5c (ff_hot, the same model output), extracted core: residual_error_db 2.66 dB at tt
    (transistors 75.99 dBc, model 73.33 dBc), 3.69 dB at ss_cold (76.40, 72.71 dBc) and 1.74 dB
    at ff_hot (75.65, 73.91 dBc). Read bin by bin (the same fit, each bin's residual taken
-   from those runs' waveforms by a one-off script), the model's largest residual spur is now the third harmonic
-   (bin 9), 4 to 5.5 dB above the transistors' bin 9 and 60 to 90 degrees from it in phase,
-   and the model still lacks the transistors' spurs in bins 17, 21 and 29 by 6 to 16 dB. So
+   from those runs' waveforms by a one-off script), the model's largest residual spur is now
+   the third harmonic (bin 9), 4 to 5.5 dB above the transistors' bin 9 and 60 to 90 degrees
+   from it in phase, and the model still lacks the transistors' spurs in bins 17, 21 and 29 by
+   6 to 16 dB. So
    the figures at tt and ff_hot agree in the level of the largest spur, not bin by bin.
    model_agreement reads 0.26, 0.20 and 0.19 dB, and the model's SFDR at 45.0 MHz moves from
    65.46, 65.43 and 65.47 dBc to 63.50, 64.96 and 63.19 dBc at tt, ss_cold and ff_hot
