@@ -43,10 +43,6 @@ SAMPLES, CARRIER, WARM_UP = 4096, 1843, 8
 # fitted edge window, from the clock edge
 FIT_WINDOW = (-0.3e-9, 2.5e-9)
 
-# Fitted tail windows, from the clock edge. The gap skips the rising clock edge 5 ns after the edge and the data
-# inputs that move 1 ns later.
-TAIL_WINDOWS = ((2.5e-9, 4.8e-9), (7.5e-9, 9.8e-9))
-
 
 def bias_lines():
     """Bias generator at trim 16, reference 0.600 V through 1 kohm."""
@@ -268,79 +264,6 @@ def switch_fits(time, clock, sunk_p, sunk_n):
     return fits
 
 
-def fit_tail(time, current, edge, instants, steps):
-    """Least-squares fit of current = settled + amplitude sum_j steps_j exp(-(t - instants_j) / time constant) over
-    TAIL_WINDOWS after the clock edge, the last instant being that edge's switching and the others those before,
-    whose tails still run. Returns the amplitude, a fraction of the steps, and the time constant in s.
-    """
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    instants, steps = np.asarray(instants, float), np.asarray(steps, float)
-    if len(instants) != len(steps) or not len(steps) or not steps[-1] != 0:
-        raise MeasurementError("a tail fit needs a step for each switching instant, the last one not zero")
-    inside = np.zeros(time.shape, bool)
-    for begin, end in TAIL_WINDOWS:
-        window = (time >= edge + begin) & (time <= edge + end)
-        if np.count_nonzero(window) < 20:
-            raise MeasurementError(f"too few points in the tail window {begin:.3g} to {end:.3g} s after the edge at {edge:.4g} s")
-        inside |= window
-    scale = abs(steps[-1])
-    shifts = (time[inside][:, None] - instants[None, :]) * 1e9
-    weights = steps / scale
-    y = current[inside] / scale
-
-    def tails(time_constant):
-        return np.sum(np.where(shifts >= 0, weights * np.exp(-np.maximum(shifts, 0) / time_constant), 0.0), axis=1)
-
-    # a slow tail leaves the settled level far from the last point, so the search starts from several time constants
-    best = None
-    for guess in (0.5, 2.0, 8.0):
-        first = (y[0] - y[-1]) / max(tails(guess)[0] - tails(guess)[-1], 1e-12)
-        found = least_squares(lambda p: p[0] + p[1] * tails(p[2]) - y, [y[-1], first, guess],
-                              bounds=([-np.inf, -np.inf, 0.05], [np.inf, np.inf, 200.0]))
-        if found.success and (best is None or found.cost < best.cost):
-            best = found
-    if best is None:
-        raise MeasurementError(f"the tail fit after the edge at {edge:.4g} s did not converge")
-    _, amplitude, time_constant = best.x
-    if not 0.05 < time_constant < 200.0 or not np.isfinite(amplitude):
-        raise MeasurementError(f"the tail after the edge at {edge:.4g} s has no time constant in reach ({time_constant:.3g} ns)")
-    return amplitude, time_constant * 1e-9
-
-
-def clean_tail_edges():
-    """Indices of the unary edges of EDGES that another edge at the same level follows, so that their tail
-    windows see no level ramp and lie inside the record."""
-    return [index for index, (level, kind, _) in enumerate(EDGES)
-            if kind == "unary" and index + 1 < len(EDGES) and EDGES[index + 1][0] == level]
-
-
-def tail_parameters(time, clock, sunk_p, sunk_n, fits):
-    """The slow tails of the unary edges that clean_tail_edges keeps, from the record and its edge fits.
-
-    a_lag and t_lag fit I(outp) - I(outn), a_lag being the part of the step still missing at the switching
-    instant (positive when the current lags). a_kick and t_kick fit I(outp) + I(outn), a_kick being the excess of
-    every cell's current together over the cell current that switched. The tails of the edges before still run
-    in each window, and each fit holds them. Each figure is the mean over the edges.
-    """
-    time, clock, sunk_p, sunk_n = (np.asarray(array, float) for array in (time, clock, sunk_p, sunk_n))
-    edges = switching.falling_edges(time, clock)
-    if len(edges) != len(EDGES):
-        raise MeasurementError(f"the switching record holds {len(edges)} falling clock edges, not {len(EDGES)}")
-    instants = [edge + fits[level][(kind, sign)]["delay"] for edge, (level, kind, sign) in zip(edges, EDGES)]
-    steps = np.array([2 * fits[level][(kind, sign)]["half_step"] for level, kind, sign in EDGES])
-    lags, kicks = [], []
-    for index in clean_tail_edges():
-        upto = slice(0, index + 1)
-        amplitude, time_constant = fit_tail(time, sunk_p - sunk_n, edges[index], instants[upto], steps[upto])
-        lags.append((-amplitude, time_constant))
-        amplitude, time_constant = fit_tail(time, sunk_p + sunk_n, edges[index], instants[upto], np.abs(steps[upto]) / 2)
-        kicks.append((amplitude, time_constant))
-    if not lags:
-        raise MeasurementError("the switching record holds no edge with a clean tail")
-    (a_lag, t_lag), (a_kick, t_kick) = np.mean(lags, axis=0), np.mean(kicks, axis=0)
-    return {"a_lag": a_lag, "t_lag": t_lag, "a_kick": a_kick, "t_kick": t_kick}
-
-
 def switch_parameters(fits, unit_amps=UNIT_AMPS, load_ohms=100.0):
     """The model's switching parameters from the edge fits, one dictionary of fits a level of DROPS.
 
@@ -498,9 +421,7 @@ def extract(folder, header, netlist):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     parameters = {"vdd": vdd, "r_load": load_ohms, "c_load": load_farads}
     parameters.update({f"i_cell_{cell}": current for cell, current in enumerate(currents)})
-    fits = switch_fits(*record)
-    parameters.update(switch_parameters(fits, load_ohms=load_ohms))
-    parameters.update(tail_parameters(*record, fits))
+    parameters.update(switch_parameters(switch_fits(*record), load_ohms=load_ohms))
     return parameters, cpu
 
 

@@ -4,9 +4,7 @@
 // the 100 ohm and 1 pF loads. A cell switches at clk's falling edge plus t_delay(V_out) (Chen and
 // Gielen, "The analysis and improvement of a current-steering DAC's dynamic range-II: The
 // output-dependent delay differences"), plus half the direction difference either way and, for a
-// binary cell, its own offset. After its edge a cell's current lags by a slow exponential, and
-// every cell's current rises by one in proportion to the current that switched, because the common
-// sources' kick reaches the bias lines. Without +params=FILE it is the ideal DAC.
+// binary cell, its own offset. Without +params=FILE it is the ideal DAC.
 
 `timescale 1ps / 1fs
 
@@ -24,7 +22,7 @@ module lawn_model (
     parameter real STEP = 20.0e-12;
     localparam int CELLS = 19;
     localparam int MAX_LEVELS = 8;
-    localparam int SCALARS = 16;
+    localparam int SCALARS = 12;
     localparam real PI = 3.14159265358979;
 
     // parameters, ideal unless a file sets them
@@ -38,11 +36,6 @@ module lawn_model (
     real t_glitch [0:1] = '{50.0e-12, 50.0e-12};
     real t_direction = 0.0;
     real t_binary = 0.0;
-    // slow tails: the switching cell's lag as a fraction of its step, and every cell's excess current per A switched
-    real a_lag = 0.0;
-    real t_lag = 1.0e-9;
-    real a_kick = 0.0;
-    real t_kick = 1.0e-9;
     int  delay_count = 1;
     real delay_drop [0:MAX_LEVELS-1];
     real delay_time [0:MAX_LEVELS-1];
@@ -81,7 +74,7 @@ module lawn_model (
         return 0;
     endfunction
 
-    // the names that a file must set, the delay table's after the scalars and the cells
+    // the names that a file must set, the delay table's after the seven scalars and the cells
     function automatic string required_name(input int index);
         case (index)
             0: return "vdd";
@@ -96,10 +89,6 @@ module lawn_model (
             9: return "t_direction";
             10: return "t_binary";
             11: return "delay_count";
-            12: return "a_lag";
-            13: return "t_lag";
-            14: return "a_kick";
-            15: return "t_kick";
         endcase
         if (index < SCALARS + CELLS) return $sformatf("i_cell_%0d", index - SCALARS);
         index -= SCALARS + CELLS;
@@ -121,10 +110,6 @@ module lawn_model (
         else if (key == "t_direction") t_direction = number;
         else if (key == "t_binary") t_binary = number;
         else if (key == "delay_count") delay_count = int'(number);
-        else if (key == "a_lag") a_lag = number;
-        else if (key == "t_lag") t_lag = number;
-        else if (key == "a_kick") a_kick = number;
-        else if (key == "t_kick") t_kick = number;
         else if ($sscanf(key, "i_cell_%d", index) == 1 && key == $sformatf("i_cell_%0d", index) && index >= 0 && index < CELLS)
             i_cell[index] = number;
         else if ($sscanf(key, "delay_drop_%d", index) == 1 && key == $sformatf("delay_drop_%0d", index) && index >= 0 && index < MAX_LEVELS)
@@ -158,9 +143,8 @@ module lawn_model (
             if (!was_seen(required_name(k))) $fatal(1, "lawn_model: %s lacks %s", file_name, required_name(k));
         if (seen_count != SCALARS + CELLS + 2 * delay_count) $fatal(1, "lawn_model: %s holds table points beyond delay_count", file_name);
 
-        if (!(vdd > 0.0 && r_load > 0.0 && c_load > 0.0 && tau[0] > 0.0 && t_glitch[0] > 0.0 && tau[1] > 0.0 && t_glitch[1] > 0.0
-              && t_lag > 0.0 && t_kick > 0.0))
-            $fatal(1, "lawn_model: %s gives a non-positive vdd, r_load, c_load, tau, t_glitch, t_lag or t_kick", file_name);
+        if (!(vdd > 0.0 && r_load > 0.0 && c_load > 0.0 && tau[0] > 0.0 && t_glitch[0] > 0.0 && tau[1] > 0.0 && t_glitch[1] > 0.0))
+            $fatal(1, "lawn_model: %s gives a non-positive vdd, r_load, c_load, tau or t_glitch", file_name);
         if (delay_count < 1 || delay_count > MAX_LEVELS) $fatal(1, "lawn_model: delay_count %0d lies outside 1 to %0d", delay_count, MAX_LEVELS);
         for (int j = 1; j < delay_count; j++)
             if (!(delay_drop[j] > delay_drop[j-1])) $fatal(1, "lawn_model: the t_delay table's drops do not rise");
@@ -184,34 +168,7 @@ module lawn_model (
     real group_time [0:3];
     real group_sign [0:3];
     real active_until = -1.0;
-    // tails of the edges before the last, as they stood at tail_time: lag along outp, kick into both outputs
-    real lag_carry = 0.0;
-    real kick_carry = 0.0;
-    real tail_time = 0.0;
     event kick, stepped;
-
-    // (1 + tanh) / 2 of group g's switching at time now, which starts its tails
-    function automatic real switched(input int g, input real now);
-        return (1.0 + $tanh((now - group_time[g]) / tau[g / 2])) / 2.0;
-    endfunction
-
-    function automatic real lag_now(input real now);
-        real total;
-        total = lag_carry * $exp(-(now - tail_time) / t_lag);
-        for (int g = 0; g < 4; g++)
-            if (group_current[g] > 0.0 && now > group_time[g])
-                total += a_lag * group_sign[g] * group_current[g] * $exp(-(now - group_time[g]) / t_lag) * switched(g, now);
-        return total;
-    endfunction
-
-    function automatic real kick_now(input real now);
-        real total;
-        total = kick_carry * $exp(-(now - tail_time) / t_kick);
-        for (int g = 0; g < 4; g++)
-            if (group_current[g] > 0.0 && now > group_time[g])
-                total += a_kick * group_current[g] * $exp(-(now - group_time[g]) / t_kick) * switched(g, now);
-        return total;
-    endfunction
 
     initial begin
         for (int g = 0; g < 4; g++) begin
@@ -236,10 +193,7 @@ module lawn_model (
         now = $realtime * 1.0e-12;
         next = {therm, bin};
 
-        // the last edge's groups have settled by now, and the settled currents already hold them; only their tails go on
-        lag_carry = lag_now(now);
-        kick_carry = kick_now(now);
-        tail_time = now;
+        // the last edge's groups have settled by now, and the settled currents already hold them
         for (g = 0; g < 4; g++) group_current[g] = 0.0;
         base = now + t_delay(vdd - vout_p);
         for (int k = 0; k < CELLS; k++)
@@ -261,27 +215,21 @@ module lawn_model (
             if (7.0 * tau[kind] > settling) settling = 7.0 * tau[kind];
             if (2.2 * t_glitch[kind] > settling) settling = 2.2 * t_glitch[kind];
         end
-        if (a_lag != 0.0 && 14.0 * t_lag > settling) settling = 14.0 * t_lag;
-        if (a_kick != 0.0 && 14.0 * t_kick > settling) settling = 14.0 * t_kick;
         active_until += settling + 14.0 * r_load * c_load;
         -> kick;
     end
 
     // output currents and the RC loads, one STEP at a time while anything moves
     real unit_glitch;
-    real shift, decay, moving, now, excess, lag;
+    real shift, decay, moving;
     int kind;
     always begin
         @(kick);
         decay = $exp(-STEP / (r_load * c_load));
         while ($realtime * 1.0e-12 < active_until) begin
             #(STEP * 1.0e12);
-            now = $realtime * 1.0e-12;
-            // the kick's excess current divides as the settled currents do
-            excess = kick_now(now) / (settled_p + settled_n);
-            lag = lag_now(now);
-            iout_p = settled_p * (1.0 + excess) - lag;
-            iout_n = settled_n * (1.0 + excess) + lag;
+            iout_p = settled_p;
+            iout_n = settled_n;
             for (int g = 0; g < 4; g++)
                 if (group_current[g] > 0.0) begin
                     // s = (1 + tanh) / 2 has reached the settled state only at +inf, so its remainder is taken back

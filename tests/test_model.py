@@ -9,7 +9,7 @@ UNIT = model.UNIT_AMPS
 
 def ideal_parameters(**changes):
     parameters = {"vdd": 1.8, "r_load": 100.0, "c_load": 1e-12, "tau": 1e-12, "e_glitch": 0.0, "t_glitch": 50e-12,
-                  "tau_binary": 1e-12, "e_glitch_binary": 0.0, "t_glitch_binary": 50e-12, "t_direction": 0.0, "t_binary": 0.0, "a_lag": 0.0, "t_lag": 1e-9, "a_kick": 0.0, "t_kick": 1e-9, "delay_count": 1, "delay_drop_0": 0.0, "delay_time_0": 0.0}
+                  "tau_binary": 1e-12, "e_glitch_binary": 0.0, "t_glitch_binary": 50e-12, "t_direction": 0.0, "t_binary": 0.0, "delay_count": 1, "delay_drop_0": 0.0, "delay_time_0": 0.0}
     parameters.update({f"i_cell_{cell}": (2 ** cell if cell < 4 else 16) * 2e-3 / 255 for cell in range(19)})
     parameters.update(changes)
     return parameters
@@ -209,100 +209,3 @@ def test_model_stops_on_a_parameter_set_twice(tmp_path):
     (tmp_path / "twice.txt").write_text(text + "tau 2e-12\n")
     with pytest.raises(MeasurementError):
         model.run_model(tmp_path, tone_codes(), tmp_path / "twice.txt", "twice")
-
-
-# slow tails
-def tail_record(lag, lag_time, kick, kick_time, delay=400e-12):
-    """A switching record with EDGES' clock and, after each edge, a cell current stepping with the given tails."""
-    time = np.arange(0, len(model.EDGES) * model.PERIOD, 5e-12)
-    clock = np.where((time % model.PERIOD) < model.PERIOD / 2, 1.8, 0.0)
-    edges = model.PERIOD / 2 + model.PERIOD * np.arange(len(model.EDGES))
-    difference = np.zeros_like(time)
-    total = np.full_like(time, 2e-3)
-    for edge, (_, _, sign) in zip(edges, model.EDGES):
-        after = time >= edge + delay
-        shift = time[after] - edge - delay
-        difference[after] += sign * 2 * UNIT * (1 - lag * np.exp(-shift / lag_time))
-        total[after] += kick * UNIT * np.exp(-shift / kick_time)
-    fits = [{(kind, sign): {"delay": delay, "half_step": sign * UNIT} for kind in ("unary", "binary") for sign in (1, -1)}
-            for _ in model.DROPS]
-    return time, clock, (total + difference) / 2, (total - difference) / 2, fits
-
-
-def test_tail_fit_recovers_a_known_exponential():
-    time = np.arange(0, 20e-9, 5e-12)
-    # a step of 1e-4 A at 5.4 ns with a tail of -2% after one of -1e-4 A at -4.6 ns
-    current = 3e-4 - 2e-6 * np.exp(-(time - 5.4e-9) / 3e-9) + 2e-6 * np.exp(-(time + 4.6e-9) / 3e-9)
-    amplitude, time_constant = model.fit_tail(time, current, 5e-9, [-4.6e-9, 5.4e-9], [-1e-4, 1e-4])
-    assert amplitude == pytest.approx(-0.02, rel=1e-3)
-    assert time_constant == pytest.approx(3e-9, rel=1e-3)
-
-
-def test_tail_fit_of_a_short_record_fails():
-    time = np.arange(0, 12e-9, 5e-12)
-    with pytest.raises(MeasurementError):
-        model.fit_tail(time, np.exp(-time / 3e-9), 5e-9, [5.4e-9], [1.0])
-
-
-@pytest.mark.parametrize("lag, kick", [(0.012, 0.008), (-0.006, 0.02)])
-def test_tail_parameters_read_the_lag_and_the_kick(lag, kick):
-    time, clock, sunk_p, sunk_n, fits = tail_record(lag, 1.5e-9, kick, 4e-9)
-    found = model.tail_parameters(time, clock, sunk_p, sunk_n, fits)
-    assert found["a_lag"] == pytest.approx(lag, rel=0.01)
-    assert found["t_lag"] == pytest.approx(1.5e-9, rel=0.01)
-    assert found["a_kick"] == pytest.approx(kick, rel=0.01)
-    assert found["t_kick"] == pytest.approx(4e-9, rel=0.01)
-
-
-def test_tail_parameters_of_a_record_with_an_edge_missing_fail():
-    time, clock, sunk_p, sunk_n, fits = tail_record(0.01, 1.5e-9, 0.01, 4e-9)
-    inside = time < (len(model.EDGES) - 1) * model.PERIOD
-    with pytest.raises(MeasurementError):
-        model.tail_parameters(time[inside], clock[inside], sunk_p[inside], sunk_n[inside], fits)
-
-
-def settled_difference(tmp_path, codes, **changes):
-    model.write_parameters(tmp_path / "tails.txt", ideal_parameters(delay_time_0=1e-9, c_load=1e-15, **changes))
-    return model.run_model(tmp_path, codes, tmp_path / "tails.txt", "tails")[:2]
-
-
-@pytest.mark.parametrize("step", [(0, 255), (255, 0)])
-def test_model_lag_follows_the_step(tmp_path, step):
-    time, difference = settled_difference(tmp_path, [step[0]] * 2 + [step[1]] * 3, a_lag=0.01, t_lag=2e-9)
-    full = 2e-3 * 100
-    sign = 1 if step[1] == 255 else -1
-    at = np.interp(model.model_start(2) + 1e-9 + 4e-9, time, difference)
-    assert at == pytest.approx(sign * full - sign * 2 * full * 0.01 * np.exp(-2), rel=1e-4)
-
-
-@pytest.mark.parametrize("step", [(0, 255), (255, 0)])
-def test_model_kick_raises_every_cell_after_either_step(tmp_path, step):
-    time, difference = settled_difference(tmp_path, [step[0]] * 2 + [step[1]] * 3, a_kick=0.02, t_kick=3e-9)
-    full = 2e-3 * 100
-    sign = 1 if step[1] == 255 else -1
-    # all 2 mA switched: every cell carries 1 + 0.02 exp(-x / t_kick) of its current
-    at = np.interp(model.model_start(2) + 1e-9 + 6e-9, time, difference)
-    assert at == pytest.approx(sign * full * (1 + 0.02 * np.exp(-2)), rel=1e-4)
-
-
-@pytest.mark.parametrize("name, value", [("t_kick", 0.0), ("t_lag", -1e-9)])
-def test_model_stops_on_a_tail_without_a_time_constant(tmp_path, name, value):
-    model.write_parameters(tmp_path / "tails.txt", ideal_parameters(**{name: value}))
-    with pytest.raises(MeasurementError):
-        model.run_model(tmp_path, tone_codes(), tmp_path / "tails.txt", "tails")
-
-
-def test_model_stops_on_a_file_without_the_kick(tmp_path):
-    parameters = ideal_parameters()
-    del parameters["a_kick"]
-    model.write_parameters(tmp_path / "tails.txt", parameters)
-    with pytest.raises(MeasurementError):
-        model.run_model(tmp_path, tone_codes(), tmp_path / "tails.txt", "tails")
-
-
-def test_tail_fit_without_a_step_for_each_instant_fails():
-    time = np.arange(0, 20e-9, 5e-12)
-    with pytest.raises(MeasurementError):
-        model.fit_tail(time, np.exp(-time / 3e-9), 5e-9, [-4.6e-9, 5.4e-9], [1.0])
-    with pytest.raises(MeasurementError):
-        model.fit_tail(time, np.exp(-time / 3e-9), 5e-9, [5.4e-9], [0.0])

@@ -200,15 +200,7 @@ over outp's drop under vdd at that edge (Chen and Gielen, "The analysis and impr
 current-steering DAC's dynamic range-II: The output-dependent delay differences"), plus half
 of t_direction for a cell turning on and minus half for one turning off, plus t_binary for a
 binary cell. The binary cells have a tanh and glitch of their own (tau_binary,
-e_glitch_binary, t_glitch_binary). Two slow tails start at each switching instant:
-
-    lag:   s I_k a_lag exp(-(t - t_sw) / t_lag)          still missing from the switching cell's step
-    kick:  I_k a_kick exp(-(t - t_sw) / t_kick)          excess current of all cells together
-
-The kick is the common sources' dip reaching the bias lines, so it raises every cell's current
-whichever way the cell switched, and it divides between outp and outn as their settled currents
-do. Both tails run on across later edges until they have decayed. Each output follows its
-current through its load RC,
+e_glitch_binary, t_glitch_binary). Each output follows its current through its load RC,
 solved exactly over 20 ps steps while anything moves. Without `+params=FILE` the model is the
 ideal DAC (I_LSB = 2 mA / 255, no glitch, no delay); a file (lines of `name value`) must set
 every parameter exactly once, or the simulation stops with an error.
@@ -220,7 +212,7 @@ figure typed in:
 | run | circuit | parameters |
 |---|---|---|
 | model_cells | bias generator (trim 16) and core stepped in a transient through 21 codes that turn the cells on one at a time and code 255, 200 ns each as the linearity bench steps its codes, outputs held 0.1 V under vdda; the load fixture at DC and at 100 MHz | i_cell_0 to i_cell_18 (half the step of I(outp) - I(outn)), r_load, c_load |
-| model_switch | one 80 ns transient: unary cell 7 (quad 11) and binary cell 3 behind their own drivers in the core, the other cells at code 119, outputs held at drops of 0, 0.1 and 0.2 V under vdda (outn at 0.2 V less) | a least-squares fit of every edge of the differential current to the model's shape gives tau, t_glitch, e_glitch (means of the unary edges), the binary cell's three, t_direction (unary on less off), t_binary (binary less unary at 0.1 V), and t_delay at each drop; an exponential fitted from 2.5 to 4.8 ns and 7.5 to 9.8 ns after each unary edge that no level ramp follows (four of them), to I(outp) - I(outn) and to I(outp) + I(outn), gives a_lag, t_lag, a_kick and t_kick (means of the four) |
+| model_switch | one 80 ns transient: unary cell 7 (quad 11) and binary cell 3 behind their own drivers in the core, the other cells at code 119, outputs held at drops of 0, 0.1 and 0.2 V under vdda (outn at 0.2 V less) | a least-squares fit of every edge of the differential current to the model's shape gives tau, t_glitch, e_glitch (means of the unary edges), the binary cell's three, t_direction (unary on less off), t_binary (binary less unary at 0.1 V), and t_delay at each drop |
 
 It writes the parameters to `model_parameters.txt` in the run folder, prints each as a
 figure, plays the 45.0 MHz tone (bin 1843 of 4096, 8 warm-up samples) through
@@ -238,15 +230,13 @@ offset and delay are fitted on the bins up to fs/2), and `residual_error_db`, th
 their difference.
 
 The figures below come from `signoff sim signoff/lawn.toml model --corner C -j 1` and
-`signoff sim signoff/lawn.toml tone --corner C -j 1`, on the extracted core with the other
-blocks as schematics. The model runs are of commit c95ac5c at tt and 876aef1 at ss_cold and
-ff_hot, the tone runs of 876aef1 at tt and ss_cold and c95ac5c at ff_hot (the two commits give
-the same model output). The parameters come from the block simulations and every SFDR of the
-model from the model.
+`signoff sim signoff/lawn.toml tone --corner C -j 1` at commit e784db7 (the tt tone run at
+fef8308, whose code is the same), on the extracted core with the other blocks as schematics.
+The parameters come from the block simulations and every SFDR of the model from the model.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| model SFDR at 45.0 MHz, bin 1843 of 4096 (floor 65.52 dBc) | 63.50 dBc | 64.96 dBc | 63.19 dBc | 42 dBc (55 stretch) |
+| model SFDR at 45.0 MHz, bin 1843 of 4096 (floor 65.52 dBc) | 65.46 dBc | 65.43 dBc | 65.47 dBc | 42 dBc (55 stretch) |
 | unary cell current, cells 4 to 18 | 122.28 uA | 111.24 uA | 144.05 uA | |
 | binary cells 0 to 3 against 1, 2, 4 and 8 sixteenths of a unary cell | 0.975, 0.992, 1.000, 1.000 | 0.966, 0.990, 1.000, 0.999 | 0.980, 0.993, 1.000, 1.000 | |
 | tau, t_glitch, e_glitch of the unary cell | 254 ps, 655 ps, 2.07 pV·s | 433 ps, 1041 ps, 2.77 pV·s | 168 ps, 509 ps, 0.96 pV·s | |
@@ -254,43 +244,35 @@ model from the model.
 | t_delay at drops of 0, 0.1 and 0.2 V | 629.2, 628.6, 629.1 ps | 934.4, 934.2, 934.6 ps | 489.0, 488.4, 488.8 ps | |
 | t_direction, turning on less turning off | 0.71 ps | -0.13 ps | 0.82 ps | |
 | t_binary, binary cell less unary cell | -0.14 ps | 3.87 ps | -0.97 ps | |
-| a_lag, t_lag | 0.83%, 1.45 ns | 1.42%, 1.12 ns | 0.66%, 1.72 ns | |
-| a_kick, t_kick | 0.79%, 4.05 ns | 1.32%, 2.05 ns | 0.64%, 5.18 ns | |
 | load fixture r_load, c_load | 99.9 ohm, 1.000 pF | 111.5 ohm, 1.124 pF | 88.3 ohm, 0.882 pF | |
-| model SFDR at 4.6875 MHz, tone bench (transistors beside it) | 55.41 dBc (55.67) | 55.47 dBc (55.68) | 55.39 dBc (55.58) | |
-| model_error_db | 0.26 dB | 0.20 dB | 0.19 dB | 3 dB |
-| residual of transistors, of the model | 75.99, 73.33 dBc | 76.40, 72.71 dBc | 75.65, 73.91 dBc | |
-| residual_error_db | 2.66 dB | 3.69 dB | 1.74 dB | 3 dB (project's row) |
+| model SFDR at 4.6875 MHz, tone bench (transistors beside it) | 55.51 dBc (55.67) | 55.56 dBc (55.68) | 55.48 dBc (55.58) | |
+| model_error_db | 0.17 dB | 0.11 dB | 0.10 dB | 3 dB |
+| residual of transistors, of the model | 75.99, 81.05 dBc | 76.40, 78.29 dBc | 75.65, 83.13 dBc | |
+| residual_error_db | 5.07 dB | 1.89 dB | 7.49 dB | 3 dB (project's row) |
 
 t_delay counts from the driver's latch clock in the block simulation. The clock buffer's delay
 in front of it is the same for every cell, so it moves no spectral figure. The fitted tanh is
 wider than the cell's main edge because one cell's transition has two stages (see the design
 failures), and the fit keeps each edge's area.
 
-The cells' directions differ by under 1 ps, their delay moves by under 0.7 ps over the swing,
-and the binary cells switch within 4 ps of the unary cells, so without the tails the model's
-SFDR at 45.0 MHz sat within 0.1 dB of its quantization floor (65.43 to 65.47 dBc at commit
-e784db7). The kick takes it 0.6 to 2.3 dB under the floor. In the tone bench the kick makes
-the model's largest residual spur the third harmonic (bin 9), 4 to 5.5 dB above the
-transistors' bin 9, while the transistors' spurs in bins 17, 21 and 29 stay 6 to 16 dB above
-the model's. model_residual is met at tt and ff_hot, missed at ss_cold, and stays pending, with
-four attempts recorded in the design failures.
+The model's SFDR at 45.0 MHz sits within 0.1 dB of its quantization floor at every corner:
+the cells' directions differ by under 1 ps, their delay moves by under 0.7 ps over the swing,
+and the binary cells switch within 4 ps of the unary cells. The transistors' residual at bin 3
+of 64 holds spurs in high bins (17, 21 and 29 at tt) that the one-cell model lacks, so
+model_residual is met at ss_cold only and stays pending, with three attempts recorded in the
+design failures.
 
-CPU time of each part, from the same model runs (each beside two tone runs or other
-simulations on the machine):
+CPU time of each part, from the same model runs (two of them at once on the machine):
 
 | part | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model_cells (DC) | 30.7 s | 20.8 s | 17.1 s |
-| model_switch (80 ns transient) | 85.6 s | 90.6 s | 59.6 s |
-| Icarus, 4104 samples | 109.4 s | 83.0 s | 88.1 s |
+| model_cells (DC) | 23.8 s | 17.1 s | 12.1 s |
+| model_switch (80 ns transient) | 157.2 s | 104.2 s | 93.8 s |
+| Icarus, 4104 samples | 17.2 s | 25.0 s | 14.2 s |
 
-The tails add no block simulation. They keep the model stepping through every sample, so
-Icarus takes about six times as long as without them (15.5 s at tt, commit d5c52e2, run just
-before) and the model's waveform file grows from 20 to 52 MB. An earlier run at tt of the
-same decks (commit e850c04, beside one other run of this bench) took 79.7 s for model_switch
-and 18.9 s for model_cells, and another 157.2 s and 23.8 s, so these CPU times vary by up to a
-factor of two with what else the machine runs. The tone bench runs the same block simulations
+An earlier run at tt of the same decks (commit e850c04, beside one other run of this bench) took
+79.7 s for model_switch, 18.9 s for model_cells and 11.8 s for Icarus, so these CPU times vary
+by up to a factor of two with what else the machine runs. The tone bench runs the same block simulations
 in a thread beside its transient, so its wall time is still that of the transient (8.5 to
 8.8 minutes in these runs).
 
@@ -299,8 +281,7 @@ from the gp latch's feedback inverter, one inverter after gp, as in the first cu
 design review). On a patched copy, `signoff sim signoff/lawn.toml model --corner C -j 1`
 printed a direction difference of 353, 625 and 246 ps and a model SFDR of 33.67, 28.68 and
 36.58 dBc at tt, ss_cold and ff_hot (commit e784db7 at tt, 84727b0 at the others, whose model
-code is the same), so sfdr_45mhz fails; its [[fault]] entry names that row. With the tails
-(commit c95ac5c) the patched copy printed 33.75 dBc at tt.
+code is the same), so sfdr_45mhz fails; its [[fault]] entry names that row.
 
 ## Use
 
