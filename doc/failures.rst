@@ -615,15 +615,14 @@ Attempts at tt, on the extracted core:
    the others).
 
 Attempt 4 is not kept (its commits 7e100b8 to 876aef1 stay in the history, undone right after
-the merge that brought them). It
-meets the row at tt and ff_hot only through a third harmonic that the transistors do not have
-at that level and phase, it misses at ss_cold, it lowers the model's SFDR at 45.0 MHz by a
-harmonic of its own making, and it stretches the model's Icarus run from 15 s to 83 to 109 s
-at every model and tone run. The model stays as in attempt 3, and the row stays pending with
-that model's figures, 5.07 dB at tt, 1.89 dB at ss_cold and 7.49 dB at ff_hot. One exponential
-fitted to one cell's edge at mid-scale is the most that the 80 ns record gives. The
-transistors' tail has at least two time constants (near 1.2 ns and above 4 ns in the sum of
-the currents), and the tone switches two or three unary cells at once at other codes, so a
-kick model that fits the tone's bins would need a longer hold and edges of several cells at
-several codes in the block simulation.
+the merge that brought them). It meets the row at tt and ff_hot only through a third harmonic
+that the transistors do not have at that level and phase, it misses at ss_cold, it lowers the
+model's SFDR at 45.0 MHz by a harmonic of its own making, and it stretches the model's Icarus
+run from 15 s to 83 to 109 s at every model and tone run. The model stays as in attempt 3, and
+the row stays pending with that model's figures, 5.07 dB at tt, 1.89 dB at ss_cold and 7.49 dB
+at ff_hot. One exponential fitted to one cell's edge at mid-scale is the most that the 80 ns
+record gives. The transistors' tail has at least two time constants (near 1.2 ns and above 4
+ns in the sum of the currents), and the tone switches two or three unary cells at once at
+other codes, so a kick model that fits the tone's bins would need a longer hold and edges of
+several cells at several codes in the block simulation.
 Bench: tone, model.
