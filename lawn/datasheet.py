@@ -416,7 +416,8 @@ def status(row, cells):
 
 
 def missing_reason(config, row, pending, report):
-    """Why a row has no figure: its pending line as the run read it, else as this tree has it, else signoff's own words."""
+    """Why a row is missed or has no figure: its pending line as the run read it, else as this tree has it, else
+    signoff's own words."""
     item = report_items(report, "spec").get(row.name)
     if item is not None and item.get("pending"):
         return f"pending: {item['pending']}"
@@ -543,7 +544,8 @@ def results(build, rows_of, pending):
         for row in rows_of[config]:
             cells = gather(row, values, folder / "spec")
             verdict = status(row, cells)
-            reason = missing_reason(config, row, pending, report) if len(cells) < len(row.corners) else ""
+            unmet = len(cells) < len(row.corners) or ("missed" in verdict and not row.stretch)
+            reason = missing_reason(config, row, pending, report) if unmet else ""
             found.append(Result(config, run, row, cells, verdict, reason))
     return found
 
@@ -624,13 +626,13 @@ def write(build, label, out, trim_table=None, model_table=None):
     for title, group in groups:
         text += [f"### {title}", "", table(header, result_lines(group, corners)), ""]
     missing = [r for r in found if r.reason]
-    text += ["### Rows without a figure", ""]
+    text += ["### Rows missed or without a figure", ""]
     if missing:
-        text += ["These rows printed no figure at one or more of their corners in the run, and are listed with the "
-                 "reason:", ""]
+        text += ["These rows missed their limit or printed no figure at one or more of their corners in the run, "
+                 "and are listed with the reason:", ""]
         text += [f"- `{r.row.name}` ({r.config}.toml, {r.status}): {r.reason}" for r in missing]
     else:
-        text += ["Every row printed a figure at each of its corners."]
+        text += ["Every row printed a figure at each of its corners and met its limit."]
     parts = [(key, reason) for key, reason in pending.items() if ":" not in key]
     if parts:
         text += ["", "signoff/pending, as it stands beside this datasheet, lists these parts of the project as still "

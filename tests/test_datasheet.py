@@ -339,9 +339,10 @@ def test_whole_run_rows_and_reasons(tmp_path):
     build = small_build(tmp_path, (CASES / "values.csv").read_text())
     corners, rows = datasheet.load_config(CASES / "signoff" / "small.toml")
     rows_of = {config: rows for config in datasheet.CONFIGS}
-    pending = {"lawn:spec:speed": "the speed bench is not built yet"}
+    pending = {"lawn:spec:speed": "the speed bench is not built yet", "lawn:spec:gain": "gain is short at ss_cold"}
     found = {r.row.name: r for r in datasheet.results(build, rows_of, pending) if r.config == "lawn"}
     assert found["gain"].status == "missed" and found["gain"].cells["ss_cold"].value == 1.25
+    assert found["gain"].reason == "pending: gain is short at ss_cold" and found["offset"].reason == ""
     assert found["offset"].cells["tt"].sample == 3 and found["offset"].status == "met"
     assert found["margin"].cells["ss_cold"].netlist == "schematic probe stack in the deck"
     assert found["speed"].status == "no figure" and found["speed"].reason == "pending: the speed bench is not built yet"
