@@ -9,15 +9,20 @@ class MeasurementError(Exception):
     """A record that cannot give a figure: missing, garbled, or outside what the measurement assumes."""
 
 
-def columns(path, count):
-    """The columns of a wrdata file, as arrays. wrdata repeats the scale before each vector, so those copies are dropped."""
+def load(path):
+    """A whitespace table of numbers, two dimensional; a missing or unreadable file fails."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path} is garbled: {error}") from None
+
+
+def columns(path, count):
+    """The columns of a wrdata file, as arrays. wrdata repeats the scale before each vector, so those copies are dropped."""
+    table = load(path)
     if table.shape[0] < 2 or table.shape[1] != 2 * count:
         raise MeasurementError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, not {count} vectors")
     if not np.all(np.isfinite(table)):

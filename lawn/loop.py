@@ -6,18 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from lawn.data import MeasurementError, figure
+from lawn.data import MeasurementError, figure, load
 
 
 def complex_columns(path, count):
     """The complex vectors of a wrdata file of an AC run: frequency, real and imaginary part for each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} is garbled: {error}") from None
+    table = load(path)
     if table.shape[0] < 2 or table.shape[1] != 3 * count:
         raise MeasurementError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, not {count} complex vectors")
     if not np.all(np.isfinite(table)):

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
 from lawn import levels, linearity, spectrum, stimulus, switching
-from lawn.data import MeasurementError, columns, figure
+from lawn.data import MeasurementError, columns, figure, load
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = 19
@@ -304,13 +304,7 @@ def write_parameters(path, parameters):
 
 def read_wave(path):
     """Time in s and vout_n - vout_p in V, as the model's testbench writes them."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} is garbled: {error}") from None
+    table = load(path)
     if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path} does not hold time and voltage in finite pairs")
     return table[:, 0] * 1e-12, table[:, 1]
