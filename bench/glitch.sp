@@ -1,4 +1,4 @@
-* LAWN glitch: 0 to 255 for the latency, then 127 to 128 and back to 127, trim 16
+* LAWN glitch and step settling: full-scale steps held five samples each way, then 127 to 128 and back, trim 16
 .include ../cir/lawn_dac.spice
 .include fixture_load.spice
 
@@ -12,15 +12,15 @@ rclk clk_source clk 50
 vrst rst_n_source 0 pwl(0 0 7.5n 0 7.6n {vdd})
 rrst rst_n_source rst_n 50
 
-* launched codes 0 0 0 0 255 255 127 127 128 128 127 127, one a period from 5 ns
-vcode0 code0_source 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0 105n 0 105.1n {vdd})
-vcode1 code1_source 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0 105n 0 105.1n {vdd})
-vcode2 code2_source 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0 105n 0 105.1n {vdd})
-vcode3 code3_source 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0 105n 0 105.1n {vdd})
-vcode4 code4_source 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0 105n 0 105.1n {vdd})
-vcode5 code5_source 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0 105n 0 105.1n {vdd})
-vcode6 code6_source 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0 105n 0 105.1n {vdd})
-vcode7 code7_source 0 pwl(0 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0 85n 0 85.1n {vdd} 105n {vdd} 105.1n 0)
+* launched codes 0 0 0, 255 five times, 0 five times, 127 127 128 128 127 127, one a period from 5 ns
+vcode0 code0_source 0 pwl(0 0 35n 0 35.1n {vdd} 85n {vdd} 85.1n 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
+vcode1 code1_source 0 pwl(0 0 35n 0 35.1n {vdd} 85n {vdd} 85.1n 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
+vcode2 code2_source 0 pwl(0 0 35n 0 35.1n {vdd} 85n {vdd} 85.1n 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
+vcode3 code3_source 0 pwl(0 0 35n 0 35.1n {vdd} 85n {vdd} 85.1n 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
+vcode4 code4_source 0 pwl(0 0 35n 0 35.1n {vdd} 85n {vdd} 85.1n 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
+vcode5 code5_source 0 pwl(0 0 35n 0 35.1n {vdd} 85n {vdd} 85.1n 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
+vcode6 code6_source 0 pwl(0 0 35n 0 35.1n {vdd} 85n {vdd} 85.1n 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
+vcode7 code7_source 0 pwl(0 0 35n 0 35.1n {vdd} 85n {vdd} 85.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0)
 rcode0 code0_source code0 50
 rcode1 code1_source code1 50
 rcode2 code2_source code2 50
@@ -51,8 +51,8 @@ xload outp_load outn_load vdda 0 lawn_load
 .control
 set num_threads=1
 save v(outp) v(outn) i(vmeasp) i(vmeasn)
-* the last code 127 starts at 115 ns and its settled window ends at 125 ns
-tran 20p 126n
+* the last code 127 starts at 195 ns and its settled window ends at 205 ns
+tran 20p 206n
 wrdata glitch.txt v(outn)-v(outp) i(vmeasp)-i(vmeasn)
 .endc
 .end

@@ -63,7 +63,7 @@ at both cases.
 
 The fast, hot case with high resistance gives the largest direction difference (5.06 ps
 against at most 2.8 ps at the three corners) and needs trim code 30 to reach 2 mA, one code
-short of the top. The settling bench and the tone are not run at the crossings, since the
+short of the top. The tone is not run at the crossings, since the
 glitch bench is the shortest run of the whole DAC.
 
 The linearity figures are from ``python3 -m lawn.crossings --jobs 2 linearity`` at commit

@@ -25,7 +25,7 @@ block as its schematic. The model is not built yet.
      - medium
      - Code launched on the rising edge can reach the bin inputs before the therm inputs, so 127 to 128 plays 112 for a sample.
      - Code changes on the falling edge of clk in every bench. The flow times code from a virtual clock at the pin, and the register's clock carries lawn_clock's simulated delay as its source latency.
-     - ``lawn/stimulus.py`` launches code on the falling edge for the tone bench, and ``bench/glitch.sp`` and ``bench/settling.sp`` do the same, as does the logic bench. The flow bench reads a setup slack of 3.109 ns and a hold slack of 0.623 ns, the worse of its slow and fast corners (``signoff sim signoff/lawn.toml flow``, commit f3c1745).
+     - ``lawn/stimulus.py`` launches code on the falling edge for the tone bench, and ``bench/glitch.sp`` does the same, as does the logic bench. The flow bench reads a setup slack of 3.109 ns and a hold slack of 0.623 ns, the worse of its slow and fast corners (``signoff sim signoff/lawn.toml flow``, commit f3c1745).
    * - R3
      - medium
      - A glitch area against an ideal step counts a static step error as glitch.
@@ -106,7 +106,7 @@ the shortest case of each finding. Every figure in the failing cases is from tho
      - medium
      - After a full-scale step the next four samples sat -0.55, -0.29, -0.12 and 0.00 LSB from the final level at tt. vbc moved 6.6 mV and vbh 27 mV with the same shape.
      - The drivers' local supplies refill from vbh, whose follower now runs at 180 uA, and 10 pF of gate capacitance on vbc takes the kicks of the common sources (see the design failures).
-     - The settling bench holds full-scale steps both ways. Project row ``step_settling`` (at most 0.5 LSB): 0.180, 0.187 and 0.190 LSB at tt, ss_cold and ff_hot (CI run), the rise being the worse direction.
+     - The glitch bench first holds full-scale steps both ways. Project row ``step_settling`` (at most 0.5 LSB): 0.180, 0.187 and 0.190 LSB at tt, ss_cold and ff_hot (CI run), the rise being the worse direction.
    * - T4
      - medium
      - Every DC operating point with the bias generator in the circuit needs gmin stepping, so the linearity sweep pins the bias lines with ideal sources.

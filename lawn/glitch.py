@@ -1,7 +1,9 @@
-"""Glitch areas of 127 to 128 and of 128 to 127, against the settled levels of the same run."""
+"""Glitch areas of 127 to 128 and of 128 to 127, against the settled levels of the same run, and the step
+settling of the full-scale steps before them."""
 
 import numpy as np
 
+from lawn import settling
 from lawn.data import MeasurementError
 from lawn.waveform import crossing
 
@@ -37,13 +39,14 @@ def area(time, value, edge, delay, before, after, end):
     return total
 
 
-# glitch bench: the code sequence that bench/glitch.sp launches, one code a sample
-SEQUENCE = [0, 0, 0, 0, 255, 255, 127, 127, 128, 128, 127, 127]
-SETTLED = {0: 3, 255: 5}
-STEP_SAMPLE = 4
+# glitch bench: the code sequence that bench/glitch.sp launches, one code a sample. The full-scale steps of
+# the settling measurement come first, and give the settled 0 and 255 and the latency.
+SEQUENCE = settling.SEQUENCE + [127, 127, 128, 128, 127, 127]
+SETTLED = {0: settling.RISE - 1, 255: settling.FALL - 1}
+STEP_SAMPLE = settling.RISE
 
 # each transition: its sample, and the samples whose settled windows give the levels before and after
-TRANSITIONS = {"up": (8, 7, 8), "down": (10, 9, 10)}
+TRANSITIONS = {"up": (15, 14, 15), "down": (17, 16, 17)}
 
 
 def worse(energies):
@@ -88,6 +91,7 @@ def main():
         time, difference, current = columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / "glitch.txt", 2)
         energies, delay, full_scale_ma = measure(time, difference, current)
         energy, _ = worse(energies)
+        rise, fall, _ = settling.step_errors(settling.sample_means(time, current))
     except MeasurementError as error:
         print(f"glitch: {error}", file=sys.stderr)
         return 1
@@ -96,6 +100,9 @@ def main():
     figure("energy_pvs", energy * 1e12, 4)
     figure("latency_ns", delay * 1e9, 4)
     figure("fs_ma", full_scale_ma, 5)
+    figure("step_settling_lsb", max(abs(rise), abs(fall)), 4)
+    figure("rise_settling_lsb", rise, 4)
+    figure("fall_settling_lsb", fall, 4)
     return 0
 
 

@@ -1,11 +1,13 @@
-"""Step settling: the first sample after a full-scale step against the level that the step settles to."""
+"""Step settling: the first sample after a full-scale step against the level that the step settles to.
+
+The glitch bench plays these steps first and prints the figures."""
 
 import numpy as np
 
 from lawn import levels, stimulus
 from lawn.data import MeasurementError
 
-# launched codes of bench/settling.sp, one a sample
+# the first launched codes of bench/glitch.sp, one a sample
 LEAD, HOLD = 3, 5
 SEQUENCE = [0] * LEAD + [255] * HOLD + [0] * HOLD
 RISE, FALL = LEAD, LEAD + HOLD
@@ -43,27 +45,3 @@ def step_errors(means):
     rise = (means[RISE] - high) / lsb
     fall = (means[FALL] - low) / lsb
     return rise, fall, full_scale_ma
-
-
-def main():
-    import os
-    import sys
-    from pathlib import Path
-
-    from lawn.data import columns, figure
-
-    try:
-        time, current = columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / "settling.txt", 1)
-        rise, fall, full_scale_ma = step_errors(sample_means(time, current))
-    except MeasurementError as error:
-        print(f"settling: {error}", file=sys.stderr)
-        return 1
-    figure("step_settling_lsb", max(abs(rise), abs(fall)), 4)
-    figure("rise_settling_lsb", rise, 4)
-    figure("fall_settling_lsb", fall, 4)
-    figure("fs_ma", full_scale_ma, 5)
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -59,7 +59,8 @@ I_LSB, OHMS = 2e-3 / 255, 100.0
 
 
 def sine_shape(time, start, decay=200e-12, period=300e-12):
-    shape = np.exp(-(time - start) / decay) * np.sin(2 * np.pi * (time - start) / period) * (time > start)
+    after = np.clip(time - start, 0, None)
+    shape = np.exp(-after / decay) * np.sin(2 * np.pi * after / period) * (time > start)
     return shape / np.trapezoid(np.abs(shape), time)
 
 
@@ -69,14 +70,14 @@ def whole_record(up, down, delay=600e-12, codes=None):
     from lawn import stimulus
 
     codes = glitch.SEQUENCE if codes is None else codes
-    time = np.arange(0, 126e-9, 5e-12)
+    time = np.arange(0, 206e-9, 5e-12)
     current = np.full_like(time, (2 * codes[0] - 255) * I_LSB)
     for sample in range(1, len(codes)):
         start = stimulus.output_start(sample) + delay
         change = 2 * (codes[sample] - codes[sample - 1]) * I_LSB
         current += change * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
     voltage = OHMS * current
-    for sample, size in ((8, up), (10, down)):
+    for sample, size in ((glitch.TRANSITIONS["up"][0], up), (glitch.TRANSITIONS["down"][0], down)):
         voltage += size * sine_shape(time, stimulus.output_start(sample) + 2e-9)
     return time, voltage, current
 
@@ -103,7 +104,7 @@ def test_worse_of_unequal_areas_in_either_order():
 
 def test_sequence_that_does_not_step_back_fails():
     codes = list(glitch.SEQUENCE)
-    codes[10:] = [128, 128]
+    codes[glitch.TRANSITIONS["down"][0]:] = [128, 128]
     time, voltage, current = whole_record(0.5e-12, 0.5e-12, codes=codes)
     with pytest.raises(MeasurementError):
         glitch.measure(time, voltage, current)
@@ -124,6 +125,8 @@ def test_bench_file_gives_both_directions(tmp_path, monkeypatch, capsys):
     assert float(printed["energy_down_pvs"]) == pytest.approx(0.7 + rc, rel=0.05)
     assert float(printed["energy_pvs"]) == pytest.approx(0.7 + rc, rel=0.05)
     assert float(printed["fs_ma"]) == pytest.approx(2.0, rel=1e-3)
+    # the full-scale steps settle with TAU, far inside a sample
+    assert float(printed["step_settling_lsb"]) == pytest.approx(0, abs=1e-3)
 
 
 def test_missing_or_garbled_file_fails(tmp_path, monkeypatch):

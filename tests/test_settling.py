@@ -81,10 +81,3 @@ def test_dead_inverted_or_garbled_records_fail():
     time, value = record(levels_with(0, 0))
     with pytest.raises(MeasurementError):
         settling.sample_means(time[: len(time) // 2], value[: len(time) // 2])
-
-
-def test_missing_record_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert settling.main() == 1
-    (tmp_path / "settling.txt").write_text("0 1\nnot numbers\n")
-    assert settling.main() == 1
