@@ -626,3 +626,25 @@ ns in the sum of the currents), and the tone switches two or three unary cells a
 other codes, so a kick model that fits the tone's bins would need a longer hold and edges of
 several cells at several codes in the block simulation.
 Bench: tone, model.
+
+CI past 30 minutes with the model, the decoder and the flow
+-----------------------------------------------------------
+
+Symptom: with the model bench, the tone bench's model part, the logic and flow benches and
+the linearity staircase added, and both configurations started together at full priority,
+the rows of ``signoff/lawn.toml`` took 1737 s in a clean-clone run of commit 7df8e8f (``.ci/run``
+on 8 cores, stopped in its fault pass), against 833 s before. The fault pass ran the
+swapped-weights fault's 30 linearity samples two at a time, about 15 minutes alone.
+Cause: for its first 1000 s the machine ran up to 14 simulations on 8 cores (eight runs of
+lawn, a second ngspice in each tone run for its model, and lawn_core's three switching runs),
+and each ran two to three times slower than alone. The settling bench, scheduled after every
+locked row, then ran alone for its last 330 s. signoff's fault pass shares the cores among its
+faults, two each with four faults.
+Fix: the glitch bench plays the settling steps first and prints step_settling_lsb, so one
+whole-DAC transient serves both rows and no long run is left for the end (0.1797 and 0.1874
+LSB and 1.155 and 1.111 pV·s at tt and ss_cold, as the two benches gave apart). lawn_core's
+configuration runs at the lowest priority beside lawn, so its runs take only the cores that
+lawn leaves idle. The swapped-weights fault aims at sfdr_45mhz, which reads the swapped cell
+currents from the extracted core in three short model runs (37.3 dBc at tt with the two cells'
+currents exchanged in the model's parameters), in place of dnl's 30 samples.
+Bench: the whole CI run.
