@@ -645,6 +645,7 @@ whole-DAC transient serves both rows and no long run is left for the end (0.1797
 LSB and 1.155 and 1.111 pV·s at tt and ss_cold, as the two benches gave apart). lawn_core's
 configuration runs at the lowest priority beside lawn, so its runs take only the cores that
 lawn leaves idle. The swapped-weights fault aims at sfdr_45mhz, which reads the swapped cell
-currents from the extracted core in three short model runs (37.3 dBc at tt with the two cells'
-currents exchanged in the model's parameters), in place of dnl's 30 samples.
+currents from the extracted core in three short model runs, in place of dnl's 30 samples. A
+one-off Icarus run of the model on that run's tt parameters, with the currents of cells 2 and
+3 exchanged, read 37.3 dBc at 45.0 MHz.
 Bench: the whole CI run.
