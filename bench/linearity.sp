@@ -68,8 +68,8 @@ save i(voutp) i(voutn)
 
 * Every point of a .dc sweep would start from scratch in HSPICE mode, where the bias generator's
 * loops need gmin stepping, so the codes are stepped in a transient from one operating point.
-* The staircase ends at 8.46 us (bench/linearity_codes.spice).
-tran 1n 8.46u 0 2n
+* The staircase ends at 6.66 us (bench/linearity_codes.spice).
+tran 1n 6.66u 0 2n
 let ip = -i(voutp)
 let in = -i(voutn)
 wrdata linearity.txt ip in

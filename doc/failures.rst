@@ -479,6 +479,10 @@ pinned one, and the worst movement inside a reading window is 0.012 LSB. A run t
 60 s of CPU, against 45 to 55 s for the pinned sweep. All 30 samples at tt (same command
 without ``--samples``) read INL 0.059 to 0.186 LSB and DNL 0.053 to 0.165 LSB, against worst
 figures of 0.183 and 0.162 LSB pinned, with at most 0.015 LSB of movement in a window.
+For CI time the ordinary codes were then held 12 ns in place of 20 ns: samples 1 and 2 read
+INL 0.0792 and 0.0733 LSB and DNL 0.105 and 0.112 LSB, within 0.002 LSB of the 20 ns
+staircase, with at most 0.0115 LSB of movement in a window (same command, commit ba23336
+with the shorter steps).
 Bench: linearity.
 
 Decoder setup margin short of the plan at ss_cold

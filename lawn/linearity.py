@@ -11,7 +11,7 @@ from lawn.data import MeasurementError, columns, figure
 from lawn.waveform import mean_between
 
 CODES = np.arange(256)
-STEP = 20e-9
+STEP = 12e-9
 EDGE = 100e-12
 
 # A step that switches many units kicks the bias lines, which recover over tens of ns, so the codes

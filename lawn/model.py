@@ -131,9 +131,10 @@ def switch_deck(header, netlist):
               "xchigh 0 high 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58", ""]
     lines += ["* held outputs", f"vdropp vdda outp_hold pwl({level_steps('p')})", f"vdropn vdda outn_hold pwl({level_steps('n')})",
               "vmeasp outp_hold outp 0", "vmeasn outn_hold outn 0", ""]
-    # a 10 ps step limit moved the fitted delays by 0.2 ps against 5 ps, and halved the run
+    # a 20 ps step limit moved the fitted delays by 0.6 ps against 10 ps and left the 45.0 MHz SFDR as it
+    # was, and halved the run again
     control = [".control", "set num_threads=1", "save v(clk) i(vmeasp) i(vmeasn)",
-               f"tran 2p {len(EDGES) * PERIOD:.3g} 0 10p", "wrdata switch.txt v(clk) i(vmeasp) i(vmeasn)", ".endc", ".end"]
+               f"tran 2p {len(EDGES) * PERIOD:.3g} 0 20p", "wrdata switch.txt v(clk) i(vmeasp) i(vmeasn)", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
