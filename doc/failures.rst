@@ -647,8 +647,9 @@ faults, two each with four faults.
 Fix: the glitch bench plays the settling steps first and prints step_settling_lsb, so one
 whole-DAC transient serves both rows and no long run is left for the end (0.1797 and 0.1874
 LSB and 1.155 and 1.111 pV·s at tt and ss_cold, as the two benches gave apart). lawn_core's
-configuration runs at the lowest priority beside lawn, so its runs take only the cores that
-lawn leaves idle. The swapped-weights fault aims at sfdr_45mhz, which reads the swapped cell
+configuration runs on one core beside lawn, its three runs one after another. At the lowest
+priority in place of that (clean-clone run of commit ba23336), its runs waited for cores until
+lawn had ended and then took four more minutes alone, 34 minutes in all. The swapped-weights fault aims at sfdr_45mhz, which reads the swapped cell
 currents from the extracted core in three short model runs, in place of dnl's 30 samples. A
 one-off Icarus run of the model on that run's tt parameters, with the currents of cells 2 and
 3 exchanged, read 37.3 dBc at 45.0 MHz.
