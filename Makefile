@@ -51,13 +51,13 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration whole; only SIGNOFF PASS is signed off, OPEN lists what signoff/pending holds.
-# The configurations run side by side, the later ones on one core each: lawn_core's three switching
-# runs then go one after another beside lawn, rather than waiting for the whole of lawn or crowding
-# its first half three at once. The first prints as it goes, the others once it ends.
+# The configurations run side by side, the later ones on two cores each: lawn_core's three switching
+# runs then go beside lawn, rather than waiting for the whole of lawn or crowding its first half
+# three at once. The first prints as it goes, the others once it ends.
 signoff: all
 	@set -- $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); first=$$1; shift; pids=""; \
 	for config in "$$@"; do \
-	  signoff run -j 1 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j 2 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; signoff run $$first 2>&1 | tee build/$$(basename $$first .toml).signoff.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \

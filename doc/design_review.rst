@@ -5,8 +5,8 @@ The plan was reviewed before design work by working concrete cases through it, a
 first cut was reviewed again from its netlists and waveforms. The tables keep each finding,
 and the test or run that covers it now. A case marked open has no covering run yet and
 stands in ``signoff/pending``. A figure named as from the CI run comes from ``.ci/run`` on a
-clean clone of commit f31542a, with the core extracted from its layout and every other
-block as its schematic. The model is not built yet.
+clean clone of commit 26167cd, with the core extracted from its layout and every other
+block as its schematic, and the model's figures from the model.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ block as its schematic. The model is not built yet.
      - high
      - CI time was undercounted.
      - Faults aim at short rows; the first tone run at ss_cold is timed.
-     - The CI run on 8 cores took 27.1 minutes: 912 s for the rows of ``signoff/lawn.toml``, 284 s for its fault pass and about 7 minutes for ``signoff/lawn_core.toml``. The tone at ss_cold took 480 s of wall time there, with seven other runs beside it, and 300 s of CPU alone on the extracted core (``signoff sim``, commit 8b388e4). The circuit faults aim at dnl and the start-up window, the layout fault at lvs.
+     - Open (pending ``ci_time``): the CI run on 8 cores took 37.1 minutes. The rows of ``signoff/lawn.toml`` took 1407 s and its fault pass 216 s, so lawn ended after 28.5 minutes, while ``signoff/lawn_core.toml`` on one core beside it ran 36 minutes; it now gets two cores, not yet timed. The tone at ss_cold took 719 s of wall time there, its model running beside its transient, with seven other runs around it. The glitch bench plays the settling steps too, so no long run is scheduled last (design failures). The circuit faults aim at the model's 45.0 MHz row and the start-up window, the logic fault at the decoder bench, the layout fault at lvs.
    * - R5
      - high
      - A dead or inverted DAC fits gain and offset perfectly.
@@ -59,8 +59,8 @@ block as its schematic. The model is not built yet.
    * - R9
      - medium
      - Quantization hides wrong dynamic parameters in the model agreement at bin 3 of 64.
-     - The tone bench also prints residual_error_db.
-     - Open: the model is not built yet.
+     - The tone bench also prints residual_error_db, held to 3 dB by the project row ``model_residual``.
+     - Open: model_residual reads 5.65, 2.07 and 7.85 dB at tt, ss_cold and ff_hot (CI run), missed at two corners after four recorded attempts, and stays pending (design failures). model_agreement reads 0.12, 0.08 and 0.09 dB. The planted fault ``driver_unequal_depth`` drives the model's direction delay to hundreds of ps and fails sfdr_45mhz in the fault pass.
    * - R10
      - low
      - Point sampling at 16 points a sample misses short glitches.
@@ -101,7 +101,7 @@ the shortest case of each finding. Every figure in the failing cases is from tho
      - high
      - The glitch bench played 127 to 128 only. 128 to 127 read 3.52 pV·s at tt and 4.95 at ss_cold.
      - T1, and the bench plays both directions. energy_pvs is the worse one.
-     - The locked glitch row on both directions: 1.13 and 1.15 pV·s at tt, 1.09 and 1.11 at ss_cold, 1.23 and 1.25 at ff_hot (CI run).
+     - The locked glitch row on both directions: 1.13 and 1.16 pV·s at tt, 1.09 and 1.11 at ss_cold, 1.22 and 1.26 at ff_hot (CI run).
    * - T3
      - medium
      - After a full-scale step the next four samples sat -0.55, -0.29, -0.12 and 0.00 LSB from the final level at tt. vbc moved 6.6 mV and vbh 27 mV with the same shape.
@@ -111,7 +111,7 @@ the shortest case of each finding. Every figure in the failing cases is from tho
      - medium
      - Every DC operating point with the bias generator in the circuit needs gmin stepping, so the linearity sweep pins the bias lines with ideal sources.
      - A DC point in the hsa mode that every bench runs starts from scratch, and from scratch the bias generator's high-gain loops need hundreds of Newton iterations (eight attempts at the DC point are recorded in the design failures). The linearity bench therefore steps the 256 codes in a transient from one operating point, with the bias generator driving the core and no pins between them, and holds each code until it has settled.
-     - The linearity bench unpinned: its post fails a code that moves by more than 0.05 LSB within its reading window (settle_lsb). Its levels lie within 0.0034 LSB of the pinned sweep's for the two samples compared (design failures).
+     - The linearity bench unpinned: its post fails a code that moves by more than 0.05 LSB within its reading window (settle_lsb). Its levels lie within 0.0034 LSB of the pinned sweep's for the two samples compared (design failures). The CI run reads INL 0.188 and DNL 0.166 LSB, the worst of 30 samples, and ``bias_convergence`` has left the pending list.
    * - T5
      - medium
      - The unit source sat -1.4 mV above V_DSAT at ff_hot and trim 31, and 43 mV at ff, 105 C, 1.62 V with high resistance.

@@ -649,7 +649,11 @@ whole-DAC transient serves both rows and no long run is left for the end (0.1797
 LSB and 1.155 and 1.111 pV·s at tt and ss_cold, as the two benches gave apart). lawn_core's
 configuration runs on one core beside lawn, its three runs one after another. At the lowest
 priority in place of that (clean-clone run of commit ba23336), its runs waited for cores until
-lawn had ended and then took four more minutes alone, 34 minutes in all. The swapped-weights fault aims at sfdr_45mhz, which reads the swapped cell
+lawn had ended and then took four more minutes alone, 34 minutes in all. With lawn_core on one
+core and the linearity and model runs shortened, the clean-clone run of commit 26167cd took
+37.1 minutes: lawn ended after 28.5 minutes (rows 1407 s, fault pass 216 s), but lawn_core's
+three runs one after another took 36 minutes. lawn_core now gets two cores; no CI run has timed
+that yet, and pending ``ci_time`` stays until one does within 30 minutes. The swapped-weights fault aims at sfdr_45mhz, which reads the swapped cell
 currents from the extracted core in three short model runs, in place of dnl's 30 samples. A
 one-off Icarus run of the model on that run's tt parameters, with the currents of cells 2 and
 3 exchanged, read 37.3 dBc at 45.0 MHz.

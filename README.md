@@ -27,42 +27,50 @@ curves. `make datasheet SIGNOFF_BUILD=build/signoff LABEL="..."` writes it, with
 the build folder of a whole signoff run. Two of its curves come from sweeps outside CI on that
 run's files, `make trim_sweep` (full scale at all 32 trim codes at tt) and `make model_sweep`
 (model SFDR at eight tone frequencies), which take the same two variables. The headline
-figures below come from the CI run (`.ci/run`) of commit adf46e8 on the extracted core, each
-the worst over tt, ss_cold and ff_hot unless it names a corner or gives the range:
+figures below come from the CI run (`.ci/run` on a clean clone) of commit 26167cd, each the
+worst over tt, ss_cold and ff_hot unless it names a corner:
 
-| figure | CI run of adf46e8 | limit |
-|---|---|---|
-| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.58 dBc | 50 dBc |
-| worst INL and DNL of 30 mismatch samples, tt | 0.183, 0.162 LSB | 0.8, 0.5 LSB |
-| full scale after the trim search | 1.991 to 2.015 mA | 1.95 to 2.05 mA |
-| delay spread of one cell over the swing | 1.31 ps | 10 ps |
-| glitch area, 127 to 128 and back | 1.25 pV·s | 3 pV·s |
-| power during the tone, tt | 4.31 mW | 10 mW |
+| figure | CI run of 26167cd | limit | from |
+|---|---|---|---|
+| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.57 dBc | 50 dBc | extracted core |
+| worst INL and DNL of 30 mismatch samples, tt | 0.188, 0.166 LSB | 0.8, 0.5 LSB | extracted core |
+| full scale after the trim search | 1.991 to 2.015 mA | 1.95 to 2.05 mA | extracted core |
+| delay spread of one cell over the swing | 1.31 ps | 10 ps | extracted core |
+| glitch area, 127 to 128 and back | 1.26 pV·s | 3 pV·s | extracted core |
+| power during the tone, tt | 4.31 mW | 10 mW | extracted core |
+| SFDR at 45.0 MHz (floor 65.52 dBc) | 65.43 dBc | 42 dBc | model |
+| model against transistors at 4.6875 MHz | 0.12 dB | 3 dB | model |
+| decoder setup and hold slack, slow and fast | 3.109, 0.623 ns | 0 ns | OpenROAD flow |
 
 The delay spread is judged twice, in `signoff/lawn.toml` and on lawn_core alone in
 `signoff/lawn_core.toml` (same figures), which also passes the core's DRC (KLayout and Magic),
 LVS (netgen) and extraction.
 
-Three faults are planted by signoff's fault pass in that run, and each is caught:
+Five faults are planted by signoff's fault passes in that run, and each is caught:
 `tests/faults/swapped_binary_weights.patch` (cells 2 and 3 exchange units in the schematic
-and the layout) fails the dnl row at 7.9 to 8.0 LSB, `tests/faults/no_startup_sink.patch`
+and the layout) and `tests/faults/driver_unequal_depth.patch` (a driver's two output stages
+fed from signals of unequal depth again) fail sfdr_45mhz, `tests/faults/no_startup_sink.patch`
 leaves the bias at zero current after the zero-current state and fails
-startup_zero_state_final, and `tests/faults/open_unit_gate_strap.patch` leaves one unit
-row's gate strap open and fails LVS of lawn_core.
+startup_zero_state_final, `tests/faults/decoder_off_by_one.patch` fails decoder_bench, and
+`tests/faults/open_unit_gate_strap.patch` leaves one unit row's gate strap open and fails LVS
+of lawn_core.
+
+One project row is missed: model_residual, which compares the residual spurs of the model and
+the transistors at bin 3 of 64, reads 5.65 and 7.85 dB at tt and ff_hot against 3 dB after
+four recorded attempts (the design failures). It stands in `signoff/pending` with the other
+open items, which CI prints, as does one row whose reason starts with 'tool:'.
 
 The linearity bench steps the 256 codes in a slow transient with the bias generator driving
 the core, because each point of a `.dc` sweep would start from scratch and fall back to gmin
-stepping (T4 in the design review, and the design failures). Every row and part still open
-is listed, with its reason, in `signoff/pending`, which CI prints.
+stepping (T4 in the design review, and the design failures).
 
-Clean-clone runs of commit f31542a and of commit 2365f6b (whose circuits and benches are
-those of f31542a) printed the same figures, the second in 26.3 minutes. The first whole CI run (`.ci/run`,
-on 8 cores) took 27.1 minutes of wall time: 912 s for the
-rows of `signoff/lawn.toml`, 284 s for its fault pass, about 7 minutes for
-`signoff/lawn_core.toml`, the rest for the build and the tests. The longest single bench is
-the tone at ss_cold: 480 s of wall time in that run with seven other runs beside it, and
-300 s of CPU run alone on one thread on the extracted core
-(`signoff sim signoff/lawn.toml tone --corner ss_cold`, commit 8b388e4).
+That CI run took 37.1 minutes of wall time on 8 cores, over the 30 minutes that CI aims at
+(pending `ci_time`). The build and the tests took about a minute, the rows of
+`signoff/lawn.toml` 1407 s and its fault pass 216 s, so lawn ended after 28.5 minutes, while
+`signoff/lawn_core.toml`, started beside it on one core (`make signoff`), ran its three
+switching runs one after another for 36 minutes. lawn_core now gets two cores, which no CI run
+has timed yet. The longest runs of lawn are the tones, 703 to 754 s of wall time each with
+their model beside the transient and seven other runs around them.
 
 ## Decoder bench and flow
 

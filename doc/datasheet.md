@@ -1,6 +1,6 @@
 # LAWN datasheet
 
-This file and its PNGs are written by `lawn/datasheet.py` (`make datasheet`) from the build folder of one whole signoff run, the CI run (.ci/run) of commit adf46e8, a checkout without local changes, 2026-12-23. Edits by hand are lost when it is written again.
+This file and its PNGs are written by `lawn/datasheet.py` (`make datasheet`) from the build folder of one whole signoff run, the CI run (.ci/run on a clean clone) of commit 26167cd, 2026-12-23. Edits by hand are lost when it is written again.
 
 LAWN is an 8-bit, 100 MS/s current-steering DAC for the waveform output of a microcontroller, on
 SKY130 at 1.8 V. It sinks a 2 mA full scale from two outputs, each loaded by 100 ohm of res_high_po
@@ -60,9 +60,10 @@ Every figure below was printed by one of these runs:
 
 | run | command and source | ended |
 |---|---|---|
-| A | `signoff run signoff/lawn.toml`, the CI run (.ci/run) of commit adf46e8, a checkout without local changes, 2026-12-23 | SIGNOFF OPEN |
-| B | `signoff run signoff/lawn_core.toml`, the CI run (.ci/run) of commit adf46e8, a checkout without local changes, 2026-12-23 | SIGNOFF PASS |
-| C | `python3 -m lawn.trim_sweep /work/lawn-ci/build/signoff/lawn/spec/trim/tt --label 'the CI run (.ci/run) of commit adf46e8, a checkout without local changes, 2026-12-23'` (`make trim_sweep`), outside CI, on the netlist of the CI run (.ci/run) of commit adf46e8, a checkout without local changes, 2026-12-23 | no verdict, a sweep |
+| A | `signoff run signoff/lawn.toml`, the CI run (.ci/run on a clean clone) of commit 26167cd, 2026-12-23 | SIGNOFF OPEN |
+| B | `signoff run signoff/lawn_core.toml`, the CI run (.ci/run on a clean clone) of commit 26167cd, 2026-12-23 | SIGNOFF PASS |
+| C | `python3 -m lawn.trim_sweep /work/lawn-ci4/build/signoff/lawn/spec/trim/tt --label 'the CI run (.ci/run on a clean clone) of commit 26167cd, 2026-12-23'` (`make trim_sweep`), outside CI, on the netlist of the CI run (.ci/run on a clean clone) of commit 26167cd, 2026-12-23 | no verdict, a sweep |
+| D | `python3 -m lawn.model_sweep /work/lawn-ci4/build/signoff/lawn/spec/model/tt --label 'the CI run (.ci/run on a clean clone) of commit 26167cd, 2026-12-23'` (`make model_sweep`), outside CI, with the model parameters of the CI run (.ci/run on a clean clone) of commit 26167cd, 2026-12-23 | no verdict, a sweep |
 
 The netlist column is decided from each run folder, because signoff's values.csv says schematic for
 every bench of a models configuration. A figure comes from the extracted core when the run's
@@ -76,27 +77,27 @@ sampled row gives the worst of its mismatch samples at that corner, with the sam
 
 | row | figure | limit | tt | ss_cold | ff_hot | worst | status | netlist | run |
 |---|---|---|---|---|---|---|---|---|---|
-| `function_tt` | worst settled level of the 64 tone samples against its code, after a gain and offset fit whose full scale lies in 1.6 to 2.4 mA | at most 1 LSB (at tt) | 0.03479 LSB | not held | not held | 0.03479 LSB at tt | met | extracted core | A |
-| `function` | worst settled level of the 64 tone samples against its code, after a gain and offset fit whose full scale lies in 1.6 to 2.4 mA | at most 1 LSB | 0.03479 LSB | 0.04123 LSB | 0.03313 LSB | 0.04123 LSB at ss_cold | met | extracted core | A |
-| `sfdr` | SFDR at 4.6875 MHz (bin 3 of 64), 100 MS/s, whole DAC with the extracted core, nominal devices | at least 50 dBc | 55.67 dBc | 55.68 dBc | 55.58 dBc | 55.58 dBc at ff_hot | met | extracted core | A |
-| `power` | mean supply power during the tone at 100 MS/s, load current included | at most 10 mW (at tt) | 4.311 mW | not held | not held | 4.311 mW at tt | met | extracted core | A |
-| `model_agreement` | model SFDR at 4.6875 MHz against the transistors at the same corner, magnitude | at most 3 dB | no figure | no figure | no figure | no figure | no figure | none | A |
-| `inl` | worst endpoint INL magnitude over 256 codes, before trim, extracted array | at most 0.8 LSB (at tt, worst of 30 mismatch samples) | 0.1826 LSB (sample 8 of 30) | not held | not held | 0.1826 LSB at tt | met | extracted core | A |
-| `dnl` | worst DNL magnitude over 255 steps, before trim, extracted array | at most 0.5 LSB (at tt, worst of 30 mismatch samples) | 0.1617 LSB (sample 27 of 30) | not held | not held | 0.1617 LSB at tt | met | extracted core | A |
-| `inl_stretch` | worst endpoint INL magnitude, before trim | at most 0.5 LSB (at tt, worst of 30 mismatch samples) | 0.1826 LSB (sample 8 of 30) | not held | not held | 0.1826 LSB at tt | stretch, met | extracted core | A |
+| `function_tt` | worst settled level of the 64 tone samples against its code, after a gain and offset fit whose full scale lies in 1.6 to 2.4 mA | at most 1 LSB (at tt) | 0.03484 LSB | not held | not held | 0.03484 LSB at tt | met | extracted core | A |
+| `function` | worst settled level of the 64 tone samples against its code, after a gain and offset fit whose full scale lies in 1.6 to 2.4 mA | at most 1 LSB | 0.03484 LSB | 0.0412 LSB | 0.03309 LSB | 0.0412 LSB at ss_cold | met | extracted core | A |
+| `sfdr` | SFDR at 4.6875 MHz (bin 3 of 64), 100 MS/s, whole DAC with the extracted core, nominal devices | at least 50 dBc | 55.62 dBc | 55.65 dBc | 55.57 dBc | 55.57 dBc at ff_hot | met | extracted core | A |
+| `power` | mean supply power during the tone at 100 MS/s, load current included | at most 10 mW (at tt) | 4.31 mW | not held | not held | 4.31 mW at tt | met | extracted core | A |
+| `model_agreement` | model SFDR at 4.6875 MHz against the transistors at the same corner, magnitude | at most 3 dB | 0.1174 dB | 0.0817 dB | 0.08985 dB | 0.1174 dB at tt | met | model | A |
+| `inl` | worst endpoint INL magnitude over 256 codes, before trim, extracted array | at most 0.8 LSB (at tt, worst of 30 mismatch samples) | 0.1877 LSB (sample 8 of 30) | not held | not held | 0.1877 LSB at tt | met | extracted core | A |
+| `dnl` | worst DNL magnitude over 255 steps, before trim, extracted array | at most 0.5 LSB (at tt, worst of 30 mismatch samples) | 0.1662 LSB (sample 27 of 30) | not held | not held | 0.1662 LSB at tt | met | extracted core | A |
+| `inl_stretch` | worst endpoint INL magnitude, before trim | at most 0.5 LSB (at tt, worst of 30 mismatch samples) | 0.1877 LSB (sample 8 of 30) | not held | not held | 0.1877 LSB at tt | stretch, met | extracted core | A |
 | `fs_trimmed` | full-scale output current after the trim search | 1.95 to 2.05 mA | 2.015 mA | 1.997 mA | 1.991 mA | 2.015 mA at tt | met | extracted core | A |
 | `fs_untrimmed` | full-scale output current at the mid trim code | 1.6 to 2.4 mA | 1.954 mA | 1.779 mA | 2.302 mA | 2.302 mA at ff_hot | met | extracted core | A |
 | `delay_difference` | spread of one cell's switching delay over the full output swing, extracted core | at most 10 ps | 1.312 ps | 1.089 ps | 1.256 ps | 1.312 ps at tt | met | extracted core | A |
-| `glitch` | glitch area of the 127-to-128 transition, differential, into the 1 pF loads, against the settled 127 and 128 levels, extracted core | at most 3 pV·s | 1.153 pV·s | 1.109 pV·s | 1.251 pV·s | 1.251 pV·s at ff_hot | met | extracted core | A |
-| `sfdr_45mhz` | model SFDR at 45.0 MHz (bin 1843 of 4096), parameters from this corner's block simulations | at least 42 dBc | no figure | no figure | no figure | no figure | no figure | none | A |
-| `sfdr_45mhz_stretch` | model SFDR at 45.0 MHz (bin 1843 of 4096) | at least 55 dBc | no figure | no figure | no figure | no figure | no figure | none | A |
+| `glitch` | glitch area of the 127-to-128 transition, differential, into the 1 pF loads, against the settled 127 and 128 levels, extracted core | at most 3 pV·s | 1.155 pV·s | 1.111 pV·s | 1.256 pV·s | 1.256 pV·s at ff_hot | met | extracted core | A |
+| `sfdr_45mhz` | model SFDR at 45.0 MHz (bin 1843 of 4096), parameters from this corner's block simulations | at least 42 dBc | 65.46 dBc | 65.43 dBc | 65.47 dBc | 65.43 dBc at ss_cold | met | model | A |
+| `sfdr_45mhz_stretch` | model SFDR at 45.0 MHz (bin 1843 of 4096) | at least 55 dBc | 65.46 dBc | 65.43 dBc | 65.47 dBc | 65.43 dBc at ss_cold | stretch, met | model | A |
 | `stability` | phase margin of the reference loop of the bias generator | at least 60° | 101° | 107.5° | 96.2° | 96.2° at ff_hot | met | extracted core | A |
 | `startup` | from the end of a 1 us supply ramp, all nodes starting at 0 V, until the full-scale current stays within 1% of a final value that lies in 1.6 to 2.4 mA | at most 5 us | 1.289 us | 1.553 us | 1.107 us | 1.553 us at ss_cold | met | extracted core | A |
-| `decoder_bench` | mismatches of the self-checking decoder bench against its reference model | at most 0 (at tt) | no figure | not held | not held | no figure | no figure | none | A |
-| `decoder_reset` | output bits unknown after reset | at most 0 (at tt) | no figure | not held | not held | no figure | no figure | none | A |
-| `decoder_route` | violations left after detailed routing | at most 0 (at tt) | no figure | not held | not held | no figure | no figure | none | A |
-| `decoder_setup` | worst setup slack at 10 ns over the slow and fast corners, 5% derate | at least 0 ns (at tt) | no figure | not held | not held | no figure | no figure | none | A |
-| `decoder_hold` | worst hold slack over the slow and fast corners, 5% derate | at least 0 ns (at tt) | no figure | not held | not held | no figure | no figure | none | A |
+| `decoder_bench` | mismatches of the self-checking decoder bench against its reference model | at most 0 (at tt) | 0 | not held | not held | 0 at tt | met | RTL in Icarus | A |
+| `decoder_reset` | output bits unknown after reset | at most 0 (at tt) | 0 | not held | not held | 0 at tt | met | RTL in Icarus | A |
+| `decoder_route` | violations left after detailed routing | at most 0 (at tt) | 0 | not held | not held | 0 at tt | met | decoder's OpenROAD flow | A |
+| `decoder_setup` | worst setup slack at 10 ns over the slow and fast corners, 5% derate | at least 0 ns (at tt) | 3.109 ns | not held | not held | 3.109 ns at tt | met | decoder's OpenROAD flow | A |
+| `decoder_hold` | worst hold slack over the slow and fast corners, 5% derate | at least 0 ns (at tt) | 0.6225 ns | not held | not held | 0.6225 ns at tt | met | decoder's OpenROAD flow | A |
 
 ### Rows of the project
 
@@ -104,7 +105,8 @@ sampled row gives the worst of its mismatch samples at that corner, with the sam
 |---|---|---|---|---|---|---|---|---|---|
 | `vbs_stability` | phase margin of the replica's vbs loop, broken at the amplifier output, trim 16, core at code 127 | at least 60° | 74.83° | 86.96° | 71.59° | 71.59° at ff_hot | met | extracted core | A |
 | `vbh_stability` | phase margin of the replica's vbh loop, broken at the amplifier output, trim 16, core at code 127 | at least 60° | 85.58° | 87.66° | 87.68° | 85.58° at tt | met | extracted core | A |
-| `step_settling` | first sample after a full-scale step, 0 to 255 and 255 to 0, against the level that the step settles to, the worse direction, trim 16 | at most 0.5 LSB | 0.1798 LSB | 0.1874 LSB | 0.1903 LSB | 0.1903 LSB at ff_hot | met | extracted core | A |
+| `model_residual` | carrier over the largest bin of the output less its fitted ideal quantized NRZ through the load RC, model against transistors, magnitude | at most 3 dB | 5.647 dB | 2.065 dB | 7.85 dB | 7.85 dB at ff_hot | missed | model | A |
+| `step_settling` | first sample after a full-scale step, 0 to 255 and 255 to 0, against the level that the step settles to, the worse direction, trim 16 | at most 0.5 LSB | 0.1797 LSB | 0.1874 LSB | 0.1903 LSB | 0.1903 LSB at ff_hot | met | extracted core | A |
 | `headroom` | smallest V_DS above V_DSAT of the unit source and the source cascode, at trim 16 and at the code that the trim search chooses, code 255 on the loads | at least 50 mV | 87.6 mV | 102 mV | 56.43 mV | 56.43 mV at ff_hot | met | schematic probe stack in the deck | A |
 | `headroom_low_supply` | as headroom, at ff_hot with vdd 1.62 V | at least 50 mV (at ff_hot, vdd 1.62 V) | not held | not held | 55.11 mV | 55.11 mV at ff_hot | met | schematic probe stack in the deck | A |
 | `direction_difference` | worst difference between the 50% delays of one cell's differential current turning on and off, worst over the six output levels and both pairs of edges | at most 10 ps | 2.682 ps | 1.308 ps | 2.816 ps | 2.816 ps at ff_hot | met | extracted core | A |
@@ -118,28 +120,16 @@ sampled row gives the worst of its mismatch samples at that corner, with the sam
 |---|---|---|---|---|---|---|---|---|---|
 | `delay_difference` | spread of one cell's switching delay over the full output swing, extracted core | at most 10 ps | 1.312 ps | 1.089 ps | 1.256 ps | 1.312 ps at tt | met | extracted core | B |
 
-### Rows without a figure
+### Rows missed or without a figure
 
-These rows printed no figure at one or more of their corners in the run, and are listed with the reason:
+These rows missed their limit or printed no figure at one or more of their corners in the run, and are listed with the reason:
 
-- `model_agreement` (lawn.toml, no figure): pending: the real-number model is not built yet, so tone prints no model_error_db
-- `sfdr_45mhz` (lawn.toml, no figure): pending: the real-number model and its bench are not built yet
-- `sfdr_45mhz_stretch` (lawn.toml, no figure): signoff: not measured: there is no [[bench]] named model yet
-- `decoder_bench` (lawn.toml, no figure): pending: the decoder's self-checking Icarus bench is not built yet
-- `decoder_reset` (lawn.toml, no figure): pending: the decoder's reset test in Icarus is not built yet
-- `decoder_route` (lawn.toml, no figure): pending: the OpenROAD flow script of the decoder is not built yet
-- `decoder_setup` (lawn.toml, no figure): pending: the OpenROAD flow script of the decoder is not built yet
-- `decoder_hold` (lawn.toml, no figure): pending: the OpenROAD flow script of the decoder is not built yet
+- `model_residual` (lawn.toml, missed): pending: the transistors hold transition-dependent spurs (bins 17, 21, 29 of the bin-3 tone) that the one-cell model lacks, so the residuals differ by 5.07 dB at tt and 7.49 dB at ff_hot (1.89 dB at ss_cold); four attempts are recorded in the design failures, the fourth (a bias-line kick) not kept
 
 signoff/pending, as it stands beside this datasheet, lists these parts of the project as still open:
 
-- `model_bench`: the model bench (one-cell block simulations, Icarus, 4096-point spectrum) is not built yet
-- `logic_bench`: the logic bench of the decoder RTL is not built yet
-- `flow_bench`: the OpenROAD flow of the decoder is not built yet
-- `fault_circuit_model`: the planted circuit fault that must move a model figure is not built yet
-- `fault_logic`: the planted logic fault is not built yet
-- `datasheet`: the datasheet, every row with its figure at each corner, its netlist and its run, is not built yet
-- `bias_convergence`: every DC point of a sweep starts from scratch under the hsa mode that the benches run, and from scratch the bias generator needs 331 to 1493 Newton iterations, so every code of an unpinned linearity sweep falls back to gmin stepping; eight attempts are recorded in the design failures, and the sweep pins the bias lines at the free solution meanwhile
+- `values_netlist`: tool: in this configuration of kind models, signoff's spec/values.csv and table.md say schematic for every bench, also for those whose run simulates Magic's extraction of lawn_core (each run's cells.spice says so); the datasheet decides the netlist from each run folder instead
+- `ci_time`: CI of commit 26167cd took 37.1 minutes on 8 cores against 30: lawn.toml ended after 28.5 minutes, and lawn_core.toml, on one core beside it, ran 36 minutes; lawn_core now runs on two cores, which no CI run has timed yet
 
 Stretch rows (`inl_stretch`, `sfdr_45mhz_stretch`) are printed and gate nothing.
 
@@ -154,13 +144,13 @@ The benches print these beside the figures that rows judge. No row holds them.
 | `switching.delay_difference_plain_ps` | delay spread over the swing of a plain pair, the quad without its cascodes | 16.83 ps | 26.28 ps | 13.57 ps | schematic fixture in the bench | A |
 | `switching.source_dip_on_mv` | dip of the cell's common source when it turns on | 52.45 mV | 37.69 mV | 63.41 mV | extracted core | A |
 | `switching.source_dip_off_mv` | dip of the cell's common source when it turns off | 52.02 mV | 37.18 mV | 63.22 mV | extracted core | A |
-| `glitch.energy_up_pvs` | glitch area, 127 to 128 | 1.132 pV·s | 1.089 pV·s | 1.23 pV·s | extracted core | A |
-| `glitch.energy_down_pvs` | glitch area, 128 to 127 | 1.153 pV·s | 1.109 pV·s | 1.251 pV·s | extracted core | A |
+| `glitch.energy_up_pvs` | glitch area, 127 to 128 | 1.128 pV·s | 1.09 pV·s | 1.22 pV·s | extracted core | A |
+| `glitch.energy_down_pvs` | glitch area, 128 to 127 | 1.155 pV·s | 1.111 pV·s | 1.256 pV·s | extracted core | A |
 | `trim.trim_code` | trim code that the search chooses | 18 | 24 | 4 | extracted core | A |
 | `stability.unity_gain_mhz` | unity-gain frequency of the reference loop | 3.261 MHz | 3.714 MHz | 2.911 MHz | extracted core | A |
-| `tone.model_sfdr_dbc` | model SFDR at bin 3 of 64, parameters from this corner's block simulations | no figure | no figure | no figure | model | A |
-| `tone.residual_dbc` | carrier over the largest bin of the transistor output less its fitted ideal NRZ through the load RC | no figure | no figure | no figure | extracted core | A |
-| `tone.model_residual_dbc` | the same for the model's output | no figure | no figure | no figure | model | A |
+| `tone.model_sfdr_dbc` | model SFDR at bin 3 of 64, parameters from this corner's block simulations | 55.5 dBc | 55.57 dBc | 55.48 dBc | model | A |
+| `tone.residual_dbc` | carrier over the largest bin of the transistor output less its fitted ideal NRZ through the load RC | 76.21 dBc | 76.48 dBc | 76.1 dBc | extracted core | A |
+| `tone.model_residual_dbc` | the same for the model's output | 81.85 dBc | 78.54 dBc | 83.95 dBc | model | A |
 
 ### Checks of the drawn core and planted faults
 
@@ -170,8 +160,10 @@ The benches print these beside the figures that rows judge. No row holds them.
 | LVS | lawn_core | pass | 394 devices and 44 ports match |
 | extraction | lawn_core | pass | 3550 fF and 0 resistors of wiring in build/signoff/lawn_core/netlists/lawn_core.spice |
 | planted fault | open_unit_gate_strap | caught | caught by lvs:lawn_core: nfet_01v8: 318 in the layout, 82 in the schematic (parallel ones as one); 381 nets in the layout, 126 in the schematic; in the layout, port vbn lacks 19 nfet_01v8 gate (and more) |
+| planted fault | decoder_off_by_one | caught | caught by spec:decoder_bench: 16628 count (at most 0) at tt |
 | planted fault | no_startup_sink | caught | caught by spec:startup_zero_state_final: 2.02887e-07 mA (at least 1.6, at most 2.4) at ss_cold; 3 values from 2.0289e-07 to 2.3054, 2 outside |
-| planted fault | swapped_binary_weights | caught | caught by spec:dnl: 8.019 LSB (at most 0.5) at tt sample 17; 30 values from 7.907 to 8.019, 30 outside |
+| planted fault | driver_unequal_depth | caught | caught by spec:sfdr_45mhz: 28.6908 dBc (at least 42) at ss_cold; 3 values from 28.691 to 36.593, 3 outside |
+| planted fault | swapped_binary_weights | caught | caught by spec:sfdr_45mhz: 37.2871 dBc (at least 42) at ss_cold; 3 values from 37.287 to 37.42, 3 outside |
 
 The drawn core measures 35,394 um² (run B).
 
@@ -181,7 +173,7 @@ The drawn core measures 35,394 um² (run B).
 
 ![INL and DNL against code](linearity.png)
 
-The grey band is the envelope of all 30 fixed-seed mismatch samples at tt, trim 16, and the line is the sample with the worst magnitude (sample 8 for INL at 0.1826 LSB, sample 27 for DNL at 0.1617 LSB). Bench linearity, extracted core, run A. The sweep holds the four bias lines at the free solution of the bias generator (pending `bias_convergence`).
+The grey band is the envelope of all 30 fixed-seed mismatch samples at tt, trim 16, and the line is the sample with the worst magnitude (sample 8 for INL at 0.1877 LSB, sample 27 for DNL at 0.1662 LSB). Bench linearity, extracted core, run A. The bench steps the codes in a slow transient with the bias generator driving the core, and reads each code once it has settled.
 
 ### Switching delay against output voltage
 
@@ -193,12 +185,14 @@ The delay from the latch clock's falling edge to the 50% point of one unary cell
 
 ![spectrum at 4.6875 MHz](spectrum.png)
 
-The differential output of the tone bench at tt (4.6875 MHz at 100 MS/s, 64 samples), boxcar averaged over each sixteenth of a sample and transformed without a window. The transistor SFDR read from it is 55.67 dBc. Bench tone, whole DAC with the extracted core, run A.
-The model's spectrum is missing, because the tone run folder tone/tt holds no tone_model_wave.txt.
+The differential output of the tone bench at tt (4.6875 MHz at 100 MS/s, 64 samples), boxcar averaged over each sixteenth of a sample and transformed without a window. The transistor SFDR read from it is 55.62 dBc. Bench tone, whole DAC with the extracted core, run A.
+The model's spectrum is that of the real-number model's waveform, which the tone bench wrote in the same run folder with parameters from block simulations at tt, read over the same 64 samples (model SFDR 55.50 dBc).
 
 ### Model SFDR against frequency
 
-Missing: there is no model sweep table (doc/model_sfdr.txt), which `make model_sweep` writes from the model bench's parameters.
+![model SFDR against frequency](model_sfdr.png)
+
+SFDR of the real-number model in Icarus over 4096 samples at 8 tone frequencies, with the parameters that the model bench fitted at tt, beside the quantization floor of the same codes. At 45.0 MHz (bin 1843) it gives 65.46 dBc. The sweep runs outside CI (model), run D.
 
 ### Full scale against trim code
 
