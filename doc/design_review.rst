@@ -73,7 +73,7 @@ block as its schematic, and the model's figures from the model.
      - The startup bench releases the loop from its zero-current state at full supply (project row ``startup_zero_state``). The planted fault ``no_startup_sink`` removes the start-up sink; in the fault pass of the CI run the loop then stayed off at two of the three corners (2e-7 mA at ss_cold against 1.6 to 2.4 mA). A 10 ms ramp started the loop with or without the branch in one-off runs at the three corners, so the forced state is the case the row holds.
    * - S2
      - medium
-     - A DC linearity sweep on a capacitance-only extraction cannot see IR drop on vssa.
+     - A linearity sweep on a capacitance-only extraction cannot see IR drop on vssa.
      - The layout script computes the static drop on the drawn vssa mesh, and the mesh keeps the unit sources within 0.3 mV of each other at full scale. Extraction stays capacitance-only.
      - ``make layout`` prints vssa_source_spread_mv = 0.0695 (2 mA, the kit's worst sheet and via resistance), and ``tests/test_layout.py`` holds it below 0.3 mV and tests the solver on a rail with a known answer.
 
