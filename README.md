@@ -64,13 +64,10 @@ The linearity bench steps the 256 codes in a slow transient with the bias genera
 the core, because each point of a `.dc` sweep would start from scratch and fall back to gmin
 stepping (T4 in the design review, and the design failures).
 
-That CI run took 37.1 minutes of wall time on 8 cores, over the 30 minutes that CI aims at
-(pending `ci_time`). The build and the tests took about a minute, the rows of
-`signoff/lawn.toml` 1407 s and its fault pass 216 s, so lawn ended after 28.5 minutes, while
-`signoff/lawn_core.toml`, started beside it on one core (`make signoff`), ran its three
-switching runs one after another for 36 minutes. lawn_core now gets two cores, which no CI run
-has timed yet. The longest runs of lawn are the tones, 703 to 754 s of wall time each with
-their model beside the transient and seven other runs around them.
+That CI run took 37.1 minutes on 8 cores, with `signoff/lawn_core.toml` on one core beside
+lawn. With lawn_core on two cores, a clean-clone run of commit c8abd90 (same circuits and
+benches) took 25.9 minutes: lawn's rows 1318 s and its fault pass 190 s, lawn_core's rows
+1439 s beside them.
 
 ## Decoder bench and flow
 
