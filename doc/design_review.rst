@@ -35,7 +35,7 @@ block as its schematic, and the model's figures from the model.
      - high
      - CI time was undercounted.
      - Faults aim at short rows; the first tone run at ss_cold is timed.
-     - A clean-clone CI run of commit c8abd90 took 25.9 minutes on 8 cores with ``signoff/lawn_core.toml`` on two cores beside lawn. The CI run of 26167cd, with lawn_core on one core, took 37.1 minutes. The rows of ``signoff/lawn.toml`` took 1407 s and its fault pass 216 s, so lawn ended after 28.5 minutes, while ``signoff/lawn_core.toml`` on one core beside it ran 36 minutes; it now gets two cores, not yet timed. The tone at ss_cold took 719 s of wall time there, its model running beside its transient, with seven other runs around it. The glitch bench plays the settling steps too, so no long run is scheduled last (design failures). The circuit faults aim at the model's 45.0 MHz row and the start-up window, the logic fault at the decoder bench, the layout fault at lvs.
+     - A clean-clone CI run of commit c8abd90 took 25.9 minutes on 8 cores with ``signoff/lawn_core.toml`` on two cores beside lawn. The CI run of 26167cd, with lawn_core on one core, took 37.1 minutes. The rows of ``signoff/lawn.toml`` took 1407 s and its fault pass 216 s, so lawn ended after 28.5 minutes, while ``signoff/lawn_core.toml`` on one core beside it ran 36 minutes. The tone at ss_cold took 719 s of wall time there, its model running beside its transient, with seven other runs around it. The glitch bench plays the settling steps too, so no long run is scheduled last (design failures). The circuit faults aim at the model's 45.0 MHz row and the start-up window, the logic fault at the decoder bench, the layout fault at lvs.
    * - R5
      - high
      - A dead or inverted DAC fits gain and offset perfectly.
