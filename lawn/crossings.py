@@ -99,11 +99,17 @@ def run(config, bench, corner, out):
     done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--samples", "0",
                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
     (out / f"{bench}.{corner}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"{bench} at {corner}: signoff sim exited with {done.returncode}")
-    rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+    return outcome(done.stdout, done.returncode, bench, corner)
+
+
+def outcome(output, returncode, bench, corner):
+    """Figures and unmet rows of one run. signoff sim exits with 1 when a row is missed, which is a result to
+    record; any other failure, or a run without its figures, is not."""
+    rows = [line for line in output.splitlines() if line.startswith("row ")]
     unmet = [line for line in rows if not re.match(r"^row \S+, met ", line)]
-    return figures(done.stdout, bench, corner), unmet
+    if returncode != 0 and not (returncode == 1 and unmet):
+        raise RuntimeError(f"{bench} at {corner}: signoff sim exited with {returncode}")
+    return figures(output, bench, corner), unmet
 
 
 def main():

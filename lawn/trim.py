@@ -17,6 +17,11 @@ MID = 16
 BITS = 5
 
 RESULT = re.compile(r"^trim_result\s*=?\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+REPLICA_RESULT = re.compile(r"^replica_result\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+TOP = 2 ** BITS - 1
+
+# the replica's two loops inside the bench's lawn_bias: vbs holds f on i, vbh holds t on a
+REPLICA = "xbias.xloop.xreplica.xloop"
 
 # The headroom probe is one unit stack of kit devices in the bench, at the core's bias lines and output
 # level, so its margins survive the core's extraction, where the array's devices are renumbered.
@@ -26,6 +31,8 @@ PROBE = ["* headroom probe: unit source, source cascode, switch and switch casco
          "xprobe_switch probe_d vbh probe_i 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
          "xprobe_switch_cascode probe_out vbs probe_d 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58",
          "eprobe probe_out 0 outp 0 1"]
+LOOP_ERRORS = [f"let vbs_loop_error = v({REPLICA}.i) - v({REPLICA}.f)",
+               f"let vbh_loop_error = v({REPLICA}.t) - v({REPLICA}.a)"]
 MARGINS = ["let unit_margin = @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vdsat]",
            "let cascode_margin = @m.xprobe_cascode.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_cascode.msky130_fd_pr__nfet_01v8[vdsat]"]
 
@@ -35,7 +42,9 @@ def deck(header, netlist):
 
     The search runs in ngspice's control language, so that one run keeps one mismatch draw. It keeps the
     largest code whose full scale is at most the target, then measures the next code up, and echoes
-    'trim_result CODE AMPS UNIT_MARGIN CASCODE_MARGIN' for every code it measured, the margins in volts.
+    'trim_result CODE AMPS UNIT_MARGIN CASCODE_MARGIN' for every code it measured, the margins in volts,
+    and 'replica_result CODE VBS_ERROR VBH_ERROR' with the replica's loop errors in volts. Trim 31 is
+    measured last, so the loop errors are known at the top code too.
     """
     lines = ["* LAWN trim search, bias and core at code 255", f".include {header}", f".include {netlist}",
              f".include {ROOT}/bench/fixture_load.spice", "", "vdda vdda 0 {vdd}",
@@ -60,13 +69,16 @@ def deck(header, netlist):
     control += [f"  if fs le {TARGET_MA * 1e-3:.6e}", "    set code = \"$trial\"", "  end", "end", ""]
     control += ["let upper = $code + 1", "set upper = \"$&upper\"", f"if $upper le {2 ** BITS - 1}"]
     control += ["  " + line for line in set_trim_lines("$upper") + measure_lines("$upper")]
-    control += ["end"] + set_trim_lines("$code") + measure_lines("$code") + [".endc", ".end"]
+    control += ["end"] + set_trim_lines("$code") + measure_lines("$code")
+    control += set_trim_lines(str(TOP)) + measure_lines(str(TOP)) + [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def measure_lines(code):
-    """Control lines that solve the operating point and echo the full scale and the probe's margins."""
-    return ["op", "let fs = i(vmeasp)"] + MARGINS + [f"echo trim_result {code} $&fs $&unit_margin $&cascode_margin"]
+    """Control lines that solve the operating point and echo the full scale, the probe's margins and the replica's
+    loop errors."""
+    return (["op", "let fs = i(vmeasp)"] + MARGINS + [f"echo trim_result {code} $&fs $&unit_margin $&cascode_margin"]
+            + LOOP_ERRORS + [f"echo replica_result {code} $&vbs_loop_error $&vbh_loop_error"])
 
 
 def set_trim_lines(code):
@@ -117,6 +129,40 @@ def choose(found):
     return untrimmed, table[best], best
 
 
+def loop_errors(log):
+    """{code: (i - f, t - a)} in mV from the replica_result lines; a code echoed twice keeps its first values."""
+    found = {}
+    for line in log.splitlines():
+        if not line.strip().startswith("replica_result"):
+            continue
+        match = REPLICA_RESULT.match(line.strip())
+        try:
+            code = int(match.group(1)) if match else None
+            errors = tuple(float(match.group(index)) * 1e3 for index in (2, 3)) if match else ()
+        except ValueError:
+            code = None
+        if code is None or not np.all(np.isfinite(errors)):
+            raise MeasurementError(f"unreadable replica result line: {line.strip()}")
+        if not 0 <= code <= TOP:
+            raise MeasurementError(f"trim code {code} is outside 0 to {TOP}")
+        found.setdefault(code, errors)
+    return found
+
+
+def regulation(errors, code):
+    """The replica's loop errors in mV at the chosen code and at the top code, and the worst magnitude of each loop."""
+    missing = sorted({code, TOP} - set(errors))
+    if missing:
+        raise MeasurementError(f"no replica loop errors at trim code {missing[0]}")
+    figures = {}
+    for index, loop in enumerate(("vbs", "vbh")):
+        chosen, top = errors[code][index], errors[TOP][index]
+        figures[f"{loop}_error_chosen_mv"] = chosen
+        figures[f"{loop}_error_trim{TOP}_mv"] = top
+        figures[f"{loop}_error_mv"] = max(abs(chosen), abs(top))
+    return figures
+
+
 def headroom(found, code):
     """Smallest margin above V_DSAT of the unit source and the source cascode, in mV, at code and at MID."""
     margins = {}
@@ -144,6 +190,7 @@ def main():
         found = results(log)
         untrimmed, trimmed, code = choose(found)
         margin = headroom(found, code)
+        loops = regulation(loop_errors(log), code)
     except MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -151,6 +198,8 @@ def main():
     figure("fs_trimmed_ma", trimmed, 5)
     figure("trim_code", code)
     figure("headroom_mv", margin, 4)
+    for name, value in loops.items():
+        figure(name, value, 4)
     return 0
 
 

@@ -39,3 +39,29 @@ def test_configuration_reads_back_with_both_crossings_and_the_rows_of_its_benche
     assert [bench["name"] for bench in config["bench"]] == ["stability"]
     assert [row["name"] for row in config["spec"]] == ["stability", "headroom"]
     assert "at" not in config["spec"][1]
+
+
+MISSED = """trim ff_reshigh_hot: trim_code=30, vbh_error_mv=7.196
+row headroom, met on the schematic: 72.9 mV (at least 50) at ff_reshigh_hot
+row vbh_regulation, missed on the schematic: 7.196 mV (at most 5) at ff_reshigh_hot
+"""
+
+
+def test_a_missed_row_keeps_its_figures():
+    found, unmet = crossings.outcome(MISSED, 1, "trim", "ff_reshigh_hot")
+    assert found == {"trim_code": 30, "vbh_error_mv": 7.196}
+    assert unmet == ["row vbh_regulation, missed on the schematic: 7.196 mV (at most 5) at ff_reshigh_hot"]
+
+
+def test_a_failed_run_with_every_row_met_or_no_figures_fails():
+    with pytest.raises(RuntimeError, match="exited with 1"):
+        crossings.outcome(OUTPUT, 1, "stability", "ss_reslow_cold")
+    with pytest.raises(RuntimeError, match="exited with 2"):
+        crossings.outcome(MISSED, 2, "trim", "ff_reshigh_hot")
+    with pytest.raises(RuntimeError, match="found 0"):
+        crossings.outcome("row vbh_regulation, missed on the schematic: 7.2 mV\n", 1, "trim", "ff_reshigh_hot")
+
+
+def test_a_passing_run_gives_its_figures_and_no_unmet_row():
+    assert crossings.outcome(OUTPUT, 0, "stability", "ss_reslow_cold") == (
+        {"tail_margin_mv": 175.16, "phase_margin_deg": 104.46}, [])

@@ -96,4 +96,60 @@ def test_deck_reads_the_probe_devices():
     text = trim.deck("header.lib", "netlist.spice")
     assert "xprobe_unit probe_a vbn 0 0" in text and "xprobe_cascode probe_i vbc probe_a 0" in text
     assert "eprobe probe_out 0 outp 0 1" in text
-    assert text.count("echo trim_result") == 4
+    assert text.count("echo trim_result") == 5
+
+
+# replica loop errors
+
+def test_deck_reads_both_loop_errors_at_every_measured_code_and_at_trim_31():
+    text = trim.deck("header.lib", "netlist.spice")
+    assert text.count("echo replica_result") == 5
+    assert "v(xbias.xloop.xreplica.xloop.i) - v(xbias.xloop.xreplica.xloop.f)" in text
+    assert "v(xbias.xloop.xreplica.xloop.t) - v(xbias.xloop.xreplica.xloop.a)" in text
+    control = text.split(".control")[1]
+    assert control.rindex("echo replica_result 31") > control.rindex("echo replica_result $code")
+
+
+def test_loop_errors_in_millivolts_with_their_signs():
+    errors = trim.loop_errors("replica_result 24 -0.0021 0.0064\nreplica_result 31 0.0251 -0.0059\n")
+    assert errors[24] == pytest.approx((-2.1, 6.4)) and errors[31] == pytest.approx((25.1, -5.9))
+
+
+def test_regulation_at_the_chosen_code_and_at_31():
+    errors = {16: (1.0, 2.0), 24: (-4.0, 3.0), 31: (2.5, -6.0)}
+    figures = trim.regulation(errors, 24)
+    assert figures["vbs_error_chosen_mv"] == -4.0 and figures["vbs_error_trim31_mv"] == 2.5
+    assert figures["vbh_error_chosen_mv"] == 3.0 and figures["vbh_error_trim31_mv"] == -6.0
+    assert figures["vbs_error_mv"] == 4.0 and figures["vbh_error_mv"] == 6.0
+
+
+def test_worst_loop_error_in_either_order():
+    for first, second, expected in (((-4.0, 3.0), (2.5, -6.0), (4.0, 6.0)), ((2.5, -6.0), (-4.0, 3.0), (4.0, 6.0)),
+                                    ((0.5, 7.0), (-1.5, 1.0), (1.5, 7.0)), ((-1.5, 1.0), (0.5, 7.0), (1.5, 7.0))):
+        figures = trim.regulation({20: first, 31: second}, 20)
+        assert (figures["vbs_error_mv"], figures["vbh_error_mv"]) == expected
+
+
+def test_chosen_code_of_31_reads_one_point():
+    figures = trim.regulation({31: (-3.0, 4.0)}, 31)
+    assert figures["vbs_error_chosen_mv"] == figures["vbs_error_trim31_mv"] == -3.0 and figures["vbh_error_mv"] == 4.0
+
+
+def test_a_code_echoed_twice_keeps_its_first_errors():
+    assert trim.loop_errors("replica_result 17 0.001 0.002\nreplica_result 17 0.009 0.009\n")[17] == pytest.approx((1.0, 2.0))
+
+
+@pytest.mark.parametrize("log", ["replica_result 24 -0.0021", "replica_result 24 x 0.0064", "replica_result 40 0.001 0.001",
+                                 "replica_result 24 nan 0.001", "replica_result twenty 0.001 0.001"])
+def test_garbled_loop_errors_fail(log):
+    with pytest.raises(MeasurementError):
+        trim.loop_errors(log)
+
+
+def test_loop_errors_missing_at_either_code_fail():
+    with pytest.raises(MeasurementError, match="31"):
+        trim.regulation({24: (1.0, 1.0)}, 24)
+    with pytest.raises(MeasurementError, match="24"):
+        trim.regulation({31: (1.0, 1.0)}, 24)
+    with pytest.raises(MeasurementError):
+        trim.regulation(trim.loop_errors("no results here"), 16)
