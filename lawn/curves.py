@@ -89,14 +89,6 @@ def read_model_spectrum(path):
     return spectrum_dbc(record, tone.SAMPLES, tone.CARRIER)
 
 
-# trim
-
-def trim_sweep(path):
-    from lawn.trim_sweep import read
-
-    return read(path)
-
-
 # drawing
 
 def _axes(title):

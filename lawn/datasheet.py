@@ -11,20 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+from lawn import curves
 from lawn.data import MeasurementError
-
-ROOT = Path(__file__).resolve().parent.parent
+from lawn.runs import CORE, ROOT, netlist_of, read_model_sweep, read_trim_sweep
 CONFIGS = ("lawn", "lawn_core")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-EXTRACTED_MARK = "lawn_core, extracted by Magic"
-CORE = "lawn_core"
-SCHEMATIC, EXTRACTED, MODEL = "schematic", "extracted core", "model"
-
-# benches that simulate no SPICE netlist
-LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "decoder's OpenROAD flow"}
-
-# Figures that a bench reads off its own probe devices rather than off the netlist that it names
-PROBE_FIGURES = {"trim.headroom_mv": "schematic probe stack in the deck"}
 
 UNITS = {"pV*s": "pV·s", "deg": "°", "count": ""}
 
@@ -176,91 +167,6 @@ def read_report(path):
 
 def report_items(report, check):
     return {item["name"]: item for item in report["checks"].get(check, {}).get("items", [])}
-
-
-# netlist rule
-
-def cards(text):
-    """SPICE lines with their continuations joined, comments dropped."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-    return joined
-
-
-def run_root(folder):
-    """The folder that the run's commands started in, from signoff's *.cmd files."""
-    for command in sorted(Path(folder).glob("*.cmd")):
-        match = re.match(r"cd (\S+) &&", command.read_text())
-        if match:
-            return Path(match.group(1))
-    return None
-
-
-def resolve_include(name, including, folder):
-    """A file that the file including names, or its copy in this tree when the run in folder was made in another clone."""
-    path = Path(name.strip("'\""))
-    if not path.is_absolute():
-        path = Path(including).parent / path
-    if path.is_file():
-        return path
-    root = run_root(folder)
-    if root is not None and path.is_relative_to(root):
-        moved = ROOT / path.relative_to(root)
-        if moved.is_file():
-            return moved
-    raise MeasurementError(f"{name}, included by a deck in {folder}, is missing")
-
-
-def instantiates(folder, cell):
-    """Whether a deck of the run folder, or a file that it includes outside the kit, places an instance of cell."""
-    folder = Path(folder)
-    decks = sorted(folder.glob("*.sp"))
-    if not decks:
-        raise MeasurementError(f"{folder} holds no deck")
-    queue, seen = list(decks), set()
-    while queue:
-        path = queue.pop()
-        if path in seen:
-            continue
-        seen.add(path)
-        for card in cards(path.read_text(errors="replace")):
-            words = card.split()
-            if words[0].lower() == ".include" and len(words) > 1:
-                if "/libs.tech/" not in words[1] and "/libs.ref/" not in words[1]:
-                    queue.append(resolve_include(words[1], path, folder))
-            elif words[0][0] in "xX":
-                names = [word for word in words[1:] if "=" not in word]
-                if names and names[-1].lower() == cell:
-                    return True
-    return False
-
-
-def netlist_of(figure, folder):
-    """Model, extracted core or schematic, for one figure of one run folder.
-
-    signoff's values.csv says schematic for every bench of a models configuration, so the run's own
-    cells.spice decides: a bench runs on the extracted core when that file carries Magic's extraction
-    of lawn_core and a deck places lawn_core. The tone bench's residual_dbc is read from the transistor
-    record alone, while residual_error_db compares it with the model's.
-    """
-    bench, name = figure.split(".", 1)
-    if bench == "model" or (bench == "tone" and (name.startswith("model_") or name == "residual_error_db")):
-        return MODEL
-    if bench in LOGIC_BENCHES:
-        return LOGIC_BENCHES[bench]
-    cells = Path(folder) / "cells.spice"
-    if not cells.is_file():
-        raise MeasurementError(f"{cells} is missing")
-    if EXTRACTED_MARK in cells.read_text(errors="replace") and instantiates(folder, CORE):
-        return PROBE_FIGURES.get(figure, EXTRACTED)
-    return SCHEMATIC
 
 
 # figures that no row judges, printed beside the rows
@@ -582,8 +488,6 @@ def checks_of(report):
 
 def write(build, label, out, trim_table=None, model_table=None):
     """The datasheet and its PNGs; returns the path of the datasheet."""
-    from lawn import curves
-
     build, out = Path(build), Path(out)
     corners_of, rows_of = {}, {}
     for config in CONFIGS:
@@ -609,11 +513,11 @@ def write(build, label, out, trim_table=None, model_table=None):
     # results
     runs = [(key, f"`signoff run signoff/{config}.toml`, {label}", f"SIGNOFF {reports[config].get('verdict', 'not recorded')}")
             for key, config in zip("AB", CONFIGS)]
-    sweep = curves.trim_sweep(trim_table) if trim_table is not None and Path(trim_table).is_file() else None
+    sweep = read_trim_sweep(trim_table) if trim_table is not None and Path(trim_table).is_file() else None
     if sweep is not None:
         runs.append(("C", f"`{sweep[0]['command']}` (`make trim_sweep`), outside CI, on the netlist of "
                           f"{sweep[0].get('run', 'a run not recorded')}", "no verdict, a sweep"))
-    model_sweep = read_model_sweep(model_table)
+    model_sweep = model_sweep_of(model_table)
     if model_sweep is not None:
         runs.append(("D", f"`{model_sweep[0]['command']}` (`make model_sweep`), outside CI, with the model parameters "
                           f"of {model_sweep[0].get('run', 'a run not recorded')}", "no verdict, a sweep"))
@@ -665,8 +569,6 @@ def write(build, label, out, trim_table=None, model_table=None):
 
 
 def linearity_section(folder, out):
-    from lawn import curves
-
     samples = curves.linearity_samples(folder)
     inl = {sample: np.max(np.abs(curve[0])) for sample, curve in samples.items()}
     dnl = {sample: np.max(np.abs(curve[1])) for sample, curve in samples.items()}
@@ -683,8 +585,6 @@ def linearity_section(folder, out):
 
 
 def switching_section(folder, out):
-    from lawn import curves
-
     drops, delays, plain = curves.switching_delays(folder)
     netlist = netlist_of("switching.delay_difference_ps", folder)
     spread = lambda table: max(np.ptp(table[edge]) for edge in ("on", "off"))
@@ -698,8 +598,6 @@ def switching_section(folder, out):
 
 
 def spectra_section(folder, out):
-    from lawn import curves
-
     transistor = curves.tone_spectrum(Path(folder) / "tone.txt")
     netlist = netlist_of("tone.sfdr_dbc", folder)
     model, missing = curves.model_spectrum(folder)
@@ -721,8 +619,6 @@ def spectra_section(folder, out):
 
 
 def model_sfdr_section(sweep, table_path, out):
-    from lawn import curves
-
     if sweep is None:
         return ["### Model SFDR against frequency", "",
                 f"Missing: there is no model sweep table ({shown(table_path)}), which `make model_sweep` writes from "
@@ -738,8 +634,6 @@ def model_sfdr_section(sweep, table_path, out):
 
 
 def trim_section(sweep, trim_table, out):
-    from lawn import curves
-
     if sweep is None:
         return ["### Full scale against trim code", "",
                 f"Missing: there is no trim sweep table ({shown(trim_table)}), which `make trim_sweep` writes.", ""]
@@ -753,10 +647,8 @@ def trim_section(sweep, trim_table, out):
             f"folder ({notes.get('netlist', 'netlist not recorded')}), run C.", ""]
 
 
-def read_model_sweep(path):
-    from lawn import model_sweep
-
-    return model_sweep.read(path) if path is not None and Path(path).is_file() else None
+def model_sweep_of(path):
+    return read_model_sweep(path) if path is not None and Path(path).is_file() else None
 
 
 def shown(path):

@@ -9,7 +9,7 @@ import numpy as np
 
 from lawn import data, spectrum, stimulus
 from lawn.data import MeasurementError
-from lawn.trim_sweep import ROOT, tree
+from lawn.runs import ROOT, tree
 
 SAMPLES, WARM_UP = 4096, 8
 
@@ -31,15 +31,6 @@ def write(rows, path, notes):
     data.write_table(path, "Model SFDR against tone frequency, written by lawn/model_sweep.py (make model_sweep)",
                      "bin frequency_mhz sfdr_dbc floor_dbc",
                      [(str(carrier), f"{frequency_mhz(carrier):.5g}", f"{sfdr:.4f}", f"{floor:.4f}") for carrier, sfdr, floor in rows], notes)
-
-
-def read(path):
-    """The sweep file back: its header notes as a dict, and (bin, MHz, SFDR, quantization floor) rows in bin order."""
-    notes, rows = data.read_table(path, 4)
-    rows = [(int(carrier), mhz, sfdr, floor) for carrier, mhz, sfdr, floor in rows]
-    if len(rows) < 2 or [row[0] for row in rows] != sorted({row[0] for row in rows}):
-        raise MeasurementError(f"{path} does not hold two or more bins, each once and in order")
-    return notes, rows
 
 
 def main():

@@ -3,15 +3,13 @@
 import argparse
 import shlex
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from lawn import data, datasheet, kit
+from lawn import data, kit
 from lawn.data import MeasurementError
-from lawn.trim import BITS, ROOT, deck, measure_lines, results, set_trim_lines
-
-CODES = range(2 ** BITS)
+from lawn.runs import ROOT, TRIM_CODES as CODES, netlist_of, tree
+from lawn.trim import deck, measure_lines, results, set_trim_lines
 
 
 def sweep_deck(header, netlist):
@@ -37,27 +35,6 @@ def write(rows, path, notes):
     data.write_table(path, "Full scale at every trim code, written by lawn/trim_sweep.py (make trim_sweep)",
                      "code full_scale_ma headroom_mv",
                      [(str(code), f"{full_scale:.6g}", f"{margin:.4g}") for code, full_scale, margin in rows], notes)
-
-
-def read(path):
-    """The sweep file back: its header notes as a dict, and (code, full scale, headroom) rows."""
-    notes, rows = data.read_table(path, 3)
-    rows = [(int(code), full_scale, margin) for code, full_scale, margin in rows]
-    if [code for code, *_ in rows] != list(CODES):
-        raise MeasurementError(f"{path} does not hold every trim code once, in order")
-    return notes, rows
-
-
-def tree():
-    """The commit of this tree, and whether it has local changes."""
-    def git(*words):
-        return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True).stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    top = git("rev-parse", "--show-toplevel")
-    if not commit or not top or Path(top).resolve() != ROOT:
-        return "not a git checkout of its own"
-    return commit + (" with local changes" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 
 def corner_of(header):
@@ -103,7 +80,7 @@ def main():
         return 1
     notes = [("command", shlex.join(["python3", "-m", "lawn.trim_sweep", str(arguments.run), "--label", arguments.label])),
              ("sweep made in", made_in), ("run", arguments.label), ("corner", corner),
-             ("netlist", datasheet.netlist_of("trim.fs_untrimmed_ma", run))]
+             ("netlist", netlist_of("trim.fs_untrimmed_ma", run))]
     write(rows, arguments.table, notes)
     for code, full_scale, margin in rows:
         print(f"trim {code:2d}: {full_scale:.4f} mA, headroom {margin:.1f} mV")

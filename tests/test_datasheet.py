@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lawn import curves, datasheet, levels, trim_sweep
+from lawn import curves, datasheet, levels, runs, trim_sweep
 from lawn.data import MeasurementError
 from lawn.datasheet import Cell, Row
 
@@ -19,19 +19,19 @@ def row(minimum=None, maximum=None, **extra):
 # netlist rule
 
 def test_extracted_core_placed_by_a_continued_line():
-    assert datasheet.netlist_of("switching.delay_difference_ps", CASES / "extracted") == "extracted core"
+    assert runs.netlist_of("switching.delay_difference_ps", CASES / "extracted") == "extracted core"
 
 
 def test_schematic_core_is_schematic():
-    assert datasheet.netlist_of("switching.delay_difference_ps", CASES / "schematic_core") == "schematic"
+    assert runs.netlist_of("switching.delay_difference_ps", CASES / "schematic_core") == "schematic"
 
 
 def test_extraction_in_cells_but_core_not_placed_is_schematic():
-    assert datasheet.netlist_of("stability.phase_margin_deg", CASES / "no_core") == "schematic"
+    assert runs.netlist_of("stability.phase_margin_deg", CASES / "no_core") == "schematic"
 
 
 def test_core_placed_inside_an_included_top_level():
-    assert datasheet.netlist_of("tone.sfdr_dbc", CASES / "included" / "tone") == "extracted core"
+    assert runs.netlist_of("tone.sfdr_dbc", CASES / "included" / "tone") == "extracted core"
 
 
 def test_include_of_a_clone_that_is_gone_is_read_in_this_tree(tmp_path):
@@ -40,30 +40,30 @@ def test_include_of_a_clone_that_is_gone_is_read_in_this_tree(tmp_path):
     (tmp_path / "tone" / "command.log.cmd").write_text(f"cd {gone} && bash -e -o pipefail -c 'python3 -m lawn.tone'\n")
     deck = (tmp_path / "tone" / "tone.sp").read_text()
     (tmp_path / "tone" / "tone.sp").write_text(deck.replace("../dac.spice", str(gone / "tests/cases/datasheet/included/dac.spice")))
-    assert datasheet.netlist_of("tone.sfdr_dbc", tmp_path / "tone") == "extracted core"
+    assert runs.netlist_of("tone.sfdr_dbc", tmp_path / "tone") == "extracted core"
 
 
 def test_model_figures_come_from_the_model_whatever_the_folder():
     for figure in ("model.sfdr_dbc", "tone.model_sfdr_dbc", "tone.model_error_db", "tone.residual_error_db"):
-        assert datasheet.netlist_of(figure, CASES / "missing_folder") == "model"
-    assert datasheet.netlist_of("tone.residual_dbc", CASES / "included" / "tone") == "extracted core"
+        assert runs.netlist_of(figure, CASES / "missing_folder") == "model"
+    assert runs.netlist_of("tone.residual_dbc", CASES / "included" / "tone") == "extracted core"
 
 
 def test_logic_and_flow_figures_need_no_netlist():
-    assert datasheet.netlist_of("logic.failures", CASES / "missing_folder") == "RTL in Icarus"
-    assert datasheet.netlist_of("flow.setup_slack_ns", CASES / "missing_folder") == "decoder's OpenROAD flow"
+    assert runs.netlist_of("logic.failures", CASES / "missing_folder") == "RTL in Icarus"
+    assert runs.netlist_of("flow.setup_slack_ns", CASES / "missing_folder") == "decoder's OpenROAD flow"
 
 
 def test_probe_figure_says_so():
-    assert datasheet.netlist_of("trim.headroom_mv", CASES / "extracted") == "schematic probe stack in the deck"
+    assert runs.netlist_of("trim.headroom_mv", CASES / "extracted") == "schematic probe stack in the deck"
 
 
 def test_missing_cells_or_include_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cells.spice"):
-        datasheet.netlist_of("switching.delay_difference_ps", CASES / "no_cells")
+        runs.netlist_of("switching.delay_difference_ps", CASES / "no_cells")
     shutil.copytree(CASES / "included" / "tone", tmp_path / "tone")
     with pytest.raises(MeasurementError, match="dac.spice"):
-        datasheet.netlist_of("tone.sfdr_dbc", tmp_path / "tone")
+        runs.netlist_of("tone.sfdr_dbc", tmp_path / "tone")
 
 
 # values.csv
@@ -278,14 +278,14 @@ def test_sweep_table_holds_every_code_once():
 def test_sweep_file_round_trip_and_garbled(tmp_path):
     rows = trim_sweep.table(sweep_log(range(32)))
     trim_sweep.write(rows, tmp_path / "sweep.txt", [("command", "python3 -m lawn.trim_sweep run"), ("corner", "tt")])
-    notes, back = trim_sweep.read(tmp_path / "sweep.txt")
+    notes, back = runs.read_trim_sweep(tmp_path / "sweep.txt")
     assert notes == {"command": "python3 -m lawn.trim_sweep run", "corner": "tt"}
     assert back[31][1] == pytest.approx(1.95 * 79 / 64, rel=1e-5)
     (tmp_path / "sweep.txt").write_text((tmp_path / "sweep.txt").read_text().replace("31 ", "31 x"))
     with pytest.raises(MeasurementError):
-        trim_sweep.read(tmp_path / "sweep.txt")
+        runs.read_trim_sweep(tmp_path / "sweep.txt")
     with pytest.raises(MeasurementError):
-        trim_sweep.read(tmp_path / "none.txt")
+        runs.read_trim_sweep(tmp_path / "none.txt")
 
 
 def test_sweep_corner_from_the_header():
@@ -304,7 +304,7 @@ def test_model_sweep_round_trip_and_frequencies(tmp_path):
     assert model_sweep.frequency_mhz(41) == pytest.approx(1.0, abs=0.01)
     assert len(model_sweep.played(1843)) == 4096 + 8 and list(model_sweep.played(3)[:8]) == list(model_sweep.played(3)[-8:])
     model_sweep.write([(205, 60.5, 65.1), (1843, 48.25, 65.5)], tmp_path / "sfdr.txt", [("command", "make model_sweep")])
-    notes, rows = model_sweep.read(tmp_path / "sfdr.txt")
+    notes, rows = runs.read_model_sweep(tmp_path / "sfdr.txt")
     assert notes["command"] == "make model_sweep"
     assert rows[1][0] == 1843 and rows[1][1] == pytest.approx(45.0, abs=0.01) and rows[1][2] == 48.25 and rows[1][3] == 65.5
 
@@ -312,13 +312,11 @@ def test_model_sweep_round_trip_and_frequencies(tmp_path):
 @pytest.mark.parametrize("body", ["205 5 60.5 65.1\n", "1843 45 48 65\n205 5 60.5 65.1\n", "205 5 60.5\n1843 45 48 65\n",
                                   "205 5 nan 65.1\n1843 45 48 65\n"])
 def test_model_sweep_garbled_fails(tmp_path, body):
-    from lawn import model_sweep
-
     (tmp_path / "sfdr.txt").write_text("# command: make model_sweep\n" + body)
     with pytest.raises(MeasurementError):
-        model_sweep.read(tmp_path / "sfdr.txt")
+        runs.read_model_sweep(tmp_path / "sfdr.txt")
     with pytest.raises(MeasurementError):
-        model_sweep.read(tmp_path / "none.txt")
+        runs.read_model_sweep(tmp_path / "none.txt")
 
 
 # a whole run
