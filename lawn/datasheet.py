@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import re
+import shlex
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -13,7 +14,7 @@ import numpy as np
 
 from lawn import curves
 from lawn.data import MeasurementError
-from lawn.runs import CORE, ROOT, netlist_of, read_model_sweep, read_trim_sweep
+from lawn.runs import CORE, ROOT, build_path, netlist_of, project_path, read_model_sweep, read_trim_sweep, tree
 CONFIGS = ("lawn", "lawn_core")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -321,21 +322,19 @@ def status(row, cells):
     return "stretch, " + verdict if row.stretch else verdict
 
 
-def missing_reason(config, row, pending, report):
-    """Why a row is missed or has no figure: its pending line as the run read it, else as this tree has it, else
-    signoff's own words."""
+def missing_reason(row, report):
+    """Why a row is missed or has no figure: the pending reason that the run judged it against, as its report.json
+    holds it, else signoff's own words. The checkout's signoff/pending is never read here, since it may have
+    changed since the run."""
     item = report_items(report, "spec").get(row.name)
     if item is not None and item.get("pending"):
         return f"pending: {item['pending']}"
-    key = f"{config}:spec:{row.name}"
-    if key in pending:
-        return f"pending: {pending[key]}"
     if item is not None:
         return f"signoff: {item['text']}"
     for note in report["checks"].get("spec", {}).get("notes", []):
         if note.startswith(f"stretch row {row.name}, "):
             return f"signoff: {note.split(', ', 1)[1]}"
-    return "no figure in the run and no pending line"
+    return "no figure in the run, and no pending reason in its report"
 
 
 # the document
@@ -436,7 +435,7 @@ class Result:
     reason: str = ""
 
 
-def results(build, rows_of, pending):
+def results(build, rows_of):
     """Every row of every configuration with its figures, status and, where it has none, the reason."""
     found = []
     for config, run in zip(CONFIGS, "AB"):
@@ -451,9 +450,26 @@ def results(build, rows_of, pending):
             cells = gather(row, values, folder / "spec")
             verdict = status(row, cells)
             unmet = len(cells) < len(row.corners) or ("missed" in verdict and not row.stretch)
-            reason = missing_reason(config, row, pending, report) if unmet else ""
+            reason = missing_reason(row, report) if unmet else ""
             found.append(Result(config, run, row, cells, verdict, reason))
     return found
+
+
+def run_lines(build, label, reports, trim, model):
+    """The run table: each whole run by its label and its folder, each sweep by its run folder, all relative to
+    the project root that made them. trim and model are (table read back or None, its path)."""
+    lines = [(key, f"`signoff run signoff/{config}.toml`, {label}, in `{build_path(build, config)}`",
+              f"SIGNOFF {reports[config].get('verdict', 'not recorded')}") for key, config in zip("AB", CONFIGS)]
+    (sweep, trim_table), (model_sweep, model_table) = trim, model
+    if sweep is not None:
+        lines.append(("C", f"`make trim_sweep` (lawn/trim_sweep.py), outside CI, on the netlist of run folder "
+                           f"`{sweep_folder(sweep[0], trim_table)}` of {sweep[0].get('run', 'a run not recorded')}",
+                      "no verdict, a sweep"))
+    if model_sweep is not None:
+        lines.append(("D", f"`make model_sweep` (lawn/model_sweep.py), outside CI, with the model parameters of run "
+                           f"folder `{sweep_folder(model_sweep[0], model_table)}` of "
+                           f"{model_sweep[0].get('run', 'a run not recorded')}", "no verdict, a sweep"))
+    return lines
 
 
 def result_lines(results_, corners):
@@ -494,7 +510,7 @@ def write(build, label, out, trim_table=None, model_table=None):
         corners_of[config], rows_of[config] = load_config(ROOT / "signoff" / f"{config}.toml")
     corner_tables = read_config(ROOT / "signoff" / "lawn.toml")[0]
     pending = read_pending(ROOT / "signoff" / "pending")
-    found = results(build, rows_of, pending)
+    found = results(build, rows_of)
     corners = corners_of["lawn"]
     reports = {config: read_report(build / config / "report.json") for config in CONFIGS}
     out.mkdir(parents=True, exist_ok=True)
@@ -511,16 +527,9 @@ def write(build, label, out, trim_table=None, model_table=None):
              table(["corner", "process", "supply", "temperature", "passives"], corner_text(corner_tables)), ""]
 
     # results
-    runs = [(key, f"`signoff run signoff/{config}.toml`, {label}", f"SIGNOFF {reports[config].get('verdict', 'not recorded')}")
-            for key, config in zip("AB", CONFIGS)]
     sweep = read_trim_sweep(trim_table) if trim_table is not None and Path(trim_table).is_file() else None
-    if sweep is not None:
-        runs.append(("C", f"`{sweep[0]['command']}` (`make trim_sweep`), outside CI, on the netlist of "
-                          f"{sweep[0].get('run', 'a run not recorded')}", "no verdict, a sweep"))
     model_sweep = model_sweep_of(model_table)
-    if model_sweep is not None:
-        runs.append(("D", f"`{model_sweep[0]['command']}` (`make model_sweep`), outside CI, with the model parameters "
-                          f"of {model_sweep[0].get('run', 'a run not recorded')}", "no verdict, a sweep"))
+    runs = run_lines(build, label, reports, (sweep, trim_table), (model_sweep, model_table))
     header = ["row", "figure", "limit"] + corners + ["worst", "status", "netlist", "run"]
     groups = [("Rows of the specification", [r for r in found if r.config == "lawn" and r.row.origin == "specification"]),
               ("Rows of the project", [r for r in found if r.config == "lawn" and r.row.origin == "project"]),
@@ -539,8 +548,9 @@ def write(build, label, out, trim_table=None, model_table=None):
         text += ["Every row printed a figure at each of its corners and met its limit."]
     parts = [(key, reason) for key, reason in pending.items() if ":" not in key]
     if parts:
-        text += ["", "signoff/pending, as it stands beside this datasheet, lists these parts of the project as still "
-                 "open:", ""]
+        text += ["", f"The parts of the project that are not built or not judged yet have keys of their own in "
+                 f"signoff/pending, which signoff does not judge, so the run keeps no record of them. These lines "
+                 f"are the checkout's that wrote this datasheet ({tree()}), not necessarily the run's:", ""]
         text += [f"- `{key}`: {reason}" for key, reason in parts]
     stretch = [r.row.name for r in found if r.row.stretch]
     text += ["", f"Stretch rows ({', '.join(f'`{name}`' for name in stretch)}) are printed and gate nothing.", ""]
@@ -652,9 +662,27 @@ def model_sweep_of(path):
 
 
 def shown(path):
-    """A path as the datasheet prints it, inside this tree when it can be."""
+    """A path as the datasheet prints it: inside this tree, or only its name."""
     path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else f"{path.name}, outside this checkout"
+
+
+def sweep_folder(notes, table_path):
+    """The run folder of a sweep table, relative to the project root that made the run.
+
+    Tables written before the folder was noted give it only in their command, as it was typed. That path is
+    used when it still leads to the folder, and the table must be written again when it does not.
+    """
+    folder = notes.get("run folder")
+    if folder is not None:
+        if Path(folder).is_absolute():
+            raise MeasurementError(f"{shown(table_path)} names its run folder by an absolute path")
+        return folder
+    words = shlex.split(notes.get("command", ""))
+    typed = next((Path(word) for word in words[3:4]), None)
+    if typed is None or not typed.is_dir():
+        raise MeasurementError(f"{shown(table_path)} names no run folder that is still there; run its sweep again")
+    return project_path(typed)
 
 
 def main():

@@ -9,7 +9,7 @@ import numpy as np
 
 from lawn import data, spectrum, stimulus
 from lawn.data import MeasurementError
-from lawn.runs import ROOT, tree
+from lawn.runs import ROOT, project_path, tree
 
 SAMPLES, WARM_UP = 4096, 8
 
@@ -46,6 +46,11 @@ def main():
     if not arguments.label.strip() or not parameters.is_file():
         print(f"model_sweep: needs a label and {parameters}", file=sys.stderr)
         return 1
+    try:
+        folder = project_path(run)
+    except MeasurementError as error:
+        print(f"model_sweep: {error}", file=sys.stderr)
+        return 1
 
     # the model and its Python entry point, from the model bench
     from lawn import model
@@ -62,8 +67,8 @@ def main():
     except MeasurementError as error:
         print(f"model_sweep: {error}", file=sys.stderr)
         return 1
-    notes = [("command", shlex.join(["python3", "-m", "lawn.model_sweep", str(arguments.run), "--label", arguments.label])),
-             ("sweep made in", made_in), ("run", arguments.label), ("corner", run.name)]
+    notes = [("command", shlex.join(["python3", "-m", "lawn.model_sweep", folder, "--label", arguments.label])),
+             ("run folder", folder), ("sweep made in", made_in), ("run", arguments.label), ("corner", run.name)]
     write(rows, arguments.table, notes)
     return 0
 

@@ -39,12 +39,43 @@ def cards(text):
 
 
 def run_root(folder):
-    """The folder that the run's commands started in, from signoff's *.cmd files."""
-    for command in sorted(Path(folder).glob("*.cmd")):
-        match = re.match(r"cd (\S+) &&", command.read_text())
+    """The project root that the run's commands started in, from signoff's command.log.cmd or post.log.cmd.
+
+    run.log.cmd is left out, because a deck's simulator starts in the run folder itself.
+    """
+    for name in ("command.log.cmd", "post.log.cmd"):
+        path = Path(folder) / name
+        match = re.match(r"cd (\S+) &&", path.read_text()) if path.is_file() else None
         if match:
             return Path(match.group(1))
     return None
+
+
+def project_path(folder):
+    """A run folder as a path relative to the project root that made it, for documents that must name no
+    machine's folders. A folder inside this checkout is named relative to it; any other must carry signoff's
+    commands, and a folder outside the root that they name fails."""
+    folder = Path(folder).resolve()
+    if folder.is_relative_to(ROOT):
+        return str(folder.relative_to(ROOT))
+    root = run_root(folder)
+    if root is None:
+        raise MeasurementError(f"the run folder {folder.name} names no project root in its command.log.cmd or post.log.cmd")
+    if not folder.is_relative_to(root):
+        raise MeasurementError(f"the run folder {folder.name} lies outside the project root that its commands name")
+    return str(folder.relative_to(root))
+
+
+def build_path(build, config):
+    """A whole run's folder of one configuration (build/CONFIG), relative to the project root that made it, from
+    the first of its run folders that names the root."""
+    folder = Path(build).resolve() / config
+    for run in sorted(folder.glob("spec/*/*")):
+        if run.is_dir() and run_root(run) is not None:
+            return str(Path(project_path(run)).parent.parent.parent)
+    if folder.is_relative_to(ROOT):
+        return str(folder.relative_to(ROOT))
+    raise MeasurementError(f"no run folder of {config} names the project root that made it")
 
 
 def resolve_include(name, including, folder):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lawn import data, kit
 from lawn.data import MeasurementError
-from lawn.runs import ROOT, TRIM_CODES as CODES, netlist_of, tree
+from lawn.runs import ROOT, TRIM_CODES as CODES, netlist_of, project_path, tree
 from lawn.trim import deck, measure_lines, results, set_trim_lines
 
 
@@ -64,6 +64,11 @@ def main():
             print(f"trim_sweep: {run / name} is missing", file=sys.stderr)
             return 1
     try:
+        folder = project_path(run)
+    except MeasurementError as error:
+        print(f"trim_sweep: {error}", file=sys.stderr)
+        return 1
+    try:
         log = kit.run(sweep_deck(run / "header.spice", run / "cells.spice"), arguments.out, "sweep")
     except RuntimeError as error:
         print(f"trim_sweep: {error}", file=sys.stderr)
@@ -78,8 +83,8 @@ def main():
     except MeasurementError as error:
         print(f"trim_sweep: {error}", file=sys.stderr)
         return 1
-    notes = [("command", shlex.join(["python3", "-m", "lawn.trim_sweep", str(arguments.run), "--label", arguments.label])),
-             ("sweep made in", made_in), ("run", arguments.label), ("corner", corner),
+    notes = [("command", shlex.join(["python3", "-m", "lawn.trim_sweep", folder, "--label", arguments.label])),
+             ("run folder", folder), ("sweep made in", made_in), ("run", arguments.label), ("corner", corner),
              ("netlist", netlist_of("trim.fs_untrimmed_ma", run))]
     write(rows, arguments.table, notes)
     for code, full_scale, margin in rows:

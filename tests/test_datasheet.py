@@ -167,19 +167,21 @@ def test_missing_config_fails(tmp_path):
         datasheet.load_config(tmp_path / "none.toml")
 
 
-def test_reason_comes_from_pending_then_from_signoff():
-    pending = datasheet.read_pending(CASES / "pending")
-    report = {"checks": {"spec": {"items": [{"name": "gain", "status": "fail", "text": "ngspice exited with 1"}]}}}
+def test_reason_comes_from_the_runs_report_and_never_from_the_checkout():
+    report = datasheet.read_report(CASES / "report.json")
     speed, gain = row(minimum=42), row(1.6, 2.4)
     speed.name = "speed"
-    assert datasheet.missing_reason("small", speed, pending, report) == "pending: the speed bench is not built yet"
-    assert datasheet.missing_reason("small", gain, pending, report) == "signoff: ngspice exited with 1"
-    report["checks"]["spec"]["items"][0]["pending"] = "the gain bench failed in that run"
-    assert datasheet.missing_reason("small", gain, pending, report) == "pending: the gain bench failed in that run"
+    # the checkout's pending (tests/cases/datasheet/pending) says otherwise for speed, and the run judged it without a row
+    assert "small:spec:speed" in datasheet.read_pending(CASES / "pending")
+    assert datasheet.missing_reason(gain, report) == "pending: gain was short at ss_cold in that run"
+    assert datasheet.missing_reason(speed, report) == "signoff: no figure: the model bench printed none"
     report["checks"]["spec"]["notes"] = ["stretch row reach, not measured: there is no [[bench]] named model yet"]
     reach = row(minimum=55, stretch=True)
     reach.name = "reach"
-    assert datasheet.missing_reason("small", reach, pending, report) == "signoff: not measured: there is no [[bench]] named model yet"
+    assert datasheet.missing_reason(reach, report) == "signoff: not measured: there is no [[bench]] named model yet"
+    other = row(minimum=1)
+    other.name = "other"
+    assert datasheet.missing_reason(other, report) == "no figure in the run, and no pending reason in its report"
 
 
 def test_garbled_report_fails(tmp_path):
@@ -326,7 +328,7 @@ def small_build(tmp_path, values_text):
         spec = tmp_path / config / "spec"
         spec.mkdir(parents=True)
         (spec / "values.csv").write_text(values_text)
-        (tmp_path / config / "report.json").write_text('{"checks": {"spec": {"items": [], "notes": []}}}')
+        shutil.copy(CASES / "report.json", tmp_path / config / "report.json")
         for bench, folder in (("trim", "tt"), ("trim", "ss_cold"), ("trim", "ss_cold_vdd_1.98"),
                               ("linearity", "tt_sample_1"), ("linearity", "tt_sample_2"), ("linearity", "tt_sample_3")):
             shutil.copytree(CASES / "extracted", spec / bench / folder)
@@ -337,20 +339,19 @@ def test_whole_run_rows_and_reasons(tmp_path):
     build = small_build(tmp_path, (CASES / "values.csv").read_text())
     corners, rows = datasheet.load_config(CASES / "signoff" / "small.toml")
     rows_of = {config: rows for config in datasheet.CONFIGS}
-    pending = {"lawn:spec:speed": "the speed bench is not built yet", "lawn:spec:gain": "gain is short at ss_cold"}
-    found = {r.row.name: r for r in datasheet.results(build, rows_of, pending) if r.config == "lawn"}
+    found = {r.row.name: r for r in datasheet.results(build, rows_of) if r.config == "lawn"}
     assert found["gain"].status == "missed" and found["gain"].cells["ss_cold"].value == 1.25
-    assert found["gain"].reason == "pending: gain is short at ss_cold" and found["offset"].reason == ""
+    assert found["gain"].reason == "pending: gain was short at ss_cold in that run" and found["offset"].reason == ""
     assert found["offset"].cells["tt"].sample == 3 and found["offset"].status == "met"
     assert found["margin"].cells["ss_cold"].netlist == "schematic probe stack in the deck"
-    assert found["speed"].status == "no figure" and found["speed"].reason == "pending: the speed bench is not built yet"
+    assert found["speed"].status == "no figure" and found["speed"].reason == "signoff: no figure: the model bench printed none"
 
 
 def test_whole_run_with_a_row_that_no_configuration_holds_fails(tmp_path):
     build = small_build(tmp_path, (CASES / "values.csv").read_text() + "stray,tt,1.0,mA,schematic\n")
     corners, rows = datasheet.load_config(CASES / "signoff" / "small.toml")
     with pytest.raises(MeasurementError, match="stray"):
-        datasheet.results(build, {config: rows for config in datasheet.CONFIGS}, {})
+        datasheet.results(build, {config: rows for config in datasheet.CONFIGS})
 
 
 def test_table_escapes_bars():
@@ -441,3 +442,76 @@ def test_tone_spectrum_reads_the_record_after_the_warm_up(tmp_path):
     dbc = curves.tone_spectrum(tmp_path / "tone.txt")
     assert len(dbc) == tone.SAMPLES // 2 and dbc[2] == 0
     assert dbc[5] == pytest.approx(-40 + 20 * np.log10(np.sinc(6 / 64) / np.sinc(3 / 64)), abs=0.005)
+
+
+# run folders named without a machine's folders
+
+def clone_run(root, relative, command="command.log.cmd", starts_in=None):
+    """A run folder at root/relative whose signoff command started in starts_in (root by default)."""
+    folder = root / relative
+    folder.mkdir(parents=True)
+    (folder / command).write_text(f"cd {starts_in or root} && bash -e -o pipefail -c 'python3 -m lawn.trim'\n")
+    return folder
+
+
+def test_run_folder_of_another_clone_is_named_from_its_own_root(tmp_path):
+    folder = clone_run(tmp_path / "clone", "build/signoff/lawn/spec/trim/tt")
+    assert runs.project_path(folder) == "build/signoff/lawn/spec/trim/tt"
+    assert runs.build_path(tmp_path / "clone" / "build" / "signoff", "lawn") == "build/signoff/lawn"
+
+
+def test_the_simulators_own_command_does_not_name_the_root(tmp_path):
+    folder = clone_run(tmp_path / "clone", "build/signoff/lawn/spec/switching/tt", "post.log.cmd")
+    (folder / "run.log.cmd").write_text(f"cd {folder} && stdbuf -oL ngspice -b {folder}/run.sp\n")
+    assert runs.run_root(folder) == tmp_path / "clone"
+    assert runs.project_path(folder) == "build/signoff/lawn/spec/switching/tt"
+
+
+def test_run_folder_without_a_root_or_outside_it_fails(tmp_path):
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    with pytest.raises(MeasurementError, match="names no project root"):
+        runs.project_path(bare)
+    outside = clone_run(tmp_path / "runs", "s/spec/trim/tt", starts_in=tmp_path / "clone")
+    with pytest.raises(MeasurementError, match="outside the project root"):
+        runs.project_path(outside)
+    with pytest.raises(MeasurementError):
+        runs.build_path(tmp_path / "bare", "lawn")
+
+
+def test_run_folder_inside_this_checkout_is_relative_to_it():
+    assert runs.project_path(CASES / "extracted") == "tests/cases/datasheet/extracted"
+
+
+def test_run_table_names_no_machine_folder(tmp_path):
+    root = tmp_path / "clone"
+    for config in datasheet.CONFIGS:
+        clone_run(root, f"build/signoff/{config}/spec/trim/tt")
+    reports = {config: {"verdict": "OPEN", "checks": {}} for config in datasheet.CONFIGS}
+    typed = root / "build/signoff/lawn/spec/trim/tt"
+    trim = (({"command": f"python3 -m lawn.trim_sweep {typed} --label x", "run": "the run of abc1234"}, []),
+            tmp_path / "trim.txt")
+    model = (({"command": "python3 -m lawn.model_sweep build/signoff/lawn/spec/model/tt --label x",
+               "run folder": "build/signoff/lawn/spec/model/tt", "run": "the run of abc1234"}, []), tmp_path / "model.txt")
+    lines = datasheet.run_lines(root / "build" / "signoff", "the run of abc1234", reports, trim, model)
+    text = "\n".join(" ".join(line) for line in lines)
+    assert str(tmp_path) not in text and "/tmp" not in text
+    assert [line[0] for line in lines] == ["A", "B", "C", "D"]
+    assert "in `build/signoff/lawn`" in lines[0][1] and "in `build/signoff/lawn_core`" in lines[1][1]
+    assert "`build/signoff/lawn/spec/trim/tt` of the run of abc1234" in lines[2][1]
+    assert "`build/signoff/lawn/spec/model/tt`" in lines[3][1]
+
+
+def test_sweep_table_whose_folder_is_gone_or_absolute_fails(tmp_path):
+    gone = {"command": "python3 -m lawn.trim_sweep /nonexistent/build/signoff/lawn/spec/trim/tt --label x"}
+    with pytest.raises(MeasurementError, match="run its sweep again"):
+        datasheet.sweep_folder(gone, tmp_path / "trim.txt")
+    with pytest.raises(MeasurementError, match="absolute"):
+        datasheet.sweep_folder({"run folder": "/work/x/build/signoff/lawn/spec/trim/tt"}, tmp_path / "trim.txt")
+    with pytest.raises(MeasurementError):
+        datasheet.sweep_folder({}, tmp_path / "trim.txt")
+
+
+def test_missing_table_outside_the_checkout_is_named_by_its_name_only(tmp_path):
+    assert datasheet.shown(tmp_path / "trim_sweep.txt") == "trim_sweep.txt, outside this checkout"
+    assert datasheet.shown(runs.ROOT / "doc" / "trim_sweep.txt") == "doc/trim_sweep.txt"
