@@ -43,13 +43,20 @@ XPO vbh pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=14.5
 * high-threshold pfet at low density: holds o1 near 0.4 to 0.65 V, where the amplifier works at every corner
 XF1 vssa g1 vbh vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.4
 
-* switch margin chain: switch cascode diode over RS, sunk by one unit
-* With RS at l 44 the loop wanted vbs above vdda at ss_cold and trim 31 (1.627 V at 1.62 V). l 34 leaves the
-* switch about 0.14 V of V_DS at tt, trim 16, and vbs at least 33 mV under vdda at every corner and crossing.
+* switch margin chain: switch cascode diode over RS, sunk by a copy of the cascode bias branch
+* A unit on vbn made the margin grow with the trim code, and at ss_cold and trim 31 the loop wanted vbs above
+* vdda (1.627 V at 1.62 V). XV copies lawn_bias's XCD on the same five resistor segments, so with vbc on its gate
+* it sinks the untrimmed branch current (8.3 uA at tt) at every trim code. l 43.5 leaves vbs at trim 16 where
+* the unit left it, or up to 12 mV higher, at each corner.
 XKD vbs vbs e vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRS1 e es vssa sky130_fd_pr__res_high_po w=1.41 l=34
-XRS2 es f vssa sky130_fd_pr__res_high_po w=1.41 l=34
-XF f vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRS1 e es vssa sky130_fd_pr__res_high_po w=1.41 l=43.5
+XRS2 es f vssa sky130_fd_pr__res_high_po w=1.41 l=43.5
+XV f vbc v0 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRV1 v0 v1 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRV2 v1 v2 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRV3 v2 v3 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRV4 v3 v4 vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
+XRV5 v4 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=40.86
 
 * vbs loop amplifier: holds f on i
 XPT2 tail2 pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,16 +70,16 @@ XLB2 o2 m2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XCO2 o2 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * vbs output stage, pmos source follower
-* vbs comes within 44 to 80 mV of vdda at ss_cold and trim 24 to 31. On pb, XPO2 had a V_DSAT near 0.2 V there,
+* vbs comes within 40 to 55 mV of vdda at ss_cold and trim 24 to 31. On pb, XPO2 had a V_DSAT near 0.2 V there,
 * went into triode at 8 to 12 uA and left the follower off, so the loop lost vbs. It now has its own low-density
 * reference (XPR2 at one unit) and mirrors seven units with a V_DSAT of about 72 mV at ss_cold, so it still gives
-* 28 uA at 44 mV and the follower keeps conducting.
+* the chain and the follower their current in mild triode and the loop keeps vbs.
 XNR2 pb2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPR2 pb2 pb2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=6.38 pd=45.8 ps=50.4
 XPO2 vbs pb2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=280 l=1 nf=56 ad=40.6 as=41.18 pd=320.6 ps=325.2
-* Six units at this density keep o2 at 0.53 to 0.80 V, near the load diode m2, so the amplifier's offset stays
-* within 5 mV, and the follower's gm keeps 72 degrees of margin. The earlier w 4 at l 0.5 had a smaller V_SG and
-* put o2 against the top of its swing at ff, 105 C, 1.62 V.
+* Six units at this density keep o2 at 0.66 to 0.80 V, near the load diode m2, so the amplifier's offset stays
+* within about 4 mV at the corners and the follower's gm keeps the loop's phase margin. The earlier w 4 at
+* l 0.5 had a smaller V_SG and put o2 against the top of its swing at ff, 105 C, 1.62 V.
 XF3 vssa g2 vbs vdda sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 nf=3 ad=0.87 as=1.16 pd=6.58 ps=8.58
 
 * decoupling
