@@ -117,3 +117,24 @@ the shortest case of each finding. Every figure in the failing cases is from tho
      - The unit source sat -1.4 mV above V_DSAT at ff_hot and trim 31, and 43 mV at ff, 105 C, 1.62 V with high resistance.
      - 18 fingers in place of 17 on the cascode chain's mirror raise the unit drains by 24 mV.
      - The trim bench's probe stack prints headroom_mv at trim 16 and at the chosen code. Project rows ``headroom`` and ``headroom_low_supply`` (at least 50 mV): 87.6, 102 and 56.4 mV at tt, ss_cold and ff_hot, and 55.1 mV at ff_hot with 1.62 V (CI run). 71.4 and 73.0 mV at the two crossings (see Crossings).
+
+Review of the landed design
+---------------------------
+
+A third review read the landed netlists, layout script and model at commit beb0300 and
+simulated the shortest case of each finding in one-off decks, with the core extracted from a
+signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U2
+     - low
+     - The replica's vbs loop stopped regulating at the trim codes that the search uses at the edges: at ss_cold and trim 24, 28 and 31, vbs sat 24 to 38 mV under vdda with its follower's pull-up XPO2 in triode at 8 to 12 uA, and i - f read 2.3, 10.1 and 25.1 mV. At ff, high resistance, 105 C, 1.62 V and trim 30 it read 17.7 mV. The vbh loop's t - a read -3.4 to -5.9 mV there.
+     - The switch margin chain is sunk by the untrimmed cascode bias current, so its target stays under vdda at trim 31. XPO2 has a low-density reference of its own, and the follower is sized so that the amplifier's output stays in its range at every corner (see the design failures). t - a at the fast, hot crossing is the vbh amplifier's own offset, which the fix does not move.
+     - The trim bench prints i - f and t - a at its chosen code and at trim 31. Project row ``vbs_regulation`` (at most 5 mV): 1.99, 0.64 and 2.37 mV at tt, ss_cold and ff_hot, and 2.09 and 3.85 mV at the two crossings (``signoff sim`` and ``python3 -m lawn.crossings`` at commit c634f33). Project row ``vbh_regulation`` (at most 5 mV) reads 5.67, 6.81 and 3.63 mV (8.14 and 7.03 mV at the crossings) and stays pending. ``vbs_stability`` keeps 75.3, 86.2 and 73.7 degrees.

@@ -658,3 +658,37 @@ currents from the extracted core in three short model runs, in place of dnl's 30
 one-off Icarus run of the model on that run's tt parameters, with the currents of cells 2 and
 3 exchanged, read 37.3 dBc at 45.0 MHz.
 Bench: the whole CI run.
+
+Replica's vbs loop lost at the trim extremes
+--------------------------------------------
+
+Symptom: in one-off decks of the bias generator with the extracted core at code 127 on the
+load fixture (commit beb0300), the vbs loop error i - f read 2.3, 10.1 and 25.1 mV at ss_cold
+and trim 24, 28 and 31, with vbs 38 to 24 mV under vdda, and 8.96 to 18.7 mV at ff, high
+resistance, 105 C, 1.62 V and trim 16 to 31. The follower's pull-up XPO2 was in triode in
+both cases, at 8.4 to 12.5 uA at ss_cold.
+Cause: two things, found with the same decks. At ss_cold the loop's target itself lay above
+vdda at trim 31: with XPO2 fed from an ideal 2.5 V source (a diagnostic copy only), vbs settled
+at 1.627 V against a 1.62 V supply, because the switch margin chain was sunk by a unit on vbn
+and its drop grew with the trim code. XPO2 on pb had a V_DSAT of 0.19 to 0.20 V there. At the
+fast, hot crossing the pull-up had 0.17 V of V_DS against a V_DSAT of 0.31 V, and a stronger
+pull-up alone left the amplifier's output o2 at the top of its swing (0.92 to 0.97 V under a
+tail at 1.11 to 1.14 V), because the lvt follower's V_SG falls to 0.46 V there. A first fix shortened
+the chain's resistor to l 34 for all codes; it regulated, but the switch then kept about 30 mV
+less V_DS at trim 16, and the direction difference at tt grew from 2.68 to 4.10 ps
+(``signoff sim`` switching at tt on commit b0ea51f, and on a copy with the first replica).
+Fix: the chain is sunk by XV, a copy of lawn_bias's cascode diode XCD on the same five resistor
+segments with vbc on its gate, which carries the untrimmed branch current at every trim code,
+and RS is l 43.5, so vbs at trim 16 is where the unit left it or up to 12 mV higher. XPO2 has
+its own low-density reference at one unit and mirrors seven (V_DSAT about 72 mV at ss_cold),
+and the follower XF3 is w 4.5, l 0.5 in three fingers, which keeps o2 at 0.66 to 0.80 V. The
+trim bench prints both loops' errors at its chosen code and at trim 31: i - f is -1.51 and
+-1.99 mV at tt (code 18), -0.64 and 0.17 mV at ss_cold (code 24) and -0.22 and -2.37 mV at
+ff_hot (code 4), ``signoff sim signoff/lawn.toml trim --corner C`` at commit c634f33. The vbh
+loop's t - a is not moved by the fix (5.7, 6.8 and 3.6 mV at the chosen codes); it is that
+amplifier's own offset, since its output o1 sits about 0.2 V under its load diode, and its row
+stays pending. The figures ride on the trim bench rather than the replica loop bench because
+the search is already there: two echoes per operating point and one more point at trim 31,
+where a search of its own in the replica bench would add about a minute a corner.
+Bench: trim (rows vbs_regulation and vbh_regulation), replica_loop (vbs_stability,
+vbh_stability), and the crossings.

@@ -15,4 +15,5 @@ the largest difference between unit source potentials on the drawn vssa mesh at 
 `make crossings` runs each block's shortest bench at the two crossings of transistors
 against passives (ss with low resistance at -40 C, ff with high resistance at 105 C, both at
 1.62 V), outside CI. The figures, and the command and commit that made them, are in
-`doc/crossings.rst`. Every row of those benches is met at both.
+`doc/crossings.rst`. Every row of those benches is met at both but vbh_regulation, which stays
+pending.
