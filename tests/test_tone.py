@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lawn import model, spectrum, stimulus, tone
+from lawn import tone as tone_module
 from lawn.data import MeasurementError
 
 LSB, LOAD, TAU = 2e-3 / 255, 100.0, 100e-12
@@ -67,8 +68,8 @@ def test_missing_or_garbled_record_fails(tmp_path):
 
 
 # model figures beside the transient
-def played(time, difference):
-    return {"time": time, "difference": difference, "time_constant": TAU}
+def compare(path, codes, time, difference, sfdr, tone=(tone.WARM_UP, tone.SAMPLES, tone.CARRIER)):
+    return tone_module.compare(path, codes, time, difference, TAU, sfdr, *tone)
 
 
 def test_model_equal_to_the_transistors_reads_no_error(tmp_path):
@@ -78,7 +79,7 @@ def test_model_equal_to_the_transistors_reads_no_error(tmp_path):
     sfdr = tone.measure(tmp_path / "tone.txt", codes)["sfdr_dbc"]
     # the model switches 50 ps before the bench's edge middles; the residual fit takes that delay out
     shift = stimulus.output_start(0) - model.model_start(0)
-    figures = tone.compare(tmp_path / "tone.txt", codes, played(time - shift, current * LOAD), sfdr)
+    figures = compare(tmp_path / "tone.txt", codes, time - shift, current * LOAD, sfdr)
     assert figures["model_error_db"] < 0.05
     assert figures["residual_error_db"] < 0.5
     assert figures["residual_dbc"] > 90
@@ -93,7 +94,104 @@ def test_a_spur_in_the_model_alone_reads_in_the_residual_error(tmp_path):
     spur = 1e-3 * 127.5 * 2 * LSB * LOAD * np.cos(2 * np.pi * 20 * time / (64 * stimulus.PERIOD))
     transistor_spur = 10 ** (-80 / 20) * 127.5 * 2 * LSB * LOAD * np.cos(2 * np.pi * 20 * time / (64 * stimulus.PERIOD))
     write(tmp_path / "tone.txt", time, current * LOAD + transistor_spur, current, np.zeros_like(time))
-    figures = tone.compare(tmp_path / "tone.txt", codes, played(time - shift, current * LOAD + spur), sfdr)
+    figures = compare(tmp_path / "tone.txt", codes, time - shift, current * LOAD + spur, sfdr)
     assert figures["model_residual_dbc"] == pytest.approx(60, abs=0.5)
     assert figures["residual_dbc"] == pytest.approx(80, abs=0.5)
     assert figures["residual_error_db"] == pytest.approx(20, abs=1)
+
+
+# bin 15 of 32
+BIN15 = (8, 32, 15)
+
+
+def test_bin15_plays_the_tail_of_its_tone_then_the_whole_record():
+    codes = tone.played_codes(*BIN15)
+    record = spectrum.tone_codes(32, 15)
+    assert len(codes) == 40
+    assert list(codes[:8]) == list(record[-8:])
+    assert list(codes[8:]) == list(record)
+    # 127.5 + 127.5 sin(2 pi 15 / 32) rounds to 152, and the last sample of the tone leads the warm-up
+    assert codes[9] == 152 and codes[0] == record[24]
+    assert ("bin15_", "tone_bin15", *BIN15) in tone.TONES
+
+
+def test_bin15_ideal_dac_reads_its_quantization_floor(tmp_path):
+    codes = tone.played_codes(*BIN15)
+    time, current = settle(codes)
+    write(tmp_path / "tone_bin15.txt", time, current * LOAD, current, np.full_like(time, 5e-3))
+    figures = tone.measure(tmp_path / "tone_bin15.txt", codes, *BIN15)
+    assert figures["level_error_lsb"] < 0.01
+    assert figures["fs_ma"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["sfdr_floor_dbc"] == pytest.approx(spectrum.floor_dbc(spectrum.tone_codes(32, 15), 15))
+    assert figures["sfdr_dbc"] == pytest.approx(figures["sfdr_floor_dbc"], abs=0.5)
+
+
+# the held carrier at bin 15 of 32 comes out sin(pi 15/32) / (pi 15/32) of its code amplitude, 3.37 dB down
+HOLD_DROOP_DB = 20 * np.log10(np.sinc(15 / 32))
+
+
+def third_harmonic(time, dbc):
+    """A spur at bin 13 (the third harmonic of bin 15, folded) dbc under a full-scale tone's code amplitude."""
+    start = stimulus.output_start(BIN15[0])
+    return 10 ** (-dbc / 20) * 127.5 * 2 * LSB * LOAD * np.cos(2 * np.pi * 13 * (time - start) / (32 * stimulus.PERIOD))
+
+
+@pytest.mark.parametrize("transistor_dbc, model_dbc", [(62, 78), (78, 62)])
+def test_bin15_residuals_read_a_known_third_harmonic_in_both_orders(tmp_path, transistor_dbc, model_dbc):
+    codes = tone.played_codes(*BIN15)
+    time, current = settle(codes)
+    shift = stimulus.output_start(0) - model.model_start(0)
+    write(tmp_path / "tone_bin15.txt", time, current * LOAD + third_harmonic(time, transistor_dbc), current, np.zeros_like(time))
+    sfdr = tone.measure(tmp_path / "tone_bin15.txt", codes, *BIN15)["sfdr_dbc"]
+    figures = compare(tmp_path / "tone_bin15.txt", codes, time - shift, current * LOAD + third_harmonic(time - shift, model_dbc),
+                      sfdr, BIN15)
+    assert figures["residual_dbc"] == pytest.approx(transistor_dbc + HOLD_DROOP_DB, abs=0.5)
+    assert figures["model_residual_dbc"] == pytest.approx(model_dbc + HOLD_DROOP_DB, abs=0.5)
+    assert figures["residual_error_db"] == pytest.approx(16, abs=1)
+
+
+def bench_folder(tmp_path):
+    """Both tones' records of an ideal DAC and the model's waveforms equal to them, as the bench leaves them."""
+    played = {"time_constant": TAU}
+    shift = stimulus.output_start(0) - model.model_start(0)
+    for _, name, warm_up, samples, carrier in tone.TONES:
+        codes = tone.played_codes(warm_up, samples, carrier)
+        time, current = settle(codes)
+        write(tmp_path / f"{name}.txt", time, current * LOAD, current, np.full_like(time, 5e-3))
+        played[name] = (time - shift, current * LOAD)
+    return played
+
+
+def test_bench_prints_every_figure_of_both_tones(tmp_path):
+    found = dict(tone.figures(tmp_path, bench_folder(tmp_path)))
+    for name in ("bin15_residual_dbc", "bin15_model_residual_dbc", "bin15_residual_error_db", "residual_error_db",
+                 "sfdr_dbc", "level_error_lsb", "model_error_db"):
+        assert name in found
+    assert found["bin15_residual_dbc"] > 90
+    assert found["bin15_residual_error_db"] < 0.5
+
+
+@pytest.mark.parametrize("text", [None, "", "0 1 0 2 0 3\n1e-9 nan 1e-9 3 1e-9 4\n", "0 1 0 2\n1e-9 1 1e-9 3\n"])
+def test_missing_or_garbled_bin15_record_fails_the_bench(tmp_path, text):
+    played = bench_folder(tmp_path)
+    path = tmp_path / "tone_bin15.txt"
+    path.unlink()
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasurementError):
+        list(tone.figures(tmp_path, played))
+
+
+def test_bin15_record_cut_short_fails_the_bench(tmp_path):
+    played = bench_folder(tmp_path)
+    table = np.loadtxt(tmp_path / "tone_bin15.txt")
+    np.savetxt(tmp_path / "tone_bin15.txt", table[table[:, 0] < stimulus.output_start(30)])
+    with pytest.raises(MeasurementError):
+        list(tone.figures(tmp_path, played))
+
+
+def test_model_without_its_bin15_waveform_fails_the_bench(tmp_path):
+    played = bench_folder(tmp_path)
+    del played["tone_bin15"]
+    with pytest.raises(MeasurementError):
+        list(tone.figures(tmp_path, played))
