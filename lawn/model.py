@@ -293,6 +293,26 @@ def switch_parameters(fits, unit_amps=UNIT_AMPS, load_ohms=100.0):
     return parameters
 
 
+def timing_parameters(cell_delays, crowd_slope):
+    """The model's timing parameters from each cell's own delay offset (cells 0 to 18, in s) and the shift of every
+    switching cell per further unary-cell equivalent switching at the same edge (s)."""
+    cell_delays = np.asarray(cell_delays, float)
+    if cell_delays.shape != (CELLS,) or not np.all(np.isfinite(cell_delays)) or not np.isfinite(crowd_slope):
+        raise MeasurementError(f"the cell timing needs {CELLS} finite delays and a finite crowd slope")
+    parameters = {f"t_cell_{cell}": delay for cell, delay in enumerate(cell_delays)}
+    parameters["t_crowd"] = float(crowd_slope)
+    return parameters
+
+
+def one_cell_timing(t_binary):
+    """Cell delays and crowd slope as the one-cell switching record gives them.
+
+    That record measures binary cell 3 against one unary cell, so every binary cell takes its offset, the unary
+    cells none, and no crowd term can be seen. A record of all 19 cells' delays and a crowd term replaces this.
+    """
+    return [t_binary] * BINARY + [0.0] * (CELLS - BINARY), 0.0
+
+
 def write_parameters(path, parameters):
     """name value a line, as lawn_model reads them."""
     lines = []
@@ -416,7 +436,9 @@ def extract(folder, header, netlist):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     parameters = {"vdd": vdd, "r_load": load_ohms, "c_load": load_farads}
     parameters.update({f"i_cell_{cell}": current for cell, current in enumerate(currents)})
-    parameters.update(switch_parameters(switch_fits(*record), load_ohms=load_ohms))
+    switching = switch_parameters(switch_fits(*record), load_ohms=load_ohms)
+    parameters.update(timing_parameters(*one_cell_timing(switching.pop("t_binary"))))
+    parameters.update(switching)
     return parameters, cpu
 
 

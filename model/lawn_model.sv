@@ -3,8 +3,9 @@
 // of High-Accuracy Current-Steering D/A Converter Macrocells for Integrated VLSI Systems"), into
 // the 100 ohm and 1 pF loads. A cell switches at clk's falling edge plus t_delay(V_out) (Chen and
 // Gielen, "The analysis and improvement of a current-steering DAC's dynamic range-II: The
-// output-dependent delay differences"), plus half the direction difference either way and, for a
-// binary cell, its own offset. Without +params=FILE it is the ideal DAC.
+// output-dependent delay differences"), plus half the direction difference either way, plus the
+// cell's own delay offset, plus a crowd term that grows with the number of cells switching at that
+// edge. Without +params=FILE it is the ideal DAC.
 
 `timescale 1ps / 1fs
 
@@ -21,8 +22,10 @@ module lawn_model (
     // model step
     parameter real STEP = 20.0e-12;
     localparam int CELLS = 19;
+    localparam int BINARY = 4;
     localparam int MAX_LEVELS = 8;
     localparam int SCALARS = 12;
+    localparam int MAX_LINES = 128;
     localparam real PI = 3.14159265358979;
 
     // parameters, ideal unless a file sets them
@@ -35,7 +38,9 @@ module lawn_model (
     real e_glitch [0:1] = '{0.0, 0.0};
     real t_glitch [0:1] = '{50.0e-12, 50.0e-12};
     real t_direction = 0.0;
-    real t_binary = 0.0;
+    // each cell's own delay offset, and the shift of every switching cell per unary-cell equivalent switching beside it
+    real t_cell [0:CELLS-1];
+    real t_crowd = 0.0;
     int  delay_count = 1;
     real delay_drop [0:MAX_LEVELS-1];
     real delay_time [0:MAX_LEVELS-1];
@@ -66,7 +71,7 @@ module lawn_model (
     string name;
     int    file, found, line;
     real   value;
-    string seen [0:63];
+    string seen [0:MAX_LINES-1];
     int    seen_count = 0;
 
     function automatic bit was_seen(input string key);
@@ -74,7 +79,7 @@ module lawn_model (
         return 0;
     endfunction
 
-    // the names that a file must set, the delay table's after the seven scalars and the cells
+    // the names that a file must set: the scalars, the cells' currents and delays, then the delay table
     function automatic string required_name(input int index);
         case (index)
             0: return "vdd";
@@ -87,11 +92,12 @@ module lawn_model (
             7: return "e_glitch_binary";
             8: return "t_glitch_binary";
             9: return "t_direction";
-            10: return "t_binary";
+            10: return "t_crowd";
             11: return "delay_count";
         endcase
         if (index < SCALARS + CELLS) return $sformatf("i_cell_%0d", index - SCALARS);
-        index -= SCALARS + CELLS;
+        if (index < SCALARS + 2 * CELLS) return $sformatf("t_cell_%0d", index - SCALARS - CELLS);
+        index -= SCALARS + 2 * CELLS;
         if (index % 2) return $sformatf("delay_time_%0d", index / 2);
         return $sformatf("delay_drop_%0d", index / 2);
     endfunction
@@ -108,10 +114,12 @@ module lawn_model (
         else if (key == "e_glitch_binary") e_glitch[1] = number;
         else if (key == "t_glitch_binary") t_glitch[1] = number;
         else if (key == "t_direction") t_direction = number;
-        else if (key == "t_binary") t_binary = number;
+        else if (key == "t_crowd") t_crowd = number;
         else if (key == "delay_count") delay_count = int'(number);
         else if ($sscanf(key, "i_cell_%d", index) == 1 && key == $sformatf("i_cell_%0d", index) && index >= 0 && index < CELLS)
             i_cell[index] = number;
+        else if ($sscanf(key, "t_cell_%d", index) == 1 && key == $sformatf("t_cell_%0d", index) && index >= 0 && index < CELLS)
+            t_cell[index] = number;
         else if ($sscanf(key, "delay_drop_%d", index) == 1 && key == $sformatf("delay_drop_%0d", index) && index >= 0 && index < MAX_LEVELS)
             delay_drop[index] = number;
         else if ($sscanf(key, "delay_time_%d", index) == 1 && key == $sformatf("delay_time_%0d", index) && index >= 0 && index < MAX_LEVELS)
@@ -131,17 +139,17 @@ module lawn_model (
             if (found != 2) $fatal(1, "lawn_model: %s line %0d is not a name and a number", file_name, line);
             if (was_seen(name)) $fatal(1, "lawn_model: %s sets %s twice", file_name, name);
             if (!set_parameter(name, value)) $fatal(1, "lawn_model: %s line %0d names no parameter (%s)", file_name, line, name);
-            if (seen_count == 64) $fatal(1, "lawn_model: %s holds too many lines", file_name);
+            if (seen_count == MAX_LINES) $fatal(1, "lawn_model: %s holds too many lines", file_name);
             seen[seen_count] = name;
             seen_count++;
         end
         $fclose(file);
 
-        for (int k = 0; k < SCALARS + CELLS; k++)
+        for (int k = 0; k < SCALARS + 2 * CELLS; k++)
             if (!was_seen(required_name(k))) $fatal(1, "lawn_model: %s lacks %s", file_name, required_name(k));
-        for (int k = SCALARS + CELLS; k < SCALARS + CELLS + 2 * delay_count; k++)
+        for (int k = SCALARS + 2 * CELLS; k < SCALARS + 2 * CELLS + 2 * delay_count; k++)
             if (!was_seen(required_name(k))) $fatal(1, "lawn_model: %s lacks %s", file_name, required_name(k));
-        if (seen_count != SCALARS + CELLS + 2 * delay_count) $fatal(1, "lawn_model: %s holds table points beyond delay_count", file_name);
+        if (seen_count != SCALARS + 2 * CELLS + 2 * delay_count) $fatal(1, "lawn_model: %s holds table points beyond delay_count", file_name);
 
         if (!(vdd > 0.0 && r_load > 0.0 && c_load > 0.0 && tau[0] > 0.0 && t_glitch[0] > 0.0 && tau[1] > 0.0 && t_glitch[1] > 0.0))
             $fatal(1, "lawn_model: %s gives a non-positive vdd, r_load, c_load, tau or t_glitch", file_name);
@@ -153,29 +161,30 @@ module lawn_model (
     endtask
 
     initial begin
-        for (int k = 0; k < CELLS; k++) i_cell[k] = (k < 4 ? real'(1 << k) : 16.0) * 2.0e-3 / 255.0;
+        for (int k = 0; k < CELLS; k++) begin
+            i_cell[k] = (k < BINARY ? real'(1 << k) : 16.0) * 2.0e-3 / 255.0;
+            t_cell[k] = 0.0;
+        end
         delay_drop[0] = 0.0;
         delay_time[0] = 0.0;
         if ($value$plusargs("params=%s", path)) read_parameters(path);
     end
 
     // cell states and transitions
-    // Cells that switch on one edge in one direction share one switching instant, so each of the
-    // four groups (unary on and off, binary on and off) is one tanh and one glitch over its summed current.
+    // Cells of one kind that switch one way at one instant share one tanh and one glitch over their summed
+    // current, so cells of equal delay cost the model's step no more than one cell.
+    localparam int GROUPS = 2 * CELLS;
     logic [CELLS-1:0] state = '0;
     real settled_p, settled_n;
-    real group_current [0:3];
-    real group_time [0:3];
-    real group_sign [0:3];
+    real group_current [0:GROUPS-1];
+    real group_time [0:GROUPS-1];
+    real group_sign [0:GROUPS-1];
+    int  group_kind [0:GROUPS-1];
+    int  group_count = 0;
     real active_until = -1.0;
     event kick, stepped;
 
     initial begin
-        for (int g = 0; g < 4; g++) begin
-            group_current[g] = 0.0;
-            group_time[g] = 0.0;
-            group_sign[g] = (g % 2 == 0) ? 1.0 : -1.0;
-        end
         #0;
         settled_p = 0.0;
         settled_n = 0.0;
@@ -188,30 +197,45 @@ module lawn_model (
 
     always @(negedge clk) begin : switch_cells
         logic [CELLS-1:0] next;
-        real now, base, settling;
-        int g;
+        real now, base, settling, crowd, instant, sign;
+        int g, kind;
         now = $realtime * 1.0e-12;
         next = {therm, bin};
 
+        // unary-cell equivalents switching at this edge, a binary cell of n units counting n/16
+        crowd = 0.0;
+        for (int k = 0; k < CELLS; k++)
+            if (next[k] != state[k]) crowd += (k < BINARY ? real'(1 << k) / 16.0 : 1.0);
+
         // the last edge's groups have settled by now, and the settled currents already hold them
-        for (g = 0; g < 4; g++) group_current[g] = 0.0;
-        base = now + t_delay(vdd - vout_p);
+        group_count = 0;
+        base = now + t_delay(vdd - vout_p) + t_crowd * (crowd - 1.0);
         for (int k = 0; k < CELLS; k++)
             if (next[k] != state[k]) begin
-                g = (k < 4 ? 2 : 0) + (next[k] ? 0 : 1);
+                kind = k < BINARY ? 1 : 0;
+                sign = next[k] ? 1.0 : -1.0;
+                instant = base + (next[k] ? 0.5 : -0.5) * t_direction + t_cell[k];
+                g = 0;
+                while (g < group_count && !(group_kind[g] == kind && group_sign[g] == sign && group_time[g] == instant)) g++;
+                if (g == group_count) begin
+                    group_kind[g] = kind;
+                    group_sign[g] = sign;
+                    group_time[g] = instant;
+                    group_current[g] = 0.0;
+                    group_count++;
+                end
                 group_current[g] += i_cell[k];
-                group_time[g] = base + (next[k] ? 0.5 : -0.5) * t_direction + (k < 4 ? t_binary : 0.0);
                 if (next[k]) settled_p += i_cell[k]; else settled_p -= i_cell[k];
                 if (next[k]) settled_n -= i_cell[k]; else settled_n += i_cell[k];
             end
         state = next;
         // moving until the latest group has settled and the loads have followed it to 1e-6
         active_until = now;
-        for (g = 0; g < 4; g++)
-            if (group_current[g] > 0.0 && group_time[g] > active_until) active_until = group_time[g];
+        for (g = 0; g < group_count; g++)
+            if (group_time[g] > active_until) active_until = group_time[g];
         // 1 - tanh falls under 1e-6 of the step after 7 tau, the glitch's envelope after 2.2 t_glitch
         settling = 0.0;
-        for (int kind = 0; kind < 2; kind++) begin
+        for (kind = 0; kind < 2; kind++) begin
             if (7.0 * tau[kind] > settling) settling = 7.0 * tau[kind];
             if (2.2 * t_glitch[kind] > settling) settling = 2.2 * t_glitch[kind];
         end
@@ -230,21 +254,20 @@ module lawn_model (
             #(STEP * 1.0e12);
             iout_p = settled_p;
             iout_n = settled_n;
-            for (int g = 0; g < 4; g++)
-                if (group_current[g] > 0.0) begin
-                    // s = (1 + tanh) / 2 has reached the settled state only at +inf, so its remainder is taken back
-                    kind = g / 2;
-                    shift = $realtime * 1.0e-12 - group_time[g];
-                    moving = (1.0 - $tanh(shift / tau[kind])) / 2.0;
-                    if (e_glitch[kind] != 0.0) begin
-                        // glitch amplitude per unit of current, so that a unary cell's area of |g| on r_load is e_glitch
-                        unit_glitch = e_glitch[kind] / (r_load * glitch_shape_area(kind) * 16.0 * 2.0e-3 / 255.0);
-                        moving -= unit_glitch * glitch_shape(shift, kind) / 2.0;
-                    end
-                    moving *= group_sign[g] * group_current[g];
-                    iout_p -= moving;
-                    iout_n += moving;
+            for (int g = 0; g < group_count; g++) begin
+                // s = (1 + tanh) / 2 has reached the settled state only at +inf, so its remainder is taken back
+                kind = group_kind[g];
+                shift = $realtime * 1.0e-12 - group_time[g];
+                moving = (1.0 - $tanh(shift / tau[kind])) / 2.0;
+                if (e_glitch[kind] != 0.0) begin
+                    // glitch amplitude per unit of current, so that a unary cell's area of |g| on r_load is e_glitch
+                    unit_glitch = e_glitch[kind] / (r_load * glitch_shape_area(kind) * 16.0 * 2.0e-3 / 255.0);
+                    moving -= unit_glitch * glitch_shape(shift, kind) / 2.0;
                 end
+                moving *= group_sign[g] * group_current[g];
+                iout_p -= moving;
+                iout_n += moving;
+            end
             vout_p = vdd - r_load * iout_p + (vout_p - vdd + r_load * iout_p) * decay;
             vout_n = vdd - r_load * iout_n + (vout_n - vdd + r_load * iout_n) * decay;
             -> stepped;

@@ -9,8 +9,9 @@ UNIT = model.UNIT_AMPS
 
 def ideal_parameters(**changes):
     parameters = {"vdd": 1.8, "r_load": 100.0, "c_load": 1e-12, "tau": 1e-12, "e_glitch": 0.0, "t_glitch": 50e-12,
-                  "tau_binary": 1e-12, "e_glitch_binary": 0.0, "t_glitch_binary": 50e-12, "t_direction": 0.0, "t_binary": 0.0, "delay_count": 1, "delay_drop_0": 0.0, "delay_time_0": 0.0}
+                  "tau_binary": 1e-12, "e_glitch_binary": 0.0, "t_glitch_binary": 50e-12, "t_direction": 0.0, "t_crowd": 0.0, "delay_count": 1, "delay_drop_0": 0.0, "delay_time_0": 0.0}
     parameters.update({f"i_cell_{cell}": (2 ** cell if cell < 4 else 16) * 2e-3 / 255 for cell in range(19)})
+    parameters.update({f"t_cell_{cell}": 0.0 for cell in range(19)})
     parameters.update(changes)
     return parameters
 
@@ -209,3 +210,83 @@ def test_model_stops_on_a_parameter_set_twice(tmp_path):
     (tmp_path / "twice.txt").write_text(text + "tau 2e-12\n")
     with pytest.raises(MeasurementError):
         model.run_model(tmp_path, tone_codes(), tmp_path / "twice.txt", "twice")
+
+
+# each cell's own delay and the crowd term
+def step_times(tmp_path, codes, name, **changes):
+    """Middle crossing of each step of the model's output after the falling edge that plays it, one a code change."""
+    parameters = ideal_parameters(c_load=1e-15, tau=50e-12, tau_binary=50e-12, delay_time_0=1e-9, **changes)
+    model.write_parameters(tmp_path / f"{name}.txt", parameters)
+    time, difference, _ = model.run_model(tmp_path, codes, tmp_path / f"{name}.txt", name)
+    times = []
+    for index in range(1, len(codes)):
+        if codes[index] == codes[index - 1]:
+            continue
+        before, after = ((2 * code - 255) * 2e-3 / 255 * 100 for code in (codes[index - 1], codes[index]))
+        start = model.model_start(index)
+        inside = (time >= start) & (time <= start + 5e-9)
+        t, v = time[inside], (difference[inside] - (before + after) / 2) * np.sign(after - before)
+        past = np.argmax(v > 0)
+        assert past > 0 and v[-1] > 0
+        times.append(t[past - 1] - v[past - 1] * (t[past] - t[past - 1]) / (v[past] - v[past - 1]) - start)
+    return np.array(times)
+
+
+def test_a_late_unary_cell_moves_its_own_step_and_no_other(tmp_path):
+    # cells 4, 5 and 6 turn on one at a time, then binary cell 0; then 6, 0 and 5 turn off one at a time
+    codes = [0, 0, 16, 16, 32, 32, 48, 48, 49, 49, 33, 33, 32, 32, 16, 16]
+    plain = step_times(tmp_path, codes, "plain")
+    late = step_times(tmp_path, codes, "late", t_cell_5=100e-12)
+    assert plain == pytest.approx(1e-9, abs=1e-12)
+    assert late - plain == pytest.approx([0, 100e-12, 0, 0, 0, 0, 100e-12], abs=0.5e-12)
+
+
+def test_late_and_early_cells_in_both_orders(tmp_path):
+    codes = [0, 0, 16, 16, 32, 32, 0, 0]
+    plain = step_times(tmp_path, codes, "plain")
+    first = step_times(tmp_path, codes, "first", t_cell_4=30e-12, t_cell_5=-20e-12)
+    second = step_times(tmp_path, codes, "second", t_cell_4=-20e-12, t_cell_5=30e-12)
+    assert (first - plain)[:2] == pytest.approx([30e-12, -20e-12], abs=0.5e-12)
+    assert (second - plain)[:2] == pytest.approx([-20e-12, 30e-12], abs=0.5e-12)
+
+
+def test_crowd_moves_a_step_of_eight_unary_cells_by_seven_times_t_crowd(tmp_path):
+    # 8 unary cells on and off, one unary cell on and off, binary cell 3 (half a unary cell) on and off
+    codes = [0, 0, 128, 128, 0, 0, 16, 16, 0, 0, 8, 8, 0, 0]
+    plain = step_times(tmp_path, codes, "plain")
+    crowded = step_times(tmp_path, codes, "crowded", t_crowd=10e-12)
+    assert crowded - plain == pytest.approx([70e-12, 70e-12, 0, 0, -5e-12, -5e-12], abs=0.5e-12)
+
+
+def test_model_stops_on_a_file_without_a_cell_delay(tmp_path):
+    model.write_parameters(tmp_path / "missing.txt", ideal_parameters())
+    text = (tmp_path / "missing.txt").read_text()
+    (tmp_path / "missing.txt").write_text("".join(line for line in text.splitlines(True) if not line.startswith("t_cell_5 ")))
+    assert "t_cell_5" in text
+    with pytest.raises(MeasurementError):
+        model.run_model(tmp_path, tone_codes(), tmp_path / "missing.txt", "missing")
+    assert "lacks t_cell_5" in (tmp_path / "missing.log").read_text()
+
+
+def test_model_stops_on_the_single_binary_offset_it_no_longer_takes(tmp_path):
+    model.write_parameters(tmp_path / "old.txt", ideal_parameters(t_binary=0.0))
+    with pytest.raises(MeasurementError):
+        model.run_model(tmp_path, tone_codes(), tmp_path / "old.txt", "old")
+
+
+def test_timing_parameters_name_every_cell_and_the_crowd():
+    delays = [1e-12 * cell for cell in range(19)]
+    parameters = model.timing_parameters(delays, 2e-12)
+    assert [parameters[f"t_cell_{cell}"] for cell in range(19)] == delays
+    assert parameters["t_crowd"] == 2e-12 and len(parameters) == 20
+
+
+@pytest.mark.parametrize("delays, crowd", [([0.0] * 18, 0.0), ([0.0] * 20, 0.0), ([0.0] * 18 + [np.nan], 0.0), ([0.0] * 19, np.inf)])
+def test_timing_parameters_with_a_wrong_count_or_a_non_number_fail(delays, crowd):
+    with pytest.raises(MeasurementError):
+        model.timing_parameters(delays, crowd)
+
+
+def test_one_cell_record_gives_its_binary_offset_to_the_binary_cells_alone():
+    delays, crowd = model.one_cell_timing(-3e-12)
+    assert delays == [-3e-12] * 4 + [0.0] * 15 and crowd == 0.0
