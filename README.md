@@ -283,10 +283,11 @@ in a thread beside its transient, so its wall time is still that of the transien
 
 The planted fault `tests/faults/driver_unequal_depth.patch` feeds a driver's gn output stage
 from the gp latch's feedback inverter, one inverter after gp, as in the first cut (T1 of the
-design review). On a patched copy, `signoff sim signoff/lawn.toml model --corner C -j 1`
-printed a direction difference of 353, 625 and 246 ps and a model SFDR of 33.67, 28.68 and
-36.58 dBc at tt, ss_cold and ff_hot (commit e784db7 at tt, 84727b0 at the others, whose model
-code is the same), so sfdr_45mhz fails; its [[fault]] entry names that row.
+design review). On a patched copy of commit beb0300, `signoff sim signoff/lawn.toml switching
+--corner C` printed direction_difference_ps = 438.6, 746.9 and 310.7 at tt, ss_cold and ff_hot
+(extracted core), far over the 10 ps of direction_difference, so the [[fault]] entry names that
+short row rather than sfdr_45mhz, which the model bench took to 33.67, 28.68 and 36.58 dBc on the
+same fault (commit e784db7 at tt, 84727b0 at the others).
 
 ## Use
 
