@@ -38,10 +38,13 @@ XCO1 o1 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * of local margin near 200 MHz at tt.
 * A full-scale step takes about 0.5 pC from the drivers' 15 pF of local supply, and vbh must give it back
 * well within a sample. The first cut's 45 uA follower left vbh more than 10 mV low for 40 ns and the output
-* 0.6 LSB short, so the follower now runs at 180 uA (tt) on 24 fingers.
-XPO vbh pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=14.5 pd=109.9 ps=114.5
+* 0.6 LSB short, so the follower was raised to 180 uA.
+* The drivers' average draw on vbh follows how many cells switch, faster than the loop can follow, and at
+* 180 uA the follower's 1/gm turned that into a vbh walk that moved every gate edge with the code. At 900 uA
+* (tt) the bin-15 residual rose from 65.4 to 67.3 dBc in the one-off runs (design failures).
+XPO vbh pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=120 ad=69.6 as=70.18 pd=549.5 ps=572.5
 * high-threshold pfet at low density: holds o1 near 0.4 to 0.65 V, where the amplifier works at every corner
-XF1 vssa g1 vbh vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.4
+XF1 vssa g1 vbh vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=29 as=29.58 pd=229 ps=233.6
 
 * switch margin chain: switch cascode diode over RS, sunk by a copy of the cascode bias branch
 * A unit on vbn made the margin grow with the trim code, and at ss_cold and trim 31 the loop wanted vbs above

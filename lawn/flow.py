@@ -67,7 +67,7 @@ def clock_deck(header_path, netlist_path):
               ".meas tran clkd_rise trig v(clk) val={vdd/2} rise=2 targ v(clkd) val={vdd/2} rise=2",
               ".meas tran clkd_fall trig v(clk) val={vdd/2} fall=2 targ v(clkd) val={vdd/2} fall=2",
               ".meas tran latch_open trig v(clk) val={vdd/2} fall=2 targ v(clkl) val={vdd/2} fall=2",
-              ".meas tran latch_close trig v(clk) val={vdd/2} rise=2 targ v(xdriver9.clkb) val={vdd/2} fall=2",
+              ".meas tran latch_close trig v(clk) val={vdd/2} rise=2 targ v(xdriver9.clki) val={vdd/2} rise=2",
               ".end"]
     return "\n".join(lines) + "\n"
 
