@@ -29,9 +29,10 @@ iinject_h 0 bh_sense dc 0 ac 0
 vinject_s bs_feedback bs_sense dc 0 ac 0
 iinject_s 0 bs_sense dc 0 ac 0
 
-* 10 fC kicks, 10 uA for 1 ns, into vbs at 100 ns and into vbh at 2.1 us
+* kicks of 10 fC into vbs at 100 ns and 100 fC into vbh at 2.1 us, each over 1 ns
+* The vbh follower at 900 uA moves under 1 mV for 10 fC, too little to time its settling.
 ikick_s 0 vbs pulse(0 10u 100n 10p 10p 1n 1)
-ikick_h 0 vbh pulse(0 10u 2.1u 10p 10p 1n 1)
+ikick_h 0 vbh pulse(0 100u 2.1u 10p 10p 1n 1)
 
 * static code 127 on the loads, high gates behind a driver's own supply path (2 kohm, 0.8 pF) from vbh
 xrhigh vbh high 0 sky130_fd_pr__res_high_po w=0.69 l=3.9

@@ -9,8 +9,10 @@ XSN dn gn i vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 pd=2.58 as=
 
 * cascodes
 * unary current density, fingers of up to four units as in lawn_quad_unary
-XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
-XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
+* l 0.15: at l 0.25 the cascode's gate charge on dp, which the cell's own small current must
+* move, left this cell's current 9 to 280 ps behind the unary cells' (design failures)
+XCP outp vbs dp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
+XCN outn vbs dn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 
 * keep-alive bleeds, as in lawn_quad_unary
 * two l 10 devices in series as in lawn_quad_b4, four times this cell's share

@@ -17,6 +17,7 @@ UNIT_W, UNIT_L = 3.0, 4.0
 SOURCE_CASCODE_W, SOURCE_CASCODE_L = 2.0, 0.25
 SWITCH_W, SWITCH_L = 1.0, 0.15
 CASCODE_W, CASCODE_L = 2.0, 0.25
+BINARY_CASCODE_L = 0.15
 BLEED_W = 0.42
 
 GRID = 0.005
@@ -246,10 +247,11 @@ def half_quad(name, units, bleed):
 
     # switch and cascode, both ending 0.515 from the centre so that the cascode's gate pad sits on it
     count, per = fingers(units)
+    cascode_length = CASCODE_L if units == 16 else BINARY_CASCODE_L
     switch = mos(cell, CENTRE - 0.515 - device_length(SWITCH_L, count), ROW_Y["switch"], per * SWITCH_W, SWITCH_L,
                  count)
-    cascode = mos(cell, CENTRE - 0.515 - device_length(CASCODE_L, count), ROW_Y["cascode"], per * CASCODE_W,
-                  CASCODE_L, count, pad="right")
+    cascode = mos(cell, CENTRE - 0.515 - device_length(cascode_length, count), ROW_Y["cascode"], per * CASCODE_W,
+                  cascode_length, count, pad="right")
     rect(cell, "lvtn", min(switch["x0"], cascode["x0"]) + SD - 0.18, switch["y0"] - 0.18, CENTRE,
          cascode["y1"] + 0.18)
     via_stack(cell, CENTRE, sum(cascode["bar"]) / 2, "met1", "met3")
