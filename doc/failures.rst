@@ -692,3 +692,94 @@ the search is already there: two echoes per operating point and one more point a
 where a search of its own in the replica bench would add about a minute a corner.
 Bench: trim (rows vbs_regulation and vbh_regulation), replica_loop (vbs_stability,
 vbh_stability), and the crossings.
+
+Near Nyquist: every edge's timing moved with the code
+-----------------------------------------------------
+
+Symptom: at bin 15 of 32 (46.875 MHz, 8 warm-up and 32 samples, trim 16) the whole DAC's
+output less its fitted ideal quantized NRZ held a third harmonic at -61.9 dBc at tt, where the
+model gave -78.4 dBc (``signoff sim signoff/lawn.toml tone --corner tt``, commit 427e623,
+extracted core).
+
+The runs that named the cause are one-off decks at tt on the extracted core of commit beb0300,
+each reading the same residual from the differential output current. The shortest of them
+drives lawn_clock, the 19 drivers, the bias generator, the core and the load fixture, with each
+driver's d from a 50 ohm source that moves 1 ns after the rising clock edge, as the decoder's
+register does, and no decoder. It gave -62.2 dBc at a 100 ps step limit in 2.4 minutes of CPU,
+so the decoder takes no part. One part at a time was then changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - change against that deck
+     - residual, largest bin
+   * - base
+     - none
+     - 62.2 dBc (bin 13, the third harmonic)
+   * - ideal clock
+     - clkl from an ideal 80 ps edge
+     - 65.0 dBc
+   * - schematic core
+     - the core's schematic in place of its extraction
+     - 65.3 dBc
+   * - bias lines
+     - 1 nF on vbs, vbc and vbn
+     - 60.0 dBc
+   * - held outputs
+     - both outputs held at 1.7 V
+     - 61.8 dBc
+   * - ideal gates
+     - every gp and gn from a source that replays that cell's own edges from a record of
+       each cell switching alone, at every edge, so no driver or clock is left
+     - 67.6 dBc
+   * - local clock
+     - a clock buffer of two inverters in every driver
+     - 65.4 dBc
+   * - stiff vbh
+     - 1 nF on vbh
+     - 63.3 dBc
+   * - both
+     - local clock and 1 nF on vbh
+     - 67.5 dBc
+   * - both, then short cascodes
+     - local clock, the vbh follower at five times its current, the binary quads' switch
+       cascodes at l 0.15
+     - 70.9 dBc
+
+A record of every cell switching alone, then in groups (the same deck, 20 ps step limit), gave
+the rest. Every unary gate crossed within 0.2 ps of the others when alone, and the latch clock
+moved by 1.7 ps between one and 15 cells switching. Across the bin-15 edges the drivers' gate
+crossings moved by 8.6 ps for the unary cells and 17 ps for binary cell 0, and the area of each
+edge (the time at which an ideal step would hold the same area) grew by about 16 ps from 5 to 15
+unary cells. Alone, the binary cells' current crossed 50% 153, 74, 33 and 5 ps after the unary
+mean (cells 0 to 3) and their area delay lay 277, 137, 48 and 9 ps behind, although their gates
+cross 13 to 30 ps early.
+
+Cause: three mechanisms, each of which moves an edge's timing with the code, so that a step of
+size d carries an error near d times a delay that grows with d, an odd function that lands on
+the third harmonic.
+
+1. The latches' clock gates take a charge that depends on whether their nodes flip, and all 19
+   latches hung on clkl, so the latch clock's edge moved with the number of cells switching.
+2. The drivers' average draw from vbh follows the switching activity, faster than the replica's
+   vbh loop (about 3.7 MHz), and at 180 uA the follower's 1/gm turned it into a walk of vbh
+   that moved every gate's high level, and with it every edge.
+3. A binary cell's own small current must move the gate charge of its switch cascode on dp and
+   dn when it turns on, and at l 0.25 that took up to 280 ps in cell 0. That is a fixed per-cell
+   delay, and with the binary cells' code pattern it alone gives -73.9 dBc (the measured 50%
+   delays in an ideal NRZ calculation).
+
+The bias lines' own kick partly cancels the first two, which is why ideal bias lines made the
+residual worse, and why the review's runs with one part made ideal did not add up.
+
+Fix: each driver has a local clock buffer of two inverters, so clkl sees a fixed load; the vbh
+follower runs at 900 uA at tt (the power at tt rises from 4.3 to 5.7 mW); the binary quads'
+switch cascodes are l 0.15. The whole DAC's figures are in the README and the datasheet.
+
+A fourth effect is the simulator's. At the tone bench's 100 ps step limit the whole DAC, decoder
+included, read 63.4 dBc on the circuit with the first two fixes, while the same deck at a 20 ps
+limit read 67.9 dBc, as did the decoder-free deck at both limits (67.9 and 68.0 dBc). The
+decoder's gates switch while the cells do, so at a loose limit the time steps around each edge
+change with the code. The bench at bin 15 runs at a 20 ps limit.
+Bench: tone (rows residual_bin15 and model_residual_bin15), model (the cell-timing figures).

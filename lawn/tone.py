@@ -18,6 +18,10 @@ WARM_UP, SAMPLES, CARRIER = 8, 64, 3
 # where the cells' own timing shows; at bin 3 of 64 quantization hides it.
 TONES = (("", "tone", WARM_UP, SAMPLES, CARRIER), ("bin15_", "tone_bin15", 8, 32, 15))
 
+# At a 100 ps step limit the decoder's gates, which switch while the cells do, moved the time steps around each
+# edge with the code, and the bin-15 residual read 4.5 dB low; at 20 ps it agrees with a deck without the decoder.
+STEP_LIMITS = {"tone_bin15": 20e-12}
+
 
 def played_codes(warm_up=WARM_UP, samples=SAMPLES, carrier=CARRIER):
     """The warm-up samples, the tail of the tone, then one whole record."""
@@ -25,13 +29,14 @@ def played_codes(warm_up=WARM_UP, samples=SAMPLES, carrier=CARRIER):
     return np.concatenate([tone[len(tone) - warm_up:], tone])
 
 
-def deck(header, netlist, codes, trim=16, samples=SAMPLES, carrier=CARRIER, name="tone"):
+def deck(header, netlist, codes, trim=16, samples=SAMPLES, carrier=CARRIER, name="tone", step_limit=None):
     stop = stimulus.output_start(len(codes))
+    limit = f" 0 {step_limit:.3e}" if step_limit else ""
     lines = [f"* LAWN tone, bin {carrier} of {samples}", f".include {header}", f".include {netlist}",
              f".include {ROOT}/cir/lawn_dac.spice", f".include {ROOT}/bench/fixture_load.spice"]
     lines += stimulus.dac_lines(list(codes), trim)
     lines += [".control", "set num_threads=1", "save v(outp) v(outn) v(vdda) v(vddd) i(vmeasp) i(vmeasn) i(vdda) i(vddd)",
-              f"tran 100p {stop:.6e}",
+              f"tran 100p {stop:.6e}{limit}",
               "let difference = v(outn) - v(outp)", "let current = i(vmeasp) - i(vmeasn)",
               "let power = -i(vdda) * v(vdda) - i(vddd) * v(vddd)",
               f"wrdata {name}.txt difference current power",
@@ -120,7 +125,8 @@ def main():
     played, status = {}, {}
     beside = [threading.Thread(target=play_model, args=(folder, played))]
     for _, name, warm_up, samples, carrier in TONES[1:]:
-        text = deck(header, netlist, played_codes(warm_up, samples, carrier), samples=samples, carrier=carrier, name=name)
+        text = deck(header, netlist, played_codes(warm_up, samples, carrier), samples=samples, carrier=carrier, name=name,
+                    step_limit=STEP_LIMITS.get(name))
         beside.append(threading.Thread(target=simulate, args=(folder, name, text, status)))
     for thread in beside:
         thread.start()

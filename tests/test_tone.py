@@ -195,3 +195,11 @@ def test_model_without_its_bin15_waveform_fails_the_bench(tmp_path):
     del played["tone_bin15"]
     with pytest.raises(MeasurementError):
         list(tone.figures(tmp_path, played))
+
+
+def test_bin15_transient_runs_at_a_20_ps_step_limit_and_bin3_at_none():
+    codes = tone.played_codes()
+    plain = tone.deck("header.spice", "cells.spice", codes)
+    limited = tone.deck("header.spice", "cells.spice", codes, name="tone_bin15", step_limit=tone.STEP_LIMITS["tone_bin15"])
+    assert [line for line in plain.splitlines() if line.startswith("tran ")] == ["tran 100p 7.350500e-07"]
+    assert [line for line in limited.splitlines() if line.startswith("tran ")] == ["tran 100p 7.350500e-07 0 2.000e-11"]
