@@ -43,6 +43,10 @@ SAMPLES, CARRIER, WARM_UP = 4096, 1843, 8
 # fitted edge window, from the clock edge
 FIT_WINDOW = (-0.3e-9, 2.5e-9)
 
+# The binary cell's slow tail after its edge leaves the glitch terms a shallow valley to walk along. Its falling
+# edge at ff_hot needed 3411 evaluations, more than least_squares' default of 600 for six parameters.
+FIT_EVALUATIONS = 10000
+
 
 def bias_lines():
     """Bias generator at trim 16, reference 0.600 V through 1 kohm."""
@@ -238,7 +242,8 @@ def fit_edge(time, current, edge, rising):
     lower = [-np.inf, -np.inf, (edge + FIT_WINDOW[0]) * 1e12, 0.5, -np.inf, 2.0]
     upper = [np.inf, np.inf, (edge + FIT_WINDOW[1]) * 1e12, 2000.0, np.inf, 2000.0]
     start = np.clip(start, np.add(lower, 1e-6), np.subtract(upper, 1e-6))
-    found = least_squares(residual, start, bounds=(lower, upper), x_scale=[1, 1, 10, 10, 0.1, 10])
+    found = least_squares(residual, start, bounds=(lower, upper), x_scale=[1, 1, 10, 10, 0.1, 10],
+                          max_nfev=FIT_EVALUATIONS)
     if not found.success:
         raise MeasurementError(f"the fit of the edge at {edge:.4g} s did not converge: {found.message}")
     offset, step, centre, width, glitch, t_glitch = found.x

@@ -1,10 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from lawn import model, spectrum
+from lawn import data, model, spectrum
 from lawn.data import MeasurementError
 
 UNIT = model.UNIT_AMPS
+CASES = Path(__file__).parent / "cases"
 
 
 def ideal_parameters(**changes):
@@ -41,6 +44,13 @@ def test_edge_fit_recovers_a_known_edge(rising):
     assert found["glitch"] == pytest.approx(0.3, rel=0.01)
     assert found["t_glitch"] == pytest.approx(120e-12, rel=0.01)
     assert found["half_step"] == pytest.approx((1 if rising else -1) * UNIT, rel=1e-3)
+
+
+def test_edge_fit_converges_on_the_binary_cells_slow_tail():
+    time, current = data.load(CASES / "model_binary_edge_ff_hot.txt").T
+    found = model.fit_edge(time, current, 0.0, False)
+    assert 450e-12 < found["delay"] < 550e-12
+    assert found["half_step"] == pytest.approx(-UNIT / 2, rel=0.25)
 
 
 def test_edge_fit_of_the_wrong_direction_fails():
