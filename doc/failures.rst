@@ -783,3 +783,23 @@ limit read 67.9 dBc, as did the decoder-free deck at both limits (67.9 and 68.0 
 decoder's gates switch while the cells do, so at a loose limit the time steps around each edge
 change with the code. The bench at bin 15 runs at a 20 ps limit.
 Bench: tone (rows residual_bin15 and model_residual_bin15), model (the cell-timing figures).
+
+The model's edge fit stopped at ff_hot
+--------------------------------------
+
+Symptom: in the CI run of commit a01b2bc the model bench exited at ff_hot ("the fit of the
+edge at 5.505e-08 s did not converge"), so sfdr_45mhz had no value there and the fault pass
+could not use that row for ``swapped_binary_weights``.
+
+Cause: after the binary cascodes went to l 0.15, the binary cell's differential current
+ends its edge with a slow tail of about 2 uA over 2 ns, which the model's tanh and glitch
+cannot follow. The glitch's amplitude and length then trade against each other along a
+shallow valley, and the binary cell's falling edge needed 3411 evaluations of the fit,
+against least_squares' default limit of 600 for six parameters. The fitted delay (484.8 ps)
+lies where the edge's 50% point does.
+
+Fix: the fit may take 10000 evaluations, still a limit by count. ``tests/test_model.py``
+fits that edge, recorded in ``tests/cases/model_binary_edge_ff_hot.txt``.
+
+Bench: model (``signoff sim signoff/lawn.toml model --corner ff_hot`` at commit 3e2c5d1
+gives sfdr_45mhz 65.48 dBc).
