@@ -9,7 +9,7 @@ create_clock -name clk -period $period -waveform {0 5} [get_ports clk]
 set_clock_latency -source -rise @CLKD_RISE@ [get_clocks clk]
 set_clock_latency -source -fall @CLKD_FALL@ [get_clocks clk]
 
-# The latches open when clkl falls, and are closed once their own clock inverter has fallen after clkl rises.
+# The latches open when clkl falls, and are closed once the local clock clki in each driver has risen after clkl rises.
 create_clock -name clk_latch -period $period -waveform {0 5}
 set_clock_latency -source -rise @LATCH_CLOSE@ [get_clocks clk_latch]
 set_clock_latency -source -fall @LATCH_OPEN@ [get_clocks clk_latch]

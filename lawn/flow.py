@@ -37,7 +37,7 @@ DELAYS = {
     "clkd_rise": "clkd rising",
     "clkd_fall": "clkd falling",
     "latch_open": "clkl falling at the drivers",
-    "latch_close": "the drivers' own clock inverter falling after clkl rises",
+    "latch_close": "the drivers' local clock clki rising after clkl rises",
 }
 PLACEHOLDERS = {"clkd_rise": "@CLKD_RISE@", "clkd_fall": "@CLKD_FALL@",
                 "latch_open": "@LATCH_OPEN@", "latch_close": "@LATCH_CLOSE@"}

@@ -67,7 +67,7 @@ the constraints use three clocks of 10 ns whose latencies differ:
 |---|---|---|
 | clk_pin (virtual) | the pin; code and rst_n change 0 to 0.1 ns after its falling edge | none |
 | clk (port clk) | the register's clkd | pin to clkd, rising and falling |
-| clk_latch (virtual) | the drivers' latches | falling: pin to clkl falling (latches open); rising: pin to the drivers' own clock inverter falling (latches closed) |
+| clk_latch (virtual) | the drivers' latches | falling: pin to clkl falling (latches open); rising: pin to clki, the local clock in driver 9, rising (latches closed) |
 
 therm and bin have a max output delay of 0 on the falling edge of clk_latch, so setup means
 settled before the latches open on the edge that switches the cells, and a min output delay
