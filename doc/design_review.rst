@@ -25,7 +25,7 @@ block as its schematic, and the model's figures from the model.
      - medium
      - Code launched on the rising edge can reach the bin inputs before the therm inputs, so 127 to 128 plays 112 for a sample.
      - Code changes on the falling edge of clk in every bench. The flow times code from a virtual clock at the pin, and the register's clock carries lawn_clock's simulated delay as its source latency.
-     - ``lawn/stimulus.py`` launches code on the falling edge for the tone bench, and ``bench/glitch.sp`` does the same, as does the logic bench. The flow bench reads a setup slack of 3.109 ns and a hold slack of 0.623 ns, the worse of its slow and fast corners (``signoff sim signoff/lawn.toml flow``, commit f3c1745).
+     - ``lawn/stimulus.py`` launches code on the falling edge for the tone bench, and ``bench/glitch.sp`` does the same, as does the logic bench. The flow bench reads a setup slack of 3.117 ns and a hold slack of 0.586 ns, the worse of its slow and fast corners (``signoff sim signoff/lawn.toml flow``, commit 9bdf842).
    * - R3
      - medium
      - A glitch area against an ideal step counts a static step error as glitch.

@@ -77,17 +77,17 @@ buffers, whose delay cells added 0.45 ns to every output at the slow corner.
 
 | corner | Liberty | clkd rise | latch open | latch closed | setup slack | hold slack |
 |---|---|---|---|---|---|---|
-| slow (ss, 1.60 V, 100 C) | ss_100C_1v60 | 0.752 ns | 0.199 ns | 0.289 ns | 3.109 ns | 1.578 ns |
-| fast (ff, 1.95 V, -40 C) | ff_n40C_1v95 | 0.385 ns | 0.125 ns | 0.149 ns | 4.291 ns | 0.623 ns |
-| ss_cold (ss, 1.62 V, -40 C) | ss_n40C_1v60 | 0.795 ns | 0.199 ns | 0.289 ns | 3.040 ns | 1.676 ns |
-| ff_hot (ff, 1.98 V, 105 C) | ff_100C_1v95 | 0.398 ns | 0.130 ns | 0.159 ns | 4.255 ns | 0.648 ns |
+| slow (ss, 1.60 V, 100 C) | ss_100C_1v60 | 0.733 ns | 0.188 ns | 0.320 ns | 3.117 ns | 1.528 ns |
+| fast (ff, 1.95 V, -40 C) | ff_n40C_1v95 | 0.373 ns | 0.119 ns | 0.173 ns | 4.297 ns | 0.586 ns |
+| ss_cold (ss, 1.62 V, -40 C) | ss_n40C_1v60 | 0.771 ns | 0.190 ns | 0.320 ns | 3.054 ns | 1.621 ns |
+| ff_hot (ff, 1.98 V, 105 C) | ff_100C_1v95 | 0.388 ns | 0.123 ns | 0.185 ns | 4.258 ns | 0.612 ns |
 
 The rows take the worse of slow and fast: 0 route violations (decoder_route), setup slack
-3.109 ns (decoder_setup) and hold slack 0.623 ns (decoder_hold). The last two lines time the
+3.117 ns (decoder_setup) and hold slack 0.586 ns (decoder_hold). The last two lines time the
 plan's margins at ss_cold and ff_hot on the nearest Liberty and gate nothing: setup at
-ss_cold keeps its 3 ns (3.040 ns) and hold at ff_hot its 100 ps (0.648 ns), since lawn_clock's
+ss_cold keeps its 3 ns (3.054 ns) and hold at ff_hot its 100 ps (0.612 ns), since lawn_clock's
 first two delay stages were shortened (see the design failures). The figures come from
-`signoff sim signoff/lawn.toml flow` on commit f3c1745, in 4.9 minutes of wall time beside a
-whole CI run (the OpenROAD flow alone 121 s of wall time and 66 s of CPU). The slacks are
-timed on the routed decoder with the flow's own SPEF, and the clock delays come from the
-schematics of lawn_clock and lawn_driver and the decoder's gates.
+`signoff sim signoff/lawn.toml flow` on commit 9bdf842, with the drivers' local clock buffers
+(the OpenROAD flow alone took 55 s of wall time and 61 s of CPU). The slacks are timed on the
+routed decoder with the flow's own SPEF, and the clock delays come from the schematics of
+lawn_clock and lawn_driver and the decoder's gates.
