@@ -82,7 +82,9 @@ let index = 0
 foreach drop 0 0.05 0.1 0.15 0.2 0.25
   alter @vdropp[dc] = $drop
   alter @vdropn[dc] = 0.25 - $drop
-  tran 2p 40n 0 5p
+  * At 10 ps the step limit read delay_difference 1.163 ps and direction_difference 2.065 ps at tt, against
+  * 1.167 and 2.076 ps at 5 ps, in 345 s of wall time against 664 s; at 20 ps they moved by 0.07 ps
+  tran 2p 40n 0 10p
   set name = "switching{$&index}"
   wrdata {$name}.txt v(clk) i(vmeasp) i(vmeasn) i(vplainp) i(vplainn) v(xcore.i11)
   * A failed run must leave no file, rather than the last level's vectors, so the plot goes.
