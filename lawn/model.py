@@ -1,14 +1,17 @@
-"""Model bench: one-cell block simulations, the model's parameters fitted to them, and the model's spectrum."""
+"""Model bench: block simulations of the cells and their timing, the model's parameters fitted to them, and the model's spectrum."""
 
 import os
 import subprocess
 import sys
+import time as clock_time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
-from lawn import levels, linearity, spectrum, stimulus, switching
+from lawn import cell_timing, levels, linearity, spectrum, stimulus, switching
+from lawn.cell_timing import run_deck
 from lawn.data import MeasurementError, columns, figure, load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,19 +141,6 @@ def switch_deck(header, netlist):
     return "\n".join(lines + control) + "\n"
 
 
-def run_deck(folder, name, text):
-    """Write and run one deck in folder; its log beside it. Returns the CPU seconds of the run."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    start = os.times()
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    end = os.times()
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode} on {name}.sp; see {name}.log")
-    return end.children_user + end.children_system - start.children_user - start.children_system
-
-
 def echoed(log, key, fields):
     """The numbers after key on each line of log that starts with it, a tuple of fields a line."""
     found = []
@@ -269,10 +259,9 @@ def switch_parameters(fits, unit_amps=UNIT_AMPS, load_ohms=100.0):
     """The model's switching parameters from the edge fits, one dictionary of fits a level of DROPS.
 
     t_delay at a level is the mean of the unary cell's on and off delays; t_direction the mean of on less off;
-    t_binary the binary cell's mean delay less the unary cell's, at BINARY_LEVEL; tau and t_glitch the means of
-    the unary edges; e_glitch the unary glitch, signed along the step, as an area on one load in V s. The binary
-    cell's edges give tau_binary, t_glitch_binary and e_glitch_binary the same way, its glitch scaled to a
-    unary cell's current.
+    tau and t_glitch the means of the unary edges; e_glitch the unary glitch, signed along the step, as an area
+    on one load in V s. The binary cell's edges give tau_binary, t_glitch_binary and e_glitch_binary the same
+    way, its glitch scaled to a unary cell's current.
     """
     unary = [fit[("unary", sign)] for fit in fits for sign in (1, -1)]
     binary = [fits[BINARY_LEVEL][("binary", sign)] for sign in (1, -1)]
@@ -284,8 +273,6 @@ def switch_parameters(fits, unit_amps=UNIT_AMPS, load_ohms=100.0):
         parameters["e_glitch" + suffix] = glitch * load_ohms * glitch_shape_area(t_glitch) * unit_amps
     parameters["t_direction"] = np.mean([fit[("unary", 1)]["delay"] - fit[("unary", -1)]["delay"] for fit in fits])
     unary_delays = [(fit[("unary", 1)]["delay"] + fit[("unary", -1)]["delay"]) / 2 for fit in fits]
-    middle = fits[BINARY_LEVEL]
-    parameters["t_binary"] = (middle[("binary", 1)]["delay"] + middle[("binary", -1)]["delay"]) / 2 - unary_delays[BINARY_LEVEL]
     parameters["delay_count"] = len(fits)
     for index, (drop, delay) in enumerate(zip(DROPS, unary_delays)):
         parameters[f"delay_drop_{index}"] = drop
@@ -302,15 +289,6 @@ def timing_parameters(cell_delays, crowd_slope):
     parameters = {f"t_cell_{cell}": delay for cell, delay in enumerate(cell_delays)}
     parameters["t_crowd"] = float(crowd_slope)
     return parameters
-
-
-def one_cell_timing(t_binary):
-    """Cell delays and crowd slope as the one-cell switching record gives them.
-
-    That record measures binary cell 3 against one unary cell, so every binary cell takes its offset, the unary
-    cells none, and no crowd term can be seen. A record of all 19 cells' delays and a crowd term replaces this.
-    """
-    return [t_binary] * BINARY + [0.0] * (CELLS - BINARY), 0.0
 
 
 def write_parameters(path, parameters):
@@ -419,9 +397,19 @@ def residual_dbc(time, output, codes, starts, time_constant, first, samples, car
 
 
 def extract(folder, header, netlist):
-    """Block simulations and every model parameter from them. Returns the parameters and the CPU seconds."""
+    """Block simulations and every model parameter from them, with the cell-timing record simulated beside them.
+
+    Returns the parameters, the CPU and wall seconds by name, and the cell-timing figures.
+    """
     folder = Path(folder)
-    cpu = {"cells": run_deck(folder, "model_cells", cells_deck(header, netlist))}
+    start = clock_time.monotonic()
+    with ThreadPoolExecutor(1) as pool:
+        timing_run = pool.submit(cell_timing.simulate, folder, header, netlist)
+        seconds = {"cpu_cells_s": run_deck(folder, "model_cells", cells_deck(header, netlist))}
+        seconds["cpu_switch_s"] = run_deck(folder, "model_switch", switch_deck(header, netlist))
+        seconds["cpu_cell_timing_s"], seconds["wall_cell_timing_s"] = timing_run.result()
+    seconds["wall_extract_s"] = clock_time.monotonic() - start
+
     linearity.check_log(folder / "model_cells.log")
     log = (folder / "model_cells.log").read_text(errors="replace")
     time, outp, outn = columns(folder / "model_cells.txt", 2)
@@ -431,33 +419,35 @@ def extract(folder, header, netlist):
     currents = cell_currents(zip(CELLS_STAIRCASE, sunk_p, sunk_n))
     (load_ohms,), = echoed(log, "load_ohms", 1)
     (load_farads,), = echoed(log, "load_farads", 1)
-    cpu["switch"] = run_deck(folder, "model_switch", switch_deck(header, netlist))
     record = columns(folder / "switch.txt", 3)
+    timing, cell_delays, crowd = cell_timing.measure(folder)
+
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     parameters = {"vdd": vdd, "r_load": load_ohms, "c_load": load_farads}
     parameters.update({f"i_cell_{cell}": current for cell, current in enumerate(currents)})
-    switching = switch_parameters(switch_fits(*record), load_ohms=load_ohms)
-    parameters.update(timing_parameters(*one_cell_timing(switching.pop("t_binary"))))
-    parameters.update(switching)
-    return parameters, cpu
+    parameters.update(timing_parameters(cell_delays, crowd))
+    parameters.update(switch_parameters(switch_fits(*record), load_ohms=load_ohms))
+    return parameters, seconds, timing
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        parameters, cpu = extract(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        parameters, seconds, timing = extract(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         write_parameters(folder / "model_parameters.txt", parameters)
         for name, value in parameters.items():
             figure(name, value, 5)
+        for name, value in timing.items():
+            figure(name, value, 4)
         codes = spectrum.tone_codes(SAMPLES, CARRIER)
         codes = np.concatenate([codes[-WARM_UP:], codes])
-        time, difference, cpu["icarus"] = run_model(folder, codes, folder / "model_parameters.txt", "model_tone")
+        time, difference, seconds["cpu_icarus_s"] = run_model(folder, codes, folder / "model_parameters.txt", "model_tone")
         sfdr, floor = model_sfdr(time, difference, codes, WARM_UP, SAMPLES, CARRIER)
         figure("direction_difference_ps", abs(parameters["t_direction"]) * 1e12, 4)
         figure("sfdr_dbc", sfdr)
         figure("sfdr_floor_dbc", floor)
-        for name, seconds in cpu.items():
-            figure(f"cpu_{name}_s", seconds, 4)
+        for name, value in seconds.items():
+            figure(name, value, 4)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

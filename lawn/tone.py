@@ -69,7 +69,7 @@ def simulate(folder, name, text, result):
 def play_model(folder, result):
     """The model's block simulations at this corner, once, then the model playing each tone; into result."""
     try:
-        parameters, _ = model.extract(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        parameters, _, _ = model.extract(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         model.write_parameters(folder / "model_parameters.txt", parameters)
         for _, name, warm_up, samples, carrier in TONES:
             codes = played_codes(warm_up, samples, carrier)

@@ -71,9 +71,8 @@ def test_switching_parameters_keep_their_signs_in_both_orders():
     first = model.switch_parameters(fits(600e-12, 590e-12, 580e-12, 570e-12))
     second = model.switch_parameters(fits(590e-12, 600e-12, 620e-12, 630e-12))
     assert first["t_direction"] == pytest.approx(10e-12)
+    assert "t_binary" not in first
     assert second["t_direction"] == pytest.approx(-10e-12)
-    assert first["t_binary"] == pytest.approx(-20e-12)
-    assert second["t_binary"] == pytest.approx(30e-12)
     assert [first[f"delay_time_{index}"] for index in range(3)] == pytest.approx([595e-12, 596e-12, 598e-12])
     assert first["e_glitch"] == pytest.approx(0.2 * 100 * model.glitch_shape_area(100e-12) * UNIT)
     assert first["tau_binary"] == pytest.approx(10e-12)
@@ -285,8 +284,3 @@ def test_timing_parameters_name_every_cell_and_the_crowd():
 def test_timing_parameters_with_a_wrong_count_or_a_non_number_fail(delays, crowd):
     with pytest.raises(MeasurementError):
         model.timing_parameters(delays, crowd)
-
-
-def test_one_cell_record_gives_its_binary_offset_to_the_binary_cells_alone():
-    delays, crowd = model.one_cell_timing(-3e-12)
-    assert delays == [-3e-12] * 4 + [0.0] * 15 and crowd == 0.0
