@@ -37,7 +37,9 @@ UNARY_EIGHT = (4, 5, 6, 7, 8, 9, 10, 12)
 UNARY_ALL = tuple(UNARY)
 BINARY_ALL = (0, 1, 2, 3)
 
-STEP_LIMIT = 20e-12
+# Against a 20 ps step limit, 100 ps moved the unary cells' delays by under 0.03 ps and the binary offsets by up
+# to 3 ps at ss_cold, and took 251 s of CPU for both decks against about 600 s.
+STEP_LIMIT = 100e-12
 
 
 class Edge(NamedTuple):
