@@ -775,7 +775,9 @@ residual worse, and why the review's runs with one part made ideal did not add u
 
 Fix: each driver has a local clock buffer of two inverters, so clkl sees a fixed load; the vbh
 follower runs at 900 uA at tt (the power at tt rises from 4.3 to 5.7 mW); the binary quads'
-switch cascodes are l 0.15. The whole DAC's figures are in the README and the datasheet.
+switch cascodes are l 0.15. With those, the whole DAC at bin 15 read 71.50 dBc at tt and
+72.54 dBc at ff_hot (commits 3e2c5d1 and 7554cb3) and 68.10 dBc at ss_cold (a01b2bc), all with
+``signoff sim signoff/lawn.toml tone`` on the extracted core. The next note takes up ss_cold.
 
 A fourth effect is the simulator's. At the tone bench's 100 ps step limit the whole DAC, decoder
 included, read 63.4 dBc on the circuit with the first two fixes, while the same deck at a 20 ps
@@ -803,3 +805,60 @@ fits that edge, recorded in ``tests/cases/model_binary_edge_ff_hot.txt``.
 
 Bench: model (``signoff sim signoff/lawn.toml model --corner ff_hot`` at commit 3e2c5d1
 gives sfdr_45mhz 65.48 dBc).
+
+Near Nyquist at ss_cold: 68.1 dBc after the fix
+-----------------------------------------------
+
+Symptom: after the three fixes of the note above, the whole DAC at bin 15 of 32 read 68.10
+dBc at ss_cold against the project's 70 dBc, while tt and ff_hot read 71.50 and 72.54 dBc.
+
+The same decoder-free deck as above, now on the circuit of commit 7554cb3 at ss_cold (a 20 ps
+step limit, extracted core of a signoff run), read 68.11 dBc, so the decoder still takes no
+part. One part at a time was changed (one-off runs, about 470 s of CPU each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change against that deck
+     - residual
+   * - none
+     - 68.11 dBc
+   * - clkl from an ideal edge shaped by lawn_clock's own output
+     - 68.24 dBc
+   * - 1 nF on vbh
+     - 67.23 dBc
+   * - 1 nF on vbs, on vbc, on vbn (three runs)
+     - 67.95, 68.02 and 68.50 dBc
+   * - the core's schematic in place of its extraction
+     - 69.66 dBc
+   * - both outputs held 0.1 V under vdda (residual of the output current)
+     - 70.50 dBc, against 68.25 dBc on the same current without the hold
+
+So the clock and the bias lines no longer set it. The core's wiring costs 1.5 dB and the
+output swing about 2.3 dB. The cell-timing record of the model bench (commit 600710f) then showed
+the binary cells' currents late against the unary mean by 215.5, 76.9, 6.5 and -22.7 ps
+(cells 0 to 3, area delays at ss_cold), which alone, in an ideal NRZ of the bin-15 codes,
+limits the residual to 73.8 dBc. The unary cells lie within 0.51 ps of each other, cells 11
+and 3 move by at most 0.44 ps with their hold, and a cell moves by -0.40 ps per further unary
+cell at its edge, so the rest of
+the gap is in the output swing and the core's wiring, which the model does not carry.
+
+Attempts at the binary cells' lateness, whose row ``binary_offset`` reads 216.3, 215.5 and
+188.6 ps at tt, ss_cold and ff_hot (model bench, commit 600710f at tt and ss_cold, 340b0c2 at
+ff_hot):
+
+1. The binary switch cascodes at l 0.15 (kept, above): cell 0 from 277 to 216 ps at tt.
+2. A deck of the schematic core at tt with two drivers (one-off, 36 s of CPU) without the
+   binary quads' keep-alive bleeds: cell 0 moved from 91 ps late to 49 ps early, and every
+   binary cell then turned on about 20 ps later than it turned off, because the off node
+   creeps up without a bleed. Not kept. The bleeds of cells 0 to 2 are two l 10 devices in
+   series, whose channel on dp and dn the cell's own small current must charge.
+3. The same deck with the bleeds of cells 0 and 1 as single l 5 devices, a quarter of the
+   gate area: cell 0 from 91 to 27 ps late and cell 1 from 22 ps late to 15 ps early, but
+   their weights fell by 9% and 4% of an LSB step's size, and the extraction adds about 125 ps
+   on cell 0 (216 against 91 ps), which a bleed cannot remove. Not kept.
+
+What is left sits on the binary quads' dp and dn in the extraction, about 125 ps on cell 0;
+its nets were not examined one by one. residual_bin15 at ss_cold and binary_offset stay pending.
+
+Bench: tone (residual_bin15 and model_residual_bin15), model (unary_spread, binary_offset).

@@ -184,6 +184,13 @@ OTHER_FIGURES = [
     ("tone.model_sfdr_dbc", "model SFDR at bin 3 of 64, parameters from this corner's block simulations"),
     ("tone.residual_dbc", "carrier over the largest bin of the transistor output less its fitted ideal NRZ through the load RC"),
     ("tone.model_residual_dbc", "the same for the model's output"),
+    ("tone.bin15_model_residual_dbc", "the model's residual at bin 15 of 32, same codes and corner as residual_bin15"),
+    ("model.binary_offset_0_ps", "binary cell 0 (1 unit) alone against the unary mean, area delay"),
+    ("model.binary_offset_1_ps", "binary cell 1 (2 units) alone against the unary mean, area delay"),
+    ("model.binary_offset_2_ps", "binary cell 2 (4 units) alone against the unary mean, area delay"),
+    ("model.binary_offset_3_ps", "binary cell 3 (8 units) alone against the unary mean, area delay"),
+    ("model.history_ps", "largest change of cell 11's or cell 3's delay with a hold of 1, 2 or 8 samples"),
+    ("model.crowd_ps_per_cell", "shift of a switching cell per further unary-cell equivalent at its edge"),
 ]
 PLAIN_FIGURES = {"switching.delay_difference_plain_ps": "schematic fixture in the bench"}
 SUFFIXES = {"_dbc": "dBc", "_db": "dB", "_ma": "mA", "_ps": "ps", "_ns": "ns", "_mv": "mV", "_pvs": "pV*s", "_mhz": "MHz"}

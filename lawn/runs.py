@@ -21,6 +21,9 @@ LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "decoder's OpenROAD flow"}
 # Figures that a bench reads off its own probe devices rather than off the netlist that it names
 PROBE_FIGURES = {"trim.headroom_mv": "schematic probe stack in the deck"}
 
+# the model bench's cell-timing record simulates the cells themselves
+CELL_TIMING_FIGURES = ("unary_spread", "binary_offset", "history_ps", "crowd_ps_per_cell")
+
 
 # which netlist a figure comes from
 
@@ -123,10 +126,12 @@ def netlist_of(figure, folder):
     signoff's values.csv says schematic for every bench of a models configuration, so the run's own
     cells.spice decides: a bench runs on the extracted core when that file carries Magic's extraction
     of lawn_core and a deck places lawn_core. The tone bench's residual_dbc is read from the transistor
-    record alone, while residual_error_db compares it with the model's.
+    record alone, while residual_error_db compares it with the model's, and the model bench's cell-timing
+    figures come from its transistor record.
     """
     bench, name = figure.split(".", 1)
-    if bench == "model" or (bench == "tone" and (name.startswith("model_") or name == "residual_error_db")):
+    tone_model = name.startswith(("model_", "bin15_model_")) or name in ("residual_error_db", "bin15_residual_error_db")
+    if (bench == "model" and not name.startswith(CELL_TIMING_FIGURES)) or (bench == "tone" and tone_model):
         return MODEL
     if bench in LOGIC_BENCHES:
         return LOGIC_BENCHES[bench]

@@ -44,9 +44,18 @@ def test_include_of_a_clone_that_is_gone_is_read_in_this_tree(tmp_path):
 
 
 def test_model_figures_come_from_the_model_whatever_the_folder():
-    for figure in ("model.sfdr_dbc", "tone.model_sfdr_dbc", "tone.model_error_db", "tone.residual_error_db"):
+    for figure in ("model.sfdr_dbc", "tone.model_sfdr_dbc", "tone.model_error_db", "tone.residual_error_db",
+                   "tone.bin15_model_residual_dbc", "tone.bin15_residual_error_db"):
         assert runs.netlist_of(figure, CASES / "missing_folder") == "model"
-    assert runs.netlist_of("tone.residual_dbc", CASES / "included" / "tone") == "extracted core"
+    for figure in ("tone.residual_dbc", "tone.bin15_residual_dbc"):
+        assert runs.netlist_of(figure, CASES / "included" / "tone") == "extracted core"
+
+
+def test_cell_timing_figures_of_the_model_bench_come_from_its_transistors():
+    for figure in ("model.unary_spread_ps", "model.binary_offset_ps", "model.binary_offset_2_ps", "model.history_ps"):
+        assert runs.netlist_of(figure, CASES / "extracted") == "extracted core"
+    with pytest.raises(MeasurementError):
+        runs.netlist_of("model.crowd_ps_per_cell", CASES / "missing_folder")
 
 
 def test_logic_and_flow_figures_need_no_netlist():

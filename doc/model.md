@@ -19,28 +19,39 @@ cell's current, and its sign says whether the lobe after t_sw goes along the ste
 switching instant t_sw is the clk falling edge plus t_delay(V_out), interpolated in a table
 over outp's drop under vdd at that edge (Chen and Gielen, "The analysis and improvement of a
 current-steering DAC's dynamic range-II: The output-dependent delay differences"), plus half
-of t_direction for a cell turning on and minus half for one turning off, plus t_binary for a
-binary cell. The binary cells have a tanh and glitch of their own (tau_binary,
+of t_direction for a cell turning on and minus half for one turning off, plus the cell's own
+offset t_cell_k, plus t_crowd for every further unary-cell equivalent that switches at the same
+edge (a binary cell of n units counts n/16). The binary cells have a tanh and glitch of their own (tau_binary,
 e_glitch_binary, t_glitch_binary). Each output follows its current through its load RC,
 solved exactly over 20 ps steps while anything moves. Without `+params=FILE` the model is the
 ideal DAC (I_LSB = 2 mA / 255, no glitch, no delay); a file (lines of `name value`) must set
 every parameter exactly once, or the simulation stops with an error.
 
 The model bench (`signoff sim signoff/lawn.toml model --corner tt`, `lawn/model.py`) makes
-the parameters at its corner from two short ngspice runs, and fits them in Python with no
-figure typed in:
+the parameters at its corner from three kinds of short ngspice run, and fits them in Python
+with no figure typed in:
 
 | run | circuit | parameters |
 |---|---|---|
 | model_cells | bias generator (trim 16) and core stepped in a transient through 21 codes that turn the cells on one at a time and code 255, 200 ns each as the linearity bench steps its codes, outputs held 0.1 V under vdda; the load fixture at DC and at 100 MHz | i_cell_0 to i_cell_18 (half the step of I(outp) - I(outn)), r_load, c_load |
-| model_switch | one 80 ns transient: unary cell 7 (quad 11) and binary cell 3 behind their own drivers in the core, the other cells at code 119, outputs held at drops of 0, 0.1 and 0.2 V under vdda (outn at 0.2 V less) | a least-squares fit of every edge of the differential current to the model's shape gives tau, t_glitch, e_glitch (means of the unary edges), the binary cell's three, t_direction (unary on less off), t_binary (binary less unary at 0.1 V), and t_delay at each drop |
+| model_switch | one 80 ns transient: unary cell 7 (quad 11) and binary cell 3 behind their own drivers in the core, the other cells at code 119, outputs held at drops of 0, 0.1 and 0.2 V under vdda (outn at 0.2 V less) | a least-squares fit of every edge of the differential current to the model's shape gives tau, t_glitch, e_glitch (means of the unary edges), the binary cell's three, t_direction (unary on less off), and t_delay at each drop |
+| cell_timing_a, cell_timing_b | two decoder-free transients of 30 samples side by side (`lawn/cell_timing.py`, 100 ps step limit): lawn_clock, the 19 drivers with lawn_dac's wire loads, the bias generator and the core, outputs held 0.1 V under vdda, each driver's d from a 50 ohm source. Every cell turns on and off alone, cells 11 and 3 after holds of 1, 2 and 8 samples, and groups of 8 and 15 unary cells and the four binary cells switch both ways | each edge's area delay from clk's falling edge (where an ideal step of the same size leaves the same area) and its 50% delay; t_cell_k is cell k's delay alone (mean of on and off) less cell 11's, and t_crowd a fit through zero of each group's excess delay against its unary-cell equivalents |
 
 It writes the parameters to `model_parameters.txt` in the run folder, prints each as a
 figure, plays the 45.0 MHz tone (bin 1843 of 4096, 8 warm-up samples) through
 `rtl/lawn_decoder.sv` into the model (`model/lawn_model_tb.sv`), and prints `sfdr_dbc` with
 `sfdr_floor_dbc`, the SFDR of the ideal quantized NRZ of the same codes, beside it. Both come
 from `lawn/spectrum.py` (boxcar over sixteenths of a sample, then the FFT).
-`direction_difference_ps` is the magnitude of t_direction.
+`direction_difference_ps` is the magnitude of t_direction. From the cell-timing record it
+prints `unary_spread_ps` (largest less smallest of the 15 unary cells' delays, held to 2 ps by
+the project row `unary_spread`), `binary_offset_ps` (the largest magnitude of a binary cell's
+delay less the unary mean, held to 10 ps by `binary_offset`) with each binary cell's offset,
+`history_ps` (the largest change of cell 11's or cell 3's delay with its hold) and
+`crowd_ps_per_cell` (t_crowd), each also as a 50% delay where it applies.
+
+The crowd term is fitted on groups of 8 and 15 unary cells and on the binary cells alone, in
+both directions, and the cells' offsets on each cell alone. The model is judged on the tones at
+bin 3 of 64 and bin 15 of 32, never on the record that it is fitted to.
 
 The tone bench runs the same block simulations and the model at its own codes in a thread
 beside its transient, writes the model's waveform to `tone_model_wave.txt` in its run
