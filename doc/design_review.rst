@@ -60,7 +60,7 @@ block as its schematic, and the model's figures from the model.
      - medium
      - Quantization hides wrong dynamic parameters in the model agreement at bin 3 of 64.
      - The tone bench also prints residual_error_db, held to 3 dB by the project row ``model_residual``.
-     - Open: model_residual reads 5.65, 2.07 and 7.85 dB at tt, ss_cold and ff_hot (CI run), missed at two corners after four recorded attempts, and stays pending (design failures). model_agreement reads 0.12, 0.08 and 0.09 dB. The planted fault ``driver_unequal_depth`` drives the model's direction delay to hundreds of ps and fails sfdr_45mhz in the fault pass.
+     - model_residual reads 1.18, 0.60 and 0.78 dB at tt, ss_cold and ff_hot since the model takes each cell's timing from the cell-timing record (``signoff sim signoff/lawn.toml tone``, commit 600710f at tt and ss_cold, 340b0c2 at ff_hot), and has left the pending list. Four earlier attempts are recorded in the design failures. The planted fault ``driver_unequal_depth`` now fails direction_difference of the switching bench, a shorter run than the model's (P5).
    * - R10
      - low
      - Point sampling at 16 points a sample misses short glitches.
@@ -133,8 +133,39 @@ signoff run.
      - failing case
      - fix
      - covered by
+   * - U1
+     - medium
+     - At bin 15 of 32 (46.875 MHz) the whole DAC's output less its fitted ideal quantized NRZ held a third harmonic at -61.9 dBc at tt, where the model gave -78.4 dBc. One-off decks with one part made ideal did not add up to a cause.
+     - One-off runs of a decoder-free deck named three mechanisms (design failures): the latches' clock load moved with the number of latches flipping, vbh walked with the drivers' activity, and the binary cells' own small currents charged their cascodes' gate. Each driver has a local clock buffer, the vbh follower runs at 900 uA, and the binary switch cascodes are l 0.15. The model bench runs a cell-timing record (each cell alone, after holds of 1, 2 and 8 samples, and in groups), and the model takes each cell's delay and a crowd slope from it.
+     - The tone bench plays bin 15 of 32 beside bin 3 of 64. Project row ``residual_bin15`` (at least 70 dBc) reads 71.50, 68.10 and 72.54 dBc at tt, ss_cold and ff_hot, and ``model_residual_bin15`` (at most 3 dB) 2.46, 5.75 and 1.47 dB (``signoff sim signoff/lawn.toml tone``, commits 3e2c5d1, a01b2bc and 7554cb3 for the transistors, 600710f and 340b0c2 for the model). Both stay pending at ss_cold. The cell-timing record reads a unary spread of 0.70, 0.51 and 0.80 ps (row ``unary_spread``, at most 2 ps) and binary offsets up to 216.3, 215.5 and 188.6 ps (row ``binary_offset``, at most 10 ps, pending).
    * - U2
      - low
      - The replica's vbs loop stopped regulating at the trim codes that the search uses at the edges: at ss_cold and trim 24, 28 and 31, vbs sat 24 to 38 mV under vdda with its follower's pull-up XPO2 in triode at 8 to 12 uA, and i - f read 2.3, 10.1 and 25.1 mV. At ff, high resistance, 105 C, 1.62 V and trim 30 it read 17.7 mV. The vbh loop's t - a read -3.4 to -5.9 mV there.
      - The switch margin chain is sunk by the untrimmed cascode bias current, so its target stays under vdda at trim 31. XPO2 has a low-density reference of its own, and the follower is sized so that the amplifier's output stays in its range at every corner (see the design failures). t - a at the fast, hot crossing is the vbh amplifier's own offset, which the fix does not move.
      - The trim bench prints i - f and t - a at its chosen code and at trim 31. Project row ``vbs_regulation`` (at most 5 mV): 1.99, 0.64 and 2.37 mV at tt, ss_cold and ff_hot, and 2.09 and 3.85 mV at the two crossings (``signoff sim`` and ``python3 -m lawn.crossings`` at commit c634f33). Project row ``vbh_regulation`` (at most 5 mV) reads 5.67, 6.81 and 3.63 mV (8.14 and 7.03 mV at the crossings) and stays pending. ``vbs_stability`` keeps 75.3, 86.2 and 73.7 degrees.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The same review read the plan for the near-Nyquist work, the power-down mode and the drawn
+drivers. P1 and P2 were withdrawn with the part of the plan they answered, and P4 comes with
+the drawn drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P3
+     - medium
+     - A timing term fitted on one step size (every step flipping all 19 cells) would be extrapolated to the tones' steps of 1 to 15 unary cells, with the cell count confounded with the gate charge.
+     - The model's crowd slope is fitted on groups of 8 and 15 unary cells and on the four binary cells, both ways, and each cell's offset on that cell alone. The model is judged on the tones, never on that record.
+     - Rows ``model_residual`` (bin 3 of 64) and ``model_residual_bin15`` (bin 15 of 32), whose figures are in U1 and R9.
+   * - P5
+     - medium
+     - The bin-15 tone, a whole-DAC record in the model bench and two faults that rerun the model's row would take CI past 30 minutes.
+     - Bin 15 runs in a thread of the tone bench beside bin 3, the model bench's cell-timing record is decoder-free at a 100 ps step limit, and ``driver_unequal_depth`` aims at direction_difference. The switching bench runs at a 10 ps step limit, which halved it.
+     - The CI run is timed in the sign-off run page, and ``ci_time`` stands in the pending list while a run takes over 30 minutes.
