@@ -858,7 +858,11 @@ ff_hot):
    their weights fell by 9% and 4% of an LSB step's size, and the extraction adds about 125 ps
    on cell 0 (216 against 91 ps), which a bleed cannot remove. Not kept.
 
-What is left sits on the binary quads' dp and dn in the extraction, about 125 ps on cell 0;
-its nets were not examined one by one. residual_bin15 at ss_cold and binary_offset stay pending.
+What is left sits on the binary quads' dp and dn in the extraction, about 125 ps on cell 0.
+Magic's extraction of the core (capacitance only, read from a tone run of commit 7554cb3) puts
+4.32, 5.04, 6.47 and 8.31 fF of wiring on the dp nets of cells 0 to 3 and 12.90 fF on that of
+unary cell 7 (quad 11), so cell 0 carries five times a unary cell's wiring per unit of current,
+and its dp couples 0.50 fF to the tail of the next quad. A binary quad drawn with short dp and dn
+nets, and bleeds of small area on them, is the mend that this points to. residual_bin15 at ss_cold and binary_offset stay pending.
 
 Bench: tone (residual_bin15 and model_residual_bin15), model (unary_spread, binary_offset).
