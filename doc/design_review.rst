@@ -167,5 +167,5 @@ the drawn drivers.
    * - P5
      - medium
      - The bin-15 tone, a whole-DAC record in the model bench and two faults that rerun the model's row would take CI past 30 minutes.
-     - Bin 15 runs in a thread of the tone bench beside bin 3, the model bench's cell-timing record is decoder-free at a 100 ps step limit, and ``driver_unequal_depth`` aims at direction_difference. The switching bench runs at a 10 ps step limit, which halved it.
+     - Bin 15 runs in a thread of the tone bench beside bin 3, the model bench's cell-timing record is decoder-free at a 50 ps step limit, and ``driver_unequal_depth`` aims at direction_difference. The switching bench runs at a 10 ps step limit, which halved it.
      - The CI run is timed in the sign-off run page, and ``ci_time`` stands in the pending list while a run takes over 30 minutes.

@@ -37,9 +37,10 @@ UNARY_EIGHT = (4, 5, 6, 7, 8, 9, 10, 12)
 UNARY_ALL = tuple(UNARY)
 BINARY_ALL = (0, 1, 2, 3)
 
-# Against a 20 ps step limit, 100 ps moved the unary cells' delays by under 0.03 ps and the binary offsets by up
-# to 3 ps at ss_cold, and took 251 s of CPU for both decks against about 600 s.
-STEP_LIMIT = 100e-12
+# Against a 20 ps step limit, 50 ps moved the unary cells' delays by under 0.03 ps and the binary offsets by up
+# to 5.8 ps (cell 0 at ss_cold, 1.6 ps at ff_hot), in half the CPU. At 100 ps the unary spread read 3.6 ps at
+# ff_hot against 0.80 ps.
+STEP_LIMIT = 50e-12
 
 
 class Edge(NamedTuple):

@@ -113,7 +113,7 @@ def test_deck_drives_every_cell_through_the_clock_buffer_at_the_step_limit():
     text = cell_timing.deck("header.spice", "cells.spice", "cell_timing_b", table)
     assert "xclock clk clkl clkd vddd 0 lawn_clock" in text and "set num_threads=1" in text
     assert all(f"xdriver{cell} d{cell} clkl gp{cell} gn{cell} vbh vdda 0 lawn_driver" in text for cell in range(19))
-    assert "tran 2p 3e-07 0 1e-10" in text
+    assert "tran 2p 3e-07 0 5e-11" in text
     # d of cell 11 moves 1 ns after a rising clock edge, while the latch holds
     states, _ = cell_timing.schedule(table)
     lines = cell_timing.data_source(11, states)

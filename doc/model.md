@@ -35,7 +35,7 @@ with no figure typed in:
 |---|---|---|
 | model_cells | bias generator (trim 16) and core stepped in a transient through 21 codes that turn the cells on one at a time and code 255, 200 ns each as the linearity bench steps its codes, outputs held 0.1 V under vdda; the load fixture at DC and at 100 MHz | i_cell_0 to i_cell_18 (half the step of I(outp) - I(outn)), r_load, c_load |
 | model_switch | one 80 ns transient: unary cell 7 (quad 11) and binary cell 3 behind their own drivers in the core, the other cells at code 119, outputs held at drops of 0, 0.1 and 0.2 V under vdda (outn at 0.2 V less) | a least-squares fit of every edge of the differential current to the model's shape gives tau, t_glitch, e_glitch (means of the unary edges), the binary cell's three, t_direction (unary on less off), and t_delay at each drop |
-| cell_timing_a, cell_timing_b | two decoder-free transients of 30 samples side by side (`lawn/cell_timing.py`, 100 ps step limit): lawn_clock, the 19 drivers with lawn_dac's wire loads, the bias generator and the core, outputs held 0.1 V under vdda, each driver's d from a 50 ohm source. Every cell turns on and off alone, cells 11 and 3 after holds of 1, 2 and 8 samples, and groups of 8 and 15 unary cells and the four binary cells switch both ways | each edge's area delay from clk's falling edge (where an ideal step of the same size leaves the same area) and its 50% delay; t_cell_k is cell k's delay alone (mean of on and off) less cell 11's, and t_crowd a fit through zero of each group's excess delay against its unary-cell equivalents |
+| cell_timing_a, cell_timing_b | two decoder-free transients of 30 samples side by side (`lawn/cell_timing.py`, 50 ps step limit): lawn_clock, the 19 drivers with lawn_dac's wire loads, the bias generator and the core, outputs held 0.1 V under vdda, each driver's d from a 50 ohm source. Every cell turns on and off alone, cells 11 and 3 after holds of 1, 2 and 8 samples, and groups of 8 and 15 unary cells and the four binary cells switch both ways | each edge's area delay from clk's falling edge (where an ideal step of the same size leaves the same area) and its 50% delay; t_cell_k is cell k's delay alone (mean of on and off) less cell 11's, and t_crowd a fit through zero of each group's excess delay against its unary-cell equivalents |
 
 It writes the parameters to `model_parameters.txt` in the run folder, prints each as a
 figure, plays the 45.0 MHz tone (bin 1843 of 4096, 8 warm-up samples) through
@@ -51,7 +51,10 @@ delay less the unary mean, held to 10 ps by `binary_offset`) with each binary ce
 
 The crowd term is fitted on groups of 8 and 15 unary cells and on the binary cells alone, in
 both directions, and the cells' offsets on each cell alone. The model is judged on the tones at
-bin 3 of 64 and bin 15 of 32, never on the record that it is fitted to.
+bin 3 of 64 and bin 15 of 32, never on the record that it is fitted to. The model carries no history
+term: the largest, 1.07 ps at ff_hot (binary cell 3 turning on after one sample against after
+eight, at a 20 ps step limit on the circuit of commit 340b0c2), is a sixteenth of an LSB's worth
+of a unary cell's 17 ps.
 
 The tone bench runs the same block simulations and the model at its own codes in a thread
 beside its transient, writes the model's waveform to `tone_model_wave.txt` in its run
