@@ -52,9 +52,9 @@ delay less the unary mean, held to 10 ps by `binary_offset`) with each binary ce
 The crowd term is fitted on groups of 8 and 15 unary cells and on the binary cells alone, in
 both directions, and the cells' offsets on each cell alone. The model is judged on the tones at
 bin 3 of 64 and bin 15 of 32, never on the record that it is fitted to. The model carries no history
-term: the largest, 1.07 ps at ff_hot (binary cell 3 turning on after one sample against after
-eight, at a 20 ps step limit on the circuit of commit 340b0c2), is a sixteenth of an LSB's worth
-of a unary cell's 17 ps.
+term. The largest history, 1.07 ps at ff_hot, is binary cell 3 turning on after one sample
+against after eight (one-off run of the record at a 20 ps step limit on the circuit of commit
+340b0c2), in a cell of half a unary cell's weight; at tt and ss_cold it stays under 0.6 ps.
 
 The tone bench runs the same block simulations and the model at its own codes in a thread
 beside its transient, writes the model's waveform to `tone_model_wave.txt` in its run
