@@ -147,10 +147,11 @@ def run_deck(folder, name, text):
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(folder, header, netlist):
-    """Both decks side by side, one ngspice thread each. Returns the CPU seconds of both and the wall seconds."""
+def simulate(folder, header, netlist, side_by_side=True):
+    """Both decks, side by side or one after the other, one ngspice thread each. Returns the CPU seconds of both
+    and the wall seconds."""
     start = clock_time.monotonic()
-    with ThreadPoolExecutor(len(DECKS)) as pool:
+    with ThreadPoolExecutor(len(DECKS) if side_by_side else 1) as pool:
         runs = [pool.submit(run_deck, folder, name, deck(header, netlist, name, table)) for name, table in DECKS.items()]
         cpu = sum(run.result() for run in runs)
     return cpu, clock_time.monotonic() - start

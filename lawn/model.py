@@ -401,17 +401,21 @@ def residual_dbc(time, output, codes, starts, time_constant, first, samples, car
     return 10 * np.log10(power[carrier - 1] / max(spurs.max(), 1e-300))
 
 
-def extract(folder, header, netlist):
-    """Block simulations and every model parameter from them, with the cell-timing record simulated beside them.
+def extract(folder, header, netlist, side_by_side=True):
+    """Block simulations and every model parameter from them, the cell-timing record simulated beside them, or
+    every deck one after the other where the caller already runs other decks beside this.
 
     Returns the parameters, the CPU and wall seconds by name, and the cell-timing figures.
     """
     folder = Path(folder)
     start = clock_time.monotonic()
     with ThreadPoolExecutor(1) as pool:
-        timing_run = pool.submit(cell_timing.simulate, folder, header, netlist)
+        if side_by_side:
+            timing_run = pool.submit(cell_timing.simulate, folder, header, netlist)
         seconds = {"cpu_cells_s": run_deck(folder, "model_cells", cells_deck(header, netlist))}
         seconds["cpu_switch_s"] = run_deck(folder, "model_switch", switch_deck(header, netlist))
+        if not side_by_side:
+            timing_run = pool.submit(cell_timing.simulate, folder, header, netlist, False)
         seconds["cpu_cell_timing_s"], seconds["wall_cell_timing_s"] = timing_run.result()
     seconds["wall_extract_s"] = clock_time.monotonic() - start
 

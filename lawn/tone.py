@@ -69,7 +69,8 @@ def simulate(folder, name, text, result):
 def play_model(folder, result):
     """The model's block simulations at this corner, once, then the model playing each tone; into result."""
     try:
-        parameters, _, _ = model.extract(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        # one deck at a time, as both transients already run beside this thread
+        parameters, _, _ = model.extract(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], side_by_side=False)
         model.write_parameters(folder / "model_parameters.txt", parameters)
         for _, name, warm_up, samples, carrier in TONES:
             codes = played_codes(warm_up, samples, carrier)
