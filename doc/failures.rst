@@ -866,3 +866,32 @@ and its dp couples 0.50 fF to the tail of the next quad. A binary quad drawn wit
 nets, and bleeds of small area on them, is the mend that this points to. residual_bin15 at ss_cold and binary_offset stay pending.
 
 Bench: tone (residual_bin15 and model_residual_bin15), model (unary_spread, binary_offset).
+
+The model at bin 15 misses the transistors by 5.6 dB at ss_cold
+-------------------------------------------------------------------
+
+Symptom: with every cell's timing from the cell-timing record, the model's residual at bin 15
+of 32 reads 74.41, 73.66 and 70.77 dBc at tt, ss_cold and ff_hot against the transistors'
+71.50, 68.10 and 72.54 dBc, so model_residual_bin15 reads 2.91, 5.55 and 1.77 dB (CI run of
+commit ed0695d). Before the record, with one binary cell's offset for all four, the model read
+16.86, 11.22 and 15.56 dB from the transistors.
+
+Attempts, each a one-off run of the model in Icarus with that CI run's parameters at ss_cold
+and its own bin-15 codes, against the same transistor record:
+
+1. Each cell's delay from the area of its step, and the crowd slope from the groups (kept):
+   5.55 dB.
+2. Each cell's delay from its 50% crossing instead: 4.98 dB. Not kept, because an edge's area
+   is what sets its spectrum, and the binary cells' 50% points lie 50 to 100 ps before their
+   area centres.
+3. Three times the fitted crowd slope: the model's residual fell to 63.22 dBc, 4.88 dB on the
+   other side. Not kept, as no record supports that slope.
+4. The binary cells' offsets set to zero: 69.65 dBc, 1.55 dB. Not kept: it drops a measured
+   delay of up to 210 ps, so it would fit the model to this tone by hand, which P3 of the
+   design review rules out.
+
+So the part that the model lacks is not in the cells' own timing. One-off decks put 2.3 dB of
+the transistors' residual at ss_cold in the output swing and 1.5 dB in the core's wiring (note
+above); neither is a term of the model yet. model_residual_bin15 stays pending at ss_cold.
+
+Bench: tone (model_residual_bin15).

@@ -161,8 +161,8 @@ def edge_delay(time, current, edge, step):
     """Area and 50% delays of a step of the differential current from the clock edge, in s.
 
     The area delay is where an ideal step of the same size would leave the same area, the integral of
-    (I_after - I) from the end of the before window over the level change. step is the change expected at the
-    nominal full scale, in A; the change found must have its sign and a full scale that the levels module accepts.
+    (I_after - I) from the end of the before window over the level change. step is the change expected, in A;
+    the change found must have its sign and lie within the window that the levels module allows a full scale.
     """
     before = mean_between(time, current, edge + BEFORE[0], edge + BEFORE[1])
     after = mean_between(time, current, edge + AFTER[0], edge + AFTER[1])
@@ -174,8 +174,9 @@ def edge_delay(time, current, edge, step):
     return start + area / change - edge, middle - edge
 
 
-def record_delays(time, clock, sunk_p, sunk_n, table):
-    """An Edge for every edge of one deck's record that toggles cells, in the order of schedule."""
+def record_delays(time, clock, sunk_p, sunk_n, table, currents):
+    """An Edge for every edge of one deck's record that toggles cells, in the order of schedule; currents holds
+    each cell's current in A, which sets the step expected of an edge."""
     time, clock, sunk_p, sunk_n = (np.asarray(array, float) for array in (time, clock, sunk_p, sunk_n))
     if not time.shape == clock.shape == sunk_p.shape == sunk_n.shape or np.any(np.diff(time) <= 0):
         raise MeasurementError("the cell-timing record needs one time point per value, in order")
@@ -186,7 +187,7 @@ def record_delays(time, clock, sunk_p, sunk_n, table):
     difference = sunk_p - sunk_n
     found = []
     for sample, cells, sign, hold in edges:
-        step = sign * 2 * LSB_AMPS * sum(UNITS[cell] for cell in cells)
+        step = sign * 2 * sum(currents[cell] for cell in cells)
         found.append(Edge(cells, sign, hold, *edge_delay(time, difference, clock_edges[sample], step)))
     return found
 
@@ -247,15 +248,23 @@ def spread_and_offsets(delays):
     return unary.max() - unary.min(), delays[:BINARY] - unary.mean()
 
 
-def measure(folder):
+def measure(folder, currents=None):
     """The figures of the decks' records in folder, the model's delay offset of each cell and the crowd slope.
+
+    currents are the cells' own currents in A, as the model's cell staircase measures them, so that each edge is
+    checked against its own cells rather than their nominal weights. Without them the nominal weights stand in.
 
     A cell's delay is the mean of its two directions. Its offset is that delay less the reference cell's, less
     the crowd term that the model adds to a binary cell alone, so that the model gives back the delay found.
     """
+    if currents is None:
+        currents = LSB_AMPS * np.array(UNITS, float)
+    currents = np.asarray(currents, float)
+    if currents.shape != (CELLS,) or not np.all(currents > 0):
+        raise MeasurementError(f"the cell-timing record needs {CELLS} positive cell currents")
     edges = []
     for name, table in DECKS.items():
-        edges += record_delays(*columns(Path(folder) / f"{name}.txt", 3), table)
+        edges += record_delays(*columns(Path(folder) / f"{name}.txt", 3), table, currents)
     alone, area = alone_delays(edges)
     _, middle = alone_delays(edges, "middle")
     spread, offsets = spread_and_offsets(area)

@@ -429,7 +429,7 @@ def extract(folder, header, netlist, side_by_side=True):
     (load_ohms,), = echoed(log, "load_ohms", 1)
     (load_farads,), = echoed(log, "load_farads", 1)
     record = columns(folder / "switch.txt", 3)
-    timing, cell_delays, crowd = cell_timing.measure(folder)
+    timing, cell_delays, crowd = cell_timing.measure(folder, currents)
 
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     parameters = {"vdd": vdd, "r_load": load_ohms, "c_load": load_farads}

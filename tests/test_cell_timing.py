@@ -172,6 +172,17 @@ def test_a_record_at_twice_the_current_fails(tmp_path):
         cell_timing.measure(tmp_path)
 
 
+def test_each_edge_is_checked_against_the_cells_own_currents(tmp_path):
+    write_records(tmp_path, offsets=np.zeros(19), factor=2.0)
+    figures, _, _ = cell_timing.measure(tmp_path, 2 * LSB * np.array(cell_timing.UNITS, float))
+    assert figures["unary_spread_ps"] == pytest.approx(0, abs=0.1)
+    write_records(tmp_path, offsets=np.zeros(19))
+    with pytest.raises(MeasurementError):
+        cell_timing.measure(tmp_path, 2 * LSB * np.array(cell_timing.UNITS, float))
+    with pytest.raises(MeasurementError):
+        cell_timing.measure(tmp_path, np.ones(18))
+
+
 def test_a_missing_garbled_or_short_record_fails(tmp_path):
     write_records(tmp_path, offsets=np.zeros(19))
     path = tmp_path / "cell_timing_b.txt"

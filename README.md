@@ -24,25 +24,38 @@ The [datasheet](doc/datasheet.md) holds every row at each corner, with its sourc
 extracted core or model), its run and the main curves. `make datasheet SIGNOFF_BUILD=build/signoff
 LABEL="..."` writes it from the build folder of a whole signoff run, and `make trim_sweep` and
 `make model_sweep` add two sweeps on that run's files. The headline figures come from the CI run
-(`.ci/run` on a clean clone) of commit 26167cd, each the worst over tt, ss_cold and ff_hot unless
+(`.ci/run` on a clean clone) of commit ed0695d, each the worst over tt, ss_cold and ff_hot unless
 it names a corner:
 
-| figure | CI run of 26167cd | limit | from |
+| figure | CI run of ed0695d | limit | from |
 |---|---|---|---|
-| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.57 dBc | 50 dBc | extracted core |
-| worst INL and DNL of 30 mismatch samples, tt | 0.188, 0.166 LSB | 0.8, 0.5 LSB | extracted core |
-| full scale after the trim search | 1.991 to 2.015 mA | 1.95 to 2.05 mA | extracted core |
-| delay spread of one cell over the swing | 1.31 ps | 10 ps | extracted core |
-| glitch area, 127 to 128 and back | 1.26 pV·s | 3 pV·s | extracted core |
-| power during the tone, tt | 4.31 mW | 10 mW | extracted core |
+| SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.47 dBc | 50 dBc | extracted core |
+| worst INL and DNL of 30 mismatch samples, tt | 0.182, 0.143 LSB | 0.8, 0.5 LSB | extracted core |
+| full scale after the trim search | 1.990 to 2.015 mA | 1.95 to 2.05 mA | extracted core |
+| delay spread of one cell over the swing | 1.23 ps | 10 ps | extracted core |
+| glitch area, 127 to 128 and back | 0.61 pV·s | 3 pV·s | extracted core |
+| power during the tone, tt | 5.70 mW | 10 mW | extracted core |
 | SFDR at 45.0 MHz (floor 65.52 dBc) | 65.43 dBc | 42 dBc | model |
-| model against transistors at 4.6875 MHz | 0.12 dB | 3 dB | model |
-| decoder setup and hold slack, slow and fast | 3.109, 0.623 ns | 0 ns | OpenROAD flow |
+| model against transistors at 4.6875 MHz | 0.07 dB | 3 dB | model |
+| decoder setup and hold slack, slow and fast | 3.117, 0.586 ns | 0 ns | OpenROAD flow |
 
-The five planted faults are caught in that run and one project row (model_residual) is missed, as the
-[sign-off run](doc/signoff.md) page tells with the run's time. The [model](doc/model.md), the
-[decoder bench and flow](doc/decoder.md) and the [layout and crossings](doc/layout.md) have pages of
-their own.
+Near Nyquist, at bin 15 of 32 (46.875 MHz), and from the model bench's cell-timing record, the
+same run gives these project rows at each corner:
+
+| figure | tt | ss_cold | ff_hot | limit | from |
+|---|---|---|---|---|---|
+| residual at bin 15: carrier over the largest bin of the output less its ideal | 71.50 dBc | 68.10 dBc | 72.54 dBc | 70 dBc | extracted core |
+| the same of the model | 74.41 dBc | 73.66 dBc | 70.77 dBc | | model |
+| their difference | 2.91 dB | 5.55 dB | 1.77 dB | 3 dB | model |
+| spread of the 15 unary cells' delays | 0.70 ps | 0.50 ps | 0.81 ps | 2 ps | extracted core |
+| largest binary cell offset from the unary mean | 210.7 ps | 209.7 ps | 190.1 ps | 10 ps | extracted core |
+
+The five planted faults are caught in that run. Four project rows are missed and stand in
+`signoff/pending` with their figures: the two bin-15 rows at ss_cold, the binary offsets and the
+replica's vbh loop error, as the [sign-off run](doc/signoff.md) page tells with the run's time.
+The [model](doc/model.md), the [decoder bench and flow](doc/decoder.md) and the [layout and
+crossings](doc/layout.md) have pages of their own, and the [design failures](doc/failures.rst)
+name the near-Nyquist mechanisms.
 
 ## Use
 
