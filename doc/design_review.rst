@@ -60,7 +60,7 @@ block as its schematic, and the model's figures from the model.
      - medium
      - Quantization hides wrong dynamic parameters in the model agreement at bin 3 of 64.
      - The tone bench also prints residual_error_db, held to 3 dB by the project row ``model_residual``.
-     - model_residual reads 1.18, 0.60 and 0.78 dB at tt, ss_cold and ff_hot since the model takes each cell's timing from the cell-timing record (``signoff sim signoff/lawn.toml tone``, commit 600710f at tt and ss_cold, 340b0c2 at ff_hot), and has left the pending list. Four earlier attempts are recorded in the design failures. The planted fault ``driver_unequal_depth`` now fails direction_difference of the switching bench, a shorter run than the model's (P5).
+     - model_residual reads 1.41, 0.52 and 0.60 dB at tt, ss_cold and ff_hot since the model takes each cell's timing from the cell-timing record (CI run of commit ed0695d), and has left the pending list. Four earlier attempts are recorded in the design failures. The planted fault ``driver_unequal_depth`` now fails direction_difference of the switching bench, a shorter run than the model's (P5).
    * - R10
      - low
      - Point sampling at 16 points a sample misses short glitches.
@@ -137,7 +137,7 @@ signoff run.
      - medium
      - At bin 15 of 32 (46.875 MHz) the whole DAC's output less its fitted ideal quantized NRZ held a third harmonic at -61.9 dBc at tt, where the model gave -78.4 dBc. One-off decks with one part made ideal did not add up to a cause.
      - One-off runs of a decoder-free deck named three mechanisms (design failures): the latches' clock load moved with the number of latches flipping, vbh walked with the drivers' activity, and the binary cells' own small currents charged their cascodes' gate. Each driver has a local clock buffer, the vbh follower runs at 900 uA, and the binary switch cascodes are l 0.15. The model bench runs a cell-timing record (each cell alone, after holds of 1, 2 and 8 samples, and in groups), and the model takes each cell's delay and a crowd slope from it.
-     - The tone bench plays bin 15 of 32 beside bin 3 of 64. Project row ``residual_bin15`` (at least 70 dBc) reads 71.50, 68.10 and 72.54 dBc at tt, ss_cold and ff_hot, and ``model_residual_bin15`` (at most 3 dB) 2.46, 5.75 and 1.47 dB (``signoff sim signoff/lawn.toml tone``, commits 3e2c5d1, a01b2bc and 7554cb3 for the transistors, 600710f and 340b0c2 for the model). Both stay pending at ss_cold. The cell-timing record reads a unary spread of 0.70, 0.51 and 0.80 ps (row ``unary_spread``, at most 2 ps) and binary offsets up to 216.3, 215.5 and 188.6 ps (row ``binary_offset``, at most 10 ps, pending).
+     - The tone bench plays bin 15 of 32 beside bin 3 of 64. Project row ``residual_bin15`` (at least 70 dBc) reads 71.50, 68.10 and 72.54 dBc at tt, ss_cold and ff_hot, and ``model_residual_bin15`` (at most 3 dB) 2.91, 5.55 and 1.77 dB, in the CI run of commit ed0695d. Both stay pending at ss_cold. The cell-timing record reads a unary spread of 0.70, 0.50 and 0.81 ps (row ``unary_spread``, at most 2 ps) and binary offsets up to 210.7, 209.7 and 190.1 ps (row ``binary_offset``, at most 10 ps, pending).
    * - U2
      - low
      - The replica's vbs loop stopped regulating at the trim codes that the search uses at the edges: at ss_cold and trim 24, 28 and 31, vbs sat 24 to 38 mV under vdda with its follower's pull-up XPO2 in triode at 8 to 12 uA, and i - f read 2.3, 10.1 and 25.1 mV. At ff, high resistance, 105 C, 1.62 V and trim 30 it read 17.7 mV. The vbh loop's t - a read -3.4 to -5.9 mV there.

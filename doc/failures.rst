@@ -895,3 +895,21 @@ the transistors' residual at ss_cold in the output swing and 1.5 dB in the core'
 above); neither is a term of the model yet. model_residual_bin15 stays pending at ss_cold.
 
 Bench: tone (model_residual_bin15).
+
+The swapped-weights fault stopped the model bench
+-------------------------------------------------
+
+Symptom: in the CI run of commit ed0695d the fault pass did not count
+``swapped_binary_weights``: with cells 2 and 3 exchanging units, the model bench exited at
+every corner ("the full scale found is 0.9701 mA"), so sfdr_45mhz had no value, where the fault
+pass needs a value that fails.
+
+Cause: the cell-timing record checked each edge's step against the cell's nominal weight, so a
+cell of eight units in place of four read as a 4 mA full scale and the record was refused.
+
+Fix: the record checks each step against that cell's own current from the model's cell
+staircase, which still fails a dead cell, a swapped edge or a step of twice its size
+(``tests/test_cell_timing.py``). On a patched copy of commit 180f374 the model bench (``signoff sim signoff/lawn.toml model --corner tt``) at tt then
+read sfdr_45mhz 37.34 dBc, under its 42 dBc.
+
+Bench: model (the fault pass of ``signoff/lawn.toml``).

@@ -50,9 +50,10 @@ same run gives these project rows at each corner:
 | spread of the 15 unary cells' delays | 0.70 ps | 0.50 ps | 0.81 ps | 2 ps | extracted core |
 | largest binary cell offset from the unary mean | 210.7 ps | 209.7 ps | 190.1 ps | 10 ps | extracted core |
 
-The five planted faults are caught in that run. Four project rows are missed and stand in
-`signoff/pending` with their figures: the two bin-15 rows at ss_cold, the binary offsets and the
-replica's vbh loop error, as the [sign-off run](doc/signoff.md) page tells with the run's time.
+Four project rows are missed and stand in `signoff/pending` with their figures: the two bin-15
+rows at ss_cold, the binary offsets and the replica's vbh loop error. Four of the five planted
+faults were caught in that run and the fifth is mended since, and the run took 45.7 minutes, as
+the [sign-off run](doc/signoff.md) page tells.
 The [model](doc/model.md), the [decoder bench and flow](doc/decoder.md) and the [layout and
 crossings](doc/layout.md) have pages of their own, and the [design failures](doc/failures.rst)
 name the near-Nyquist mechanisms.

@@ -64,52 +64,45 @@ each output less the ideal quantized NRZ of the same codes through the load RC, 
 offset and delay are fitted on the bins up to fs/2), and `residual_error_db`, the magnitude of
 their difference.
 
-The figures below come from `signoff sim signoff/lawn.toml model --corner C -j 1` and
-`signoff sim signoff/lawn.toml tone --corner C -j 1` at commit e784db7 (the tt tone run at
-fef8308, whose code is the same), on the extracted core with the other blocks as schematics.
-The parameters come from the block simulations and every SFDR of the model from the model.
+The figures below come from the CI run of commit ed0695d (the model and tone benches at each
+corner), on the extracted core with the other blocks as schematics. The parameters come from the
+block simulations and every SFDR and residual of the model from the model.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| model SFDR at 45.0 MHz, bin 1843 of 4096 (floor 65.52 dBc) | 65.46 dBc | 65.43 dBc | 65.47 dBc | 42 dBc (55 stretch) |
-| unary cell current, cells 4 to 18 | 122.28 uA | 111.24 uA | 144.05 uA | |
-| binary cells 0 to 3 against 1, 2, 4 and 8 sixteenths of a unary cell | 0.975, 0.992, 1.000, 1.000 | 0.966, 0.990, 1.000, 0.999 | 0.980, 0.993, 1.000, 1.000 | |
-| tau, t_glitch, e_glitch of the unary cell | 254 ps, 655 ps, 2.07 pV·s | 433 ps, 1041 ps, 2.77 pV·s | 168 ps, 509 ps, 0.96 pV·s | |
-| the same of the binary cell | 246 ps, 689 ps, 1.62 pV·s | 438 ps, 1006 ps, 2.23 pV·s | 152 ps, 461 ps, 0.57 pV·s | |
-| t_delay at drops of 0, 0.1 and 0.2 V | 629.2, 628.6, 629.1 ps | 934.4, 934.2, 934.6 ps | 489.0, 488.4, 488.8 ps | |
-| t_direction, turning on less turning off | 0.71 ps | -0.13 ps | 0.82 ps | |
-| t_binary, binary cell less unary cell | -0.14 ps | 3.87 ps | -0.97 ps | |
+| model SFDR at 45.0 MHz, bin 1843 of 4096 (floor 65.52 dBc) | 65.46 dBc | 65.43 dBc | 65.48 dBc | 42 dBc (55 stretch) |
+| unary cell current, cells 4 to 18 | 122.2 uA | 111.2 uA | 144.0 uA | |
+| binary cells 0 to 3 against 1, 2, 4 and 8 sixteenths of a unary cell | 0.974, 0.992, 1.000, 1.000 | 0.963, 0.989, 1.000, 0.999 | 0.982, 0.995, 1.001, 1.001 | |
+| tau, t_glitch, e_glitch of the unary cell | 244 ps, 636 ps, 1.92 pV·s | 424 ps, 1007 ps, 2.92 pV·s | 159 ps, 475 ps, 0.83 pV·s | |
+| the same of the binary cell | 222 ps, 638 ps, 1.41 pV·s | 415 ps, 957 ps, 2.25 pV·s | 117 ps, 18 ps, 0.04 pV·s | |
+| t_delay at drops of 0, 0.1 and 0.2 V | 664.6, 664.1, 664.5 ps | 972.7, 972.5, 972.7 ps | 519.0, 518.3, 518.8 ps | |
+| t_direction, turning on less turning off | 0.63 ps | -0.04 ps | 1.00 ps | |
+| spread of the unary cells' delays | 0.70 ps | 0.50 ps | 0.81 ps | 2 ps (project's row) |
+| binary cells 0 to 3 less the unary mean | 210.7, 79.9, 14.1, -14.4 ps | 209.7, 72.9, 4.8, -23.3 ps | 190.1, 79.7, 20.1, -7.2 ps | 10 ps (project's row) |
+| history, crowd slope (t_crowd) | 0.54 ps, -0.14 ps | 0.43 ps, -0.39 ps | 1.06 ps, 0.01 ps | |
 | load fixture r_load, c_load | 99.9 ohm, 1.000 pF | 111.5 ohm, 1.124 pF | 88.3 ohm, 0.882 pF | |
-| model SFDR at 4.6875 MHz, tone bench (transistors beside it) | 55.51 dBc (55.67) | 55.56 dBc (55.68) | 55.48 dBc (55.58) | |
-| model_error_db | 0.17 dB | 0.11 dB | 0.10 dB | 3 dB |
-| residual of transistors, of the model | 75.99, 81.05 dBc | 76.40, 78.29 dBc | 75.65, 83.13 dBc | |
-| residual_error_db | 5.07 dB | 1.89 dB | 7.49 dB | 3 dB (project's row) |
+| model_error_db at 4.6875 MHz, tone bench | 0.02 dB | 0.07 dB | 0.02 dB | 3 dB |
+| residual_error_db at bin 3 of 64 | 1.41 dB | 0.52 dB | 0.60 dB | 3 dB (project's row) |
+| residual at bin 15 of 32, transistors and model | 71.50, 74.41 dBc | 68.10, 73.66 dBc | 72.54, 70.77 dBc | 70 dBc (transistors, project's row) |
+| bin15_residual_error_db | 2.91 dB | 5.55 dB | 1.77 dB | 3 dB (project's row) |
 
 t_delay counts from the driver's latch clock in the block simulation. The clock buffer's delay
 in front of it is the same for every cell, so it moves no spectral figure. The fitted tanh is
 wider than the cell's main edge because one cell's transition has two stages (see the design
-failures), and the fit keeps each edge's area.
+failures), and the fit keeps each edge's area. At ff_hot the binary cell's edge ends in a slow
+tail that its tanh cannot follow, and its glitch fit shrinks to 18 ps.
 
-The model's SFDR at 45.0 MHz sits within 0.1 dB of its quantization floor at every corner:
-the cells' directions differ by under 1 ps, their delay moves by under 0.7 ps over the swing,
-and the binary cells switch within 4 ps of the unary cells. The transistors' residual at bin 3
-of 64 holds spurs in high bins (17, 21 and 29 at tt) that the one-cell model lacks, so
-model_residual is met at ss_cold only and stays pending, with three attempts recorded in the
-design failures.
+The model's SFDR at 45.0 MHz sits within 0.1 dB of its quantization floor at every corner. With
+each cell's own timing the model now follows the transistors at bin 3 of 64 within 1.41 dB, and
+at bin 15 of 32 within 2.91 and 1.77 dB at tt and ff_hot. At ss_cold it reads 5.55 dB above them,
+because the output swing and the core's wiring cost the transistors about 2.3 and 1.5 dB there,
+which the model does not carry (design failures).
 
-CPU time of each part, from the same model runs (two of them at once on the machine):
-
-| part | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| model_cells (DC) | 23.8 s | 17.1 s | 12.1 s |
-| model_switch (80 ns transient) | 157.2 s | 104.2 s | 93.8 s |
-| Icarus, 4104 samples | 17.2 s | 25.0 s | 14.2 s |
-
-An earlier run at tt of the same decks (commit e850c04, beside one other run of this bench) took
-79.7 s for model_switch, 18.9 s for model_cells and 11.8 s for Icarus, so these CPU times vary
-by up to a factor of two with what else the machine runs. The tone bench runs the same block simulations
-in a thread beside its transient, so its wall time is still that of the transient (8.5 to
-8.8 minutes in these runs).
+The model bench's own times in that CI run, beside the other benches: the cell-timing record
+took 389, 375 and 342 s of CPU at tt, ss_cold and ff_hot, the block simulations 269, 259 and
+208 s of wall time, and Icarus 45, 66 and 30 s for the 4104 samples. The tone bench runs the
+same simulations one after another in a thread beside its two transients, so its wall time is
+that of its bin-15 transient.
 
 The planted fault `tests/faults/driver_unequal_depth.patch` feeds a driver's gn output stage
 from the gp latch's feedback inverter, one inverter after gp, as in the first cut (T1 of the
