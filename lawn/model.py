@@ -410,13 +410,11 @@ def extract(folder, header, netlist, side_by_side=True):
     folder = Path(folder)
     start = clock_time.monotonic()
     with ThreadPoolExecutor(1) as pool:
-        if side_by_side:
-            timing_run = pool.submit(cell_timing.simulate, folder, header, netlist)
+        timing_run = pool.submit(cell_timing.simulate, folder, header, netlist) if side_by_side else None
         seconds = {"cpu_cells_s": run_deck(folder, "model_cells", cells_deck(header, netlist))}
         seconds["cpu_switch_s"] = run_deck(folder, "model_switch", switch_deck(header, netlist))
-        if not side_by_side:
-            timing_run = pool.submit(cell_timing.simulate, folder, header, netlist, False)
-        seconds["cpu_cell_timing_s"], seconds["wall_cell_timing_s"] = timing_run.result()
+        timing_seconds = timing_run.result() if side_by_side else cell_timing.simulate(folder, header, netlist, False)
+    seconds["cpu_cell_timing_s"], seconds["wall_cell_timing_s"] = timing_seconds
     seconds["wall_extract_s"] = clock_time.monotonic() - start
 
     linearity.check_log(folder / "model_cells.log")
