@@ -913,3 +913,36 @@ staircase, which still fails a dead cell, a swapped edge or a step of twice its 
 read sfdr_45mhz 37.34 dBc, under its 42 dBc.
 
 Bench: model (the fault pass of ``signoff/lawn.toml``).
+
+The cell-timing record scattered at a 100 ps step limit
+-------------------------------------------------------
+
+Symptom: in a clean-clone CI run of commit 5d04013 (stopped after its rows) unary_spread read
+3.60 ps at ff_hot against 2 ps, where the same record at a 20 ps step limit had read 0.80 ps.
+
+Cause: the step limit was raised from 20 to 100 ps after a comparison at ss_cold alone, whose
+edges are slow. At ff_hot the unary cells' area delays then moved by up to 2.8 ps with the time
+steps around each edge.
+
+Fix: a 50 ps limit, compared at ss_cold and at ff_hot against 20 ps (one-off runs of
+``lawn/cell_timing.py`` on the circuit of commit 340b0c2): the unary cells' delays moved by
+under 0.03 ps and the unary spread read 0.811 against 0.802 ps at ff_hot, in half the CPU.
+The CI run of ed0695d read 0.70, 0.50 and 0.81 ps.
+
+Bench: model (unary_spread).
+
+The tone bench timed out in CI
+------------------------------
+
+Symptom: in the same CI run of 5d04013 the tone bench at tt had not finished after signoff's
+30 minutes, so every tone row had no value. Alone it takes about 16 minutes.
+
+Cause: its model thread ran the two cell-timing decks and the switch deck side by side, beside
+the bench's own two transients, so five ngspice runs shared one of signoff's slots, with the
+model benches doing the same at the other corners.
+
+Fix: the tone bench runs its model's decks one after another, and ``signoff/lawn.toml`` doubles
+signoff's time-outs. The CI run of ed0695d finished every tone run. The CPU both benches spend on
+the same block simulations is what keeps CI over 30 minutes (``ci_time`` in the pending list).
+
+Bench: tone.
