@@ -15,8 +15,8 @@ from lawn import kit
 from lawn.data import MeasurementError, figure
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+FLOW_HOME = Path(os.environ["FLOW_HOME"])
+CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
 THREADS = 2
 
 # the flow's corners: kit process, supply, temperature and Liberty

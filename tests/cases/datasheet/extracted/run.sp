@@ -1,5 +1,5 @@
 * small deck on the core
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include cells.spice
 * the instance is split over two lines
 xcore high 0 vbn
