@@ -356,8 +356,8 @@ The code is split into 4 binary LSBs and a 4-bit MSB nibble, which a synthesised
 15 thermometer lines. The 19 lines are retimed in one register and drive 19 latched switch drivers,
 which steer 255 unit current sources (4 binary cells of 1 to 8 units and 15 unary cells of 16 units,
 placed in common centroid) between the two outputs. Every switch pair has a cascode pair stacked
-above it, so the switch drains and the common source barely move over the output swing and the
-switching delay stays nearly independent of the output voltage. In a plain pair the common source
+above it. The switch drains and the common source barely move over the output swing, so that, at a
+fixed code, the switching delay barely depends on the output voltage. In a plain pair the common source
 follows the output, so the delay spreads over the swing and limits SFDR as the signal frequency
 rises (the switching curves below show both). A bias generator forces the reference across a res_high_po
 resistor with a two-stage Miller op-amp and sets full scale through a 5-bit trim, and a replica of
@@ -385,7 +385,9 @@ CONDITIONS = [
     ("reference", "vref 0.600 V through 1 kohm"),
     ("trim", "full scale scales by (48 + trim)/64, 0.75 at code 0, 1.00 at 16, 1.234 at 31"),
     ("load, each output", "100 ohm res_high_po to vdda and 1 pF MiM capacitor (bench fixture)"),
-    ("full scale", "2.000 mA after trim, I_LSB 7.843 uA"),
+    ("full scale", "2.000 mA after a trim search at the operating supply and temperature. A code searched at "
+     "1.8 V and 27 C and then held does not keep the specification's 1.95 to 2.05 mA at the ends of the "
+     "supply and temperature ranges. I_LSB is 7.843 uA."),
 ]
 
 NETLIST_NOTE = """\
@@ -608,10 +610,12 @@ def switching_section(folder, out):
     curves.plot_switching(drops, delays, plain, out / "switching.png", f"switching delay on outp at tt, {netlist}")
     return ["### Switching delay against output voltage", "", "![switching delay](switching.png)", "",
             f"The delay from the latch clock's falling edge to the 50% point of one unary cell's current on outp, at "
-            f"six output levels over the swing, less its mean over the levels. At tt the cascoded cell spreads by "
-            f"{spread(delays):.3g} ps over the swing on outp and the plain pair (the quad without its cascodes, a "
-            f"schematic fixture of the bench) by {spread(plain):.3g} ps. Bench switching at tt, cell on the "
-            f"{netlist}, run A.", ""]
+            f"six output levels over the swing, less its mean over the levels. The outputs are held at each level by "
+            f"sources and the other cells stay at code 127. At tt the cascoded cell spreads by {spread(delays):.3g} ps "
+            f"over the swing on outp and the plain pair (the quad without its cascodes, a schematic fixture of the "
+            f"bench) by {spread(plain):.3g} ps. With the swing set by the code through the loads, the turn-off edge on "
+            f"one output also moves with the number of cells that are on, by more than this spread at tt and ff_hot. "
+            f"Bench switching at tt, cell on the {netlist}, run A.", ""]
 
 
 def spectra_section(folder, out):

@@ -3,8 +3,8 @@
 LAWN is an 8-bit, 100 MS/s current-steering DAC for the waveform output of a
 microcontroller, on SKY130 at 1.8 V. It sinks a 2 mA full scale from two outputs, each
 loaded by 100 ohm of res_high_po to VDD and 1 pF. Every switch pair has a cascode pair
-stacked above it, so that the switch drains barely move over the output swing and the
-switching delay does not depend on the output voltage.
+stacked above it. The switch drains barely move over the output swing, so that, at a fixed
+code, the switching delay barely depends on the output voltage.
 
 ```
  code[7:0] -> lawn_decoder (sky130_fd_sc_hd) -19-> 19 x lawn_driver -38-> lawn_core -> outp, outn
@@ -31,8 +31,8 @@ it names a corner:
 |---|---|---|---|
 | SFDR at 4.6875 MHz (quantization floor 55.36 dBc) | 55.47 dBc | 50 dBc | extracted core |
 | worst INL and DNL of 30 mismatch samples, tt | 0.182, 0.143 LSB | 0.8, 0.5 LSB | extracted core |
-| full scale after the trim search | 1.990 to 2.015 mA | 1.95 to 2.05 mA | extracted core |
-| delay spread of one cell over the swing | 1.23 ps | 10 ps | extracted core |
+| full scale after the trim search at each corner | 1.990 to 2.015 mA | 1.95 to 2.05 mA | extracted core |
+| delay spread of one cell over the swing, outputs held, code fixed | 1.23 ps | 10 ps | extracted core |
 | glitch area, 127 to 128 and back | 0.61 pV·s | 3 pV·s | extracted core |
 | power during the tone, tt | 5.70 mW | 10 mW | extracted core |
 | SFDR at 45.0 MHz (floor 65.52 dBc) | 65.43 dBc | 42 dBc | model |

@@ -11,8 +11,8 @@ The code is split into 4 binary LSBs and a 4-bit MSB nibble, which a synthesised
 15 thermometer lines. The 19 lines are retimed in one register and drive 19 latched switch drivers,
 which steer 255 unit current sources (4 binary cells of 1 to 8 units and 15 unary cells of 16 units,
 placed in common centroid) between the two outputs. Every switch pair has a cascode pair stacked
-above it, so the switch drains and the common source barely move over the output swing and the
-switching delay stays nearly independent of the output voltage. In a plain pair the common source
+above it. The switch drains and the common source barely move over the output swing, so that, at a
+fixed code, the switching delay barely depends on the output voltage. In a plain pair the common source
 follows the output, so the delay spreads over the swing and limits SFDR as the signal frequency
 rises (the switching curves below show both). A bias generator forces the reference across a res_high_po
 resistor with a two-stage Miller op-amp and sets full scale through a 5-bit trim, and a replica of
@@ -44,7 +44,7 @@ half a period after the register launched its code. The decoder's skew is kept o
 | reference | vref 0.600 V through 1 kohm |
 | trim | full scale scales by (48 + trim)/64, 0.75 at code 0, 1.00 at 16, 1.234 at 31 |
 | load, each output | 100 ohm res_high_po to vdda and 1 pF MiM capacitor (bench fixture) |
-| full scale | 2.000 mA after trim, I_LSB 7.843 uA |
+| full scale | 2.000 mA after a trim search at the operating supply and temperature. A code searched at 1.8 V and 27 C and then held does not keep the specification's 1.95 to 2.05 mA at the ends of the supply and temperature ranges. I_LSB is 7.843 uA. |
 
 The rows are judged at three corners of process, supply and temperature, with nominal devices unless a row is sampled for mismatch:
 
@@ -85,9 +85,9 @@ sampled row gives the worst of its mismatch samples at that corner, with the sam
 | `inl` | worst endpoint INL magnitude over 256 codes, before trim, extracted array | at most 0.8 LSB (at tt, worst of 30 mismatch samples) | 0.1817 LSB (sample 8 of 30) | not held | not held | 0.1817 LSB at tt | met | extracted core | A |
 | `dnl` | worst DNL magnitude over 255 steps, before trim, extracted array | at most 0.5 LSB (at tt, worst of 30 mismatch samples) | 0.1434 LSB (sample 30 of 30) | not held | not held | 0.1434 LSB at tt | met | extracted core | A |
 | `inl_stretch` | worst endpoint INL magnitude, before trim | at most 0.5 LSB (at tt, worst of 30 mismatch samples) | 0.1817 LSB (sample 8 of 30) | not held | not held | 0.1817 LSB at tt | stretch, met | extracted core | A |
-| `fs_trimmed` | full-scale output current after the trim search | 1.95 to 2.05 mA | 2.014 mA | 1.998 mA | 1.99 mA | 2.014 mA at tt | met | extracted core | A |
+| `fs_trimmed` | full-scale output current after the trim search at the corner's own supply and temperature | 1.95 to 2.05 mA | 2.014 mA | 1.998 mA | 1.99 mA | 2.014 mA at tt | met | extracted core | A |
 | `fs_untrimmed` | full-scale output current at the mid trim code | 1.6 to 2.4 mA | 1.954 mA | 1.778 mA | 2.302 mA | 2.302 mA at ff_hot | met | extracted core | A |
-| `delay_difference` | spread of one cell's switching delay over the full output swing, extracted core | at most 10 ps | 1.163 ps | 1.192 ps | 1.227 ps | 1.227 ps at ff_hot | met | extracted core | A |
+| `delay_difference` | spread of one cell's switching delay over the full output swing, outputs held at each level by sources and the other cells at a fixed code, extracted core | at most 10 ps | 1.163 ps | 1.192 ps | 1.227 ps | 1.227 ps at ff_hot | met | extracted core | A |
 | `glitch` | glitch area of the 127-to-128 transition, differential, into the 1 pF loads, against the settled 127 and 128 levels, extracted core | at most 3 pV·s | 0.5371 pV·s | 0.6119 pV·s | 0.6072 pV·s | 0.6119 pV·s at ss_cold | met | extracted core | A |
 | `sfdr_45mhz` | model SFDR at 45.0 MHz (bin 1843 of 4096), parameters from this corner's block simulations | at least 42 dBc | 65.46 dBc | 65.43 dBc | 65.48 dBc | 65.43 dBc at ss_cold | met | model | A |
 | `sfdr_45mhz_stretch` | model SFDR at 45.0 MHz (bin 1843 of 4096) | at least 55 dBc | 65.46 dBc | 65.43 dBc | 65.48 dBc | 65.43 dBc at ss_cold | stretch, met | model | A |
@@ -124,7 +124,7 @@ sampled row gives the worst of its mismatch samples at that corner, with the sam
 
 | row | figure | limit | tt | ss_cold | ff_hot | worst | status | netlist | run |
 |---|---|---|---|---|---|---|---|---|---|
-| `delay_difference` | spread of one cell's switching delay over the full output swing, extracted core | at most 10 ps | 1.163 ps | 1.192 ps | 1.227 ps | 1.227 ps at ff_hot | met | extracted core | B |
+| `delay_difference` | spread of one cell's switching delay over the full output swing, outputs held at each level by sources and the other cells at a fixed code, extracted core | at most 10 ps | 1.163 ps | 1.192 ps | 1.227 ps | 1.227 ps at ff_hot | met | extracted core | B |
 
 ### Rows missed or without a figure
 
@@ -195,7 +195,7 @@ The grey band is the envelope of all 30 fixed-seed mismatch samples at tt, trim 
 
 ![switching delay](switching.png)
 
-The delay from the latch clock's falling edge to the 50% point of one unary cell's current on outp, at six output levels over the swing, less its mean over the levels. At tt the cascoded cell spreads by 1.16 ps over the swing on outp and the plain pair (the quad without its cascodes, a schematic fixture of the bench) by 16.3 ps. Bench switching at tt, cell on the extracted core, run A.
+The delay from the latch clock's falling edge to the 50% point of one unary cell's current on outp, at six output levels over the swing, less its mean over the levels. The outputs are held at each level by sources and the other cells stay at code 127. At tt the cascoded cell spreads by 1.16 ps over the swing on outp and the plain pair (the quad without its cascodes, a schematic fixture of the bench) by 16.3 ps. With the swing set by the code through the loads, the turn-off edge on one output also moves with the number of cells that are on, by more than this spread at tt and ff_hot. Bench switching at tt, cell on the extracted core, run A.
 
 ### Spectrum at bin 3 of 64
 
