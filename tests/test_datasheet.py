@@ -516,7 +516,7 @@ def test_sweep_table_whose_folder_is_gone_or_absolute_fails(tmp_path):
     with pytest.raises(MeasurementError, match="run its sweep again"):
         datasheet.sweep_folder(gone, tmp_path / "trim.txt")
     with pytest.raises(MeasurementError, match="absolute"):
-        datasheet.sweep_folder({"run folder": "/work/x/build/signoff/lawn/spec/trim/tt"}, tmp_path / "trim.txt")
+        datasheet.sweep_folder({"run folder": "/nonexistent/build/signoff/lawn/spec/trim/tt"}, tmp_path / "trim.txt")
     with pytest.raises(MeasurementError):
         datasheet.sweep_folder({}, tmp_path / "trim.txt")
 
