@@ -37,3 +37,10 @@ tone bench plays both tones and runs the model's block simulations and cell-timi
 each corner, and the model bench runs them again for the 45.0 MHz row. signoff's time-outs are
 doubled in `signoff/lawn.toml`, since the tone bench alone at tt takes about 16 minutes and
 passed 30 minutes beside the other benches in the CI run before.
+
+The clean-clone CI run of 09f570f, which changed documents alone, took 57.0 minutes on the same
+8 cores, with nothing else on the machine, and 391 CPU-minutes. At its peak 15.1 GB were in use
+(read from `free` every 5 s). The rows of `signoff/lawn.toml` took 2612 s and its fault pass
+739 s, and that pass caught its four faults, swapped_binary_weights included. The rows of
+`signoff/lawn_core.toml` took 1774 s beside them, and its fault pass caught the layout fault.
+The four missed rows read the same figures as in the run of ed0695d.
